@@ -1,0 +1,47 @@
+# Kudtick: make sim (the oscillator at typical) and make test (what CI runs).
+# signoff is the project's sign-off tool (on PATH); ngspice, Python 3 and the sky130A kit under
+# $PDK_ROOT are the others. Each target installs the Python packages it uses.
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+CONFIGS := signoff/blocks.toml signoff/kudtick.toml
+export PDK_ROOT
+
+.PHONY: sim test pytest signoff pydeps plotdeps pending clean
+
+pydeps:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
+
+plotdeps:
+	@$(PYTHON) -c "import matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib numpy
+
+# The main job: the whole oscillator at typical (no mismatch samples), its figures, and a plot of
+# the ramps, vt and CLK written to build/sim/osc_tt.png
+sim: plotdeps
+	signoff sim signoff/kudtick.toml osc --corner tt --samples 0
+	mkdir -p build/sim
+	$(PYTHON) tools/wave.py --corner tt --out build/sim/osc_tt.png
+
+# What CI runs: the project's own tests, then signoff on every configuration
+test: pytest signoff
+
+pytest: pydeps
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build/logs; status=0; \
+	for c in $(CONFIGS); do \
+	  log=build/logs/$$(basename $$c .toml).log; \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c > $$log 2>&1; rc=$$?; \
+	  cat $$log; \
+	  if [ $$rc -ne 0 ] || tail -n 1 $$log | grep -q '^SIGNOFF FAIL\|^SIGNOFF ERROR'; then status=1; fi; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

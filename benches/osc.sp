@@ -1,0 +1,94 @@
+* osc: the whole Kudtick oscillator at the typical trim code; rows f_err, mismatch, function_tt, function, current
+* Prints f_mhz, err_pct against 1/(2RC) with R and C read from the oscillator's own devices, idd_ua,
+* and for the record vt_v, margin_ns, va_start_mv, duty_pct, r_kohm, c_pf.
+.include circuit/kudtick.spice
+
+* supply through a bond and rail resistance
+vsup sup 0 {vdd}
+rsup sup vdda 1
+* enable: low at start, raised at 100 ns with a 200 ps edge through 1 kOhm
+ven en_src 0 pulse(0 {vdd} 100n 200p 200p 1 2)
+ren en_src en 1k
+* trim code 12 (01100) through 1 kOhm from the rails
+vtrh trh 0 {vdd}
+rt0 trim0 0 1k
+rt1 trim1 0 1k
+rt2 trim2 trh 1k
+rt3 trim3 trh 1k
+rt4 trim4 0 1k
+
+xdut vdda 0 en trim0 trim1 trim2 trim3 trim4 clk kudtick
+
+* CLK load: one kit flip-flop clock pin, on its own supply, plus 50 fF of clock wire
+vff vff 0 {vdd}
+xff clk ffq 0 0 vff vff ffq_n sky130_fd_sc_hd__dfxtp_1
+cwclk clk 0 50f
+
+.control
+set num_threads=1
+save v(sup) v(clk) i(vsup) v(xdut.vr) @r.xdut.xtim.xr.rbody[i] v(xdut.xcore.vt) v(xdut.va) v(xdut.phi) v(xdut.ra) v(xdut.rb)
+tran 1n 8.3u
+meas tran vsupv find v(sup) at=50n
+let vh = vsupv/2
+* 32 whole periods after lock: rising CLK crossings from 4 us on
+meas tran t1 when v(clk)=$&vh rise=1 td=4u
+meas tran t2 when v(clk)=$&vh rise=33 td=4u
+meas tran tf when v(clk)=$&vh fall=1 from=$&t1
+let tp = (t2 - t1)/32
+let f = 1/tp
+* supply current averaged over the same whole periods
+meas tran iavg avg i(vsup) from=$&t1 to=$&t2
+meas tran vtavg avg v(xdut.xcore.vt) from=$&t1 to=$&t2
+* R from the oscillator's own resistor: its voltage over its current (temperature included)
+meas tran vravg avg v(xdut.vr) from=$&t1 to=$&t2
+meas tran iravg avg @r.xdut.xtim.xr.rbody[i] from=$&t1 to=$&t2
+let r = vravg/iravg
+* C: mean of the two banks at this code, from the oscillator's own capacitors (see c_pf below)
+* The bench runs code 12, so groups 4 and 8 are on; the off groups 1, 2 and 16 count as their units
+* in series with their switch's drain junction (capbd at the end of the run; the switch's gate
+* overlap, under 1 fF a switch, is not counted).
+let cga = @c.xdut.xtim.xca_fix.c1[capacitance] + @c.xdut.xtim.xca_b2.c1[capacitance] + @c.xdut.xtim.xca_b3.c1[capacitance]
+let cgb = @c.xdut.xtim.xcb_fix.c1[capacitance] + @c.xdut.xtim.xcb_b2.c1[capacitance] + @c.xdut.xtim.xcb_b3.c1[capacitance]
+let ua0 = @c.xdut.xtim.xca_b0.c1[capacitance]
+let ua1 = @c.xdut.xtim.xca_b1.c1[capacitance]
+let ua4 = @c.xdut.xtim.xca_b4.c1[capacitance]
+let ub0 = @c.xdut.xtim.xcb_b0.c1[capacitance]
+let ub1 = @c.xdut.xtim.xcb_b1.c1[capacitance]
+let ub4 = @c.xdut.xtim.xcb_b4.c1[capacitance]
+let ja0 = @m.xdut.xtim.xka0.msky130_fd_pr__nfet_01v8[capbd]
+let ja1 = @m.xdut.xtim.xka1.msky130_fd_pr__nfet_01v8[capbd]
+let ja4 = @m.xdut.xtim.xka4.msky130_fd_pr__nfet_01v8[capbd]
+let jb0 = @m.xdut.xtim.xkb0.msky130_fd_pr__nfet_01v8[capbd]
+let jb1 = @m.xdut.xtim.xkb1.msky130_fd_pr__nfet_01v8[capbd]
+let jb4 = @m.xdut.xtim.xkb4.msky130_fd_pr__nfet_01v8[capbd]
+let ca = cga + ua0*ja0/(ua0+ja0) + ua1*ja1/(ua1+ja1) + ua4*ja4/(ua4+ja4)
+let cb = cgb + ub0*jb0/(ub0+jb0) + ub1*jb1/(ub1+jb1) + ub4*jb4/(ub4+jb4)
+let c = (ca + cb)/2
+let err = 100*(f*2*r*c - 1)
+* timing margin: release of a bank's reset to the edge that starts its ramp (DR-4)
+meas tran tra when v(xdut.ra)=$&vh fall=1 td=$&t1
+meas tran tpa when v(xdut.phi)=$&vh rise=1 from=$&tra
+meas tran trb when v(xdut.rb)=$&vh fall=1 td=$&t1
+meas tran tpb when v(xdut.phi)=$&vh fall=1 from=$&trb
+let ma = (tpa - tra)*1e9
+let mb = (tpb - trb)*1e9
+* va where the A ramp starts (DR-2)
+meas tran vastart find v(xdut.va) when v(xdut.phi)=$&vh rise=1 td=$&t1
+let fm = f/1e6
+let idd = -iavg*1e6
+let duty = 100*(tf - t1)/tp
+let vam = vastart*1e3
+let rk = r/1e3
+let cp = c*1e12
+echo "f_mhz = $&fm"
+echo "err_pct = $&err"
+echo "idd_ua = $&idd"
+echo "vt_v = $&vtavg"
+echo "margin_ns = $&ma"
+echo "margin_ns = $&mb"
+echo "va_start_mv = $&vam"
+echo "duty_pct = $&duty"
+echo "r_kohm = $&rk"
+echo "c_pf = $&cp"
+.endc
+.end

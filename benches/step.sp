@@ -1,0 +1,36 @@
+* step: the whole oscillator through two 100 mV supply steps (10 ns edges); row ringing
+* The supply starts at the corner's vdd, steps 100 mV toward 1.8 V at 4 us and back at 7 us, so
+* both directions are run at every corner (at tt: 1.8 -> 1.7 -> 1.8 V). The deck writes CLK;
+* tools/ring.py prints ring_pct = 100*E2/E1 for each step, with E1 the first excursion of the
+* per-period frequency from its final value and E2 the excursion past it, and refuses a run whose
+* noise floor (3 sigma over the 2 us before the step) is above 1 % of E1.
+.include circuit/kudtick.spice
+.param dv = {vdd < 1.79 ? 0.1 : -0.1}
+* tight tolerances: the per-period scatter must sit far below the first excursion
+.options reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17
+
+vsup sup 0 pwl(0 {vdd} 4u {vdd} 4.01u {vdd+dv} 7u {vdd+dv} 7.01u {vdd})
+rsup sup vdda 1
+* EN and the trim pins come from the processor's own supply, which does not step
+ven en_src 0 pulse(0 {vdd} 100n 200p 200p 1 2)
+ren en_src en 1k
+vtrh trh 0 {vdd}
+rt0 trim0 0 1k
+rt1 trim1 0 1k
+rt2 trim2 trh 1k
+rt3 trim3 trh 1k
+rt4 trim4 0 1k
+
+xdut vdda 0 en trim0 trim1 trim2 trim3 trim4 clk kudtick
+
+vff vff 0 {vdd}
+xff clk ffq 0 0 vff vff ffq_n sky130_fd_sc_hd__dfxtp_1
+cwclk clk 0 50f
+
+.control
+set num_threads=1
+save v(clk)
+tran 20p 10u 0 20p
+wrdata step_clk.txt v(clk)
+.endc
+.end

@@ -1,0 +1,45 @@
+* supply: the whole oscillator at 1.62 V and at 1.98 V at the corner's process and temperature; row supply
+* dvdd_pct = 100*(f(1.98 V)/f(1.62 V) - 1), each frequency over 32 whole periods after lock. The two
+* runs share one mismatch draw (alterparam keeps it).
+.include circuit/kudtick.spice
+.param vs = 1.62
+
+vsup sup 0 {vs}
+rsup sup vdda 1
+ven en_src 0 pulse(0 {vs} 100n 200p 200p 1 2)
+ren en_src en 1k
+vtrh trh 0 {vs}
+rt0 trim0 0 1k
+rt1 trim1 0 1k
+rt2 trim2 trh 1k
+rt3 trim3 trh 1k
+rt4 trim4 0 1k
+
+xdut vdda 0 en trim0 trim1 trim2 trim3 trim4 clk kudtick
+
+vff vff 0 {vs}
+xff clk ffq 0 0 vff vff ffq_n sky130_fd_sc_hd__dfxtp_1
+cwclk clk 0 50f
+
+.control
+set num_threads=1
+save v(clk)
+tran 50p 8.3u 0 50p
+meas tran t1 when v(clk)=0.81 rise=1 td=4u
+meas tran t2 when v(clk)=0.81 rise=33 td=4u
+let flo = 32/(t2 - t1)
+alterparam vs = 1.98
+reset
+save v(clk)
+tran 50p 8.3u 0 50p
+meas tran t3 when v(clk)=0.99 rise=1 td=4u
+meas tran t4 when v(clk)=0.99 rise=33 td=4u
+let fhi = 32/(t4 - t3)
+let dv = 100*(fhi/flo - 1)
+let f1 = flo/1e6
+let f2 = fhi/1e6
+echo "f_162_mhz = $&f1"
+echo "f_198_mhz = $&f2"
+echo "dvdd_pct = $&dv"
+.endc
+.end

@@ -1,0 +1,105 @@
+* kudtick_bias: self-biased PTAT current reference for Kudtick (beta multiplier in weak inversion)
+*
+* Sets the unit current I0 = n*kT/q*ln(K)/Rb (K = 8, Rb = res_high_po) and hands it to every block as
+* four gate voltages (the bias contract). The timing resistor R is res_high_po too, so the timing
+* reference vr = 16*I0*R = 16*(R/Rb)*n*kT/q*ln(8) follows no resistor corner, only temperature (PTAT).
+*
+* Ports (in order):
+*   vdd      supply, 1.62 .. 1.98 V
+*   vss      ground
+*   en       enable, CMOS level; low: every branch off (leakage only), outputs parked as below
+*   vbp      gate of a pfet_01v8 W=4 L=2, source on vdd, |Vds| >= 0.25 V: carries I0
+*            (about vdd-1.1 V at tt); vdd while en is low
+*   vbn      gate of an nfet_01v8 W=2 L=2, source on vss: carries I0 (about 0.64 V); vss while en low
+*   vbpc     cascode gate for a pfet_01v8 W=4 L=1 under such a unit, keeps the unit's |Vds| >= 0.2 V
+*            down to 1.62 V; vdd while en is low
+*   vbnc     cascode gate for an nfet_01v8 W=2 L=1 on such a unit (unit Vds about 0.25 V); vss while en low
+*   bias_ok  CMOS output, high once I0 is above about 60 % of its nominal value; low while en is low
+*
+* Budget: I0 = 1 uA +-20 % at tt (PTAT: about 0.85 uA at -20 C, 1.1-1.2 uA at 85 C); vr in
+* 0.25 .. 0.45 V at every corner; <= 5 uA from vdd at tt, start-up and bias_ok included; I0 up within
+* 1 us after en, static start-up (1 ms supply ramp and a dip to 1.0 V included).
+* Branch currents at tt (sim): core 2*I0, vbn I0, vbpc I0, vbnc 0.21 uA, bias_ok 0.43 uA, start-up
+* 0.03 uA: 4.6 uA in all (6.5 uA at fast). Power-down (en low, sim): 0.3 nA at tt, 39 nA at ff/85 C.
+
+.subckt kudtick_bias vdd vss en vbp vbn vbpc vbnc bias_ok
+
+* ---- enable inverter (enb high = off); minimum logic, switches only DC nodes
+XIEP enb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIEN enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- core: PMOS 1:1 mirror of contract units, so vbp is the unit's own gate voltage
+* W=4 L=2 is the contract's unit; P2 is the diode that defines vbp
+XP1 vg vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* N1 : N2 = 1 : K, K = 8. W/L = 10 at 1 uA is about 0.2 of the specific current: weak inversion,
+* so I0*Rb = n*kT/q*ln(8) (sim: I0*Rb = 70 mV at tt, n = 1.3). L = 1, not longer: the vg node
+* carries 11 such gates (about 0.9 pF of oxide) and must charge within the 1 us start budget.
+* N2 is 8 copies of N1, so K is a device count.
+XN1 vg vg vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XN2 vbp vg vs vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+* Rb: 150 um / 0.69 um of 325 Ohm/sq plus heads, about 71 kOhm, sets I0 = 70 mV / Rb = 0.97 uA and
+* so vr = 16*I0*21.4 kOhm = 0.33 V at tt
+XRB vs vss vss sky130_fd_pr__res_high_po W=0.69 L=150
+
+* ---- vbn: one PMOS unit into the contract's NMOS unit W=2 L=2 as a diode
+XP3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- vbpc: a contract NMOS unit (N5 at vbn) sinks I0 through a PMOS diode pair of W/L = 0.42/3.6,
+* which runs at about 34 times the current density of the W=4 L=1 cascode, so its Vsg is larger by
+* the unit's |Vds| (sim, blk_bias: vbpc 0.40 V and unit |Vds| 0.29 V at tt, 0.23 V and 0.22 V at
+* slow, 0.57 V and 0.36 V at fast, 0.23 V and 0.35 V at ff/85 C/1.62 V). A full I0 here, not less:
+* vbpc drives the timing sources' cascode gates (0.5-1 pF), and this branch pulls them from vdd to
+* their level within the start budget. Two L=1.8 in series: same L bin as each other, one layout cell.
+XP5A p5 vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP5B vbpc vbpc p5 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN5 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- vbnc: P6 (a unit at L=8: about I0/5, sim 0.21 uA at tt) into a long NMOS diode pair
+* (W/L = 0.42/32), about 30 times the density of the W=2 L=1 cascode at I0, so vbnc sits above the
+* cascode's Vgs by the unit's Vds (sim, blk_bias: 0.27 V tt, 0.23 V slow, 0.32 V fast). vbnc loads
+* only small cascodes, so a fifth of I0 is enough.
+XP6 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN6A vbnc vbnc n6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN6B n6 vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- start-up: static. sn is pulled up through MEN (on while en is high) and MW1/MW2 (gates on vbn)
+* and pulled down by MNC, an N1-sized copy of the core current (capacity I0). At zero current vbn
+* is at vss, so MW1/MW2 are fully on, sn rises, MS pulls vbp down and the mirror
+* injects current into vg until MNC pulls sn back to vss. Running, vbn (0.6-0.68 V) leaves MW1/MW2
+* at |Vgs| near |Vtp|: sim 2 nA (ss/-20 C), 33 nA (tt), 0.13 uA (ff/85 C), while MNC holds sn at
+* a few mV and MS off. L=15 twice: weak enough when running, and ss has no model for W=0.42 L=20.
+* MS at L=1 (sim, bench bias: I0 at 90 % 0.29 us after en at tt, 0.54 us at slow, 0.16 us at
+* fast). MSO parks sn while en is low.
+XMEN w1 enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW1 w2 vbn w1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW2 sn vbn w2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNC sn vg vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS vbp sn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSO sn enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- power-down clamps (en low): minimum switches, they only hold DC nodes at a rail
+XPD1 vbp en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD2 vbpc en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND1 vbn enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND2 vbnc enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND3 vg enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- bias_ok: current comparator. Pull-up: two units in series, about I0/2. Pull-down: an
+* N1-sized copy from vg degenerated by Rd. At low current Rd drops nothing and the copy (about I0)
+* wins: okn low. Its current falls as exp(-I*Rd/(n*kT/q)), so above a threshold set by the ratio
+* Rd/Rb (same material, so no resistor corner) the pull-up wins: okn high. Rd = 170 um
+* (1.13*Rb) puts the threshold near 0.6*I0 (sim at tt: okn 0.6 V at 0.59*I0, 1.47 V at 0.74*I0).
+XPOKA pk vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPOKB okn vbp pk vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNOK okn vg sd vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRD sd vss vss sky130_fd_pr__res_high_po W=0.69 L=170
+XNOO okn enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two minimum inverters restore the slow okn edge to a logic level
+XI1P okb okn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI1N okb okn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2P bias_ok okb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2N bias_ok okb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends kudtick_bias

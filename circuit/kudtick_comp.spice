@@ -1,0 +1,59 @@
+* kudtick_comp: two-stage PMOS-input comparator of the Kudtick RC clock.
+* out goes high when in > vt. One copy watches each timing bank (in = va or vb, the ramp),
+* the other input is the integrator's threshold vt. The loop cancels this block's offset and
+* delay (the lock holds the sampled ramp at vr), so the pair is short and small: what counts
+* is a light load on the ramp and on vt, and a short, steady delay.
+*
+* Ports (in order):
+*   vdd  1.62-1.98 V supply
+*   vss  ground
+*   vbp  bias gate from kudtick_bias: a pfet_01v8 W=4 L=2 with source on vdd carries I0
+*        (1 uA at tt, 0.85 uA at -20 C, 1.2 uA at 85 C, +-20 % process); at vdd while the
+*        bias is off, so the block then draws nothing
+*   in   ramp input, 0 to ~1.5 V at ~5.3 mV/ns, may sit at 0 or far above vt
+*   vt   threshold, 0.15-0.45 V over corners
+*   out  rail-to-rail logic level, loads: one NAND input (~3 fF) plus 5 fF of wire
+*
+* Budget: <= 6 uA at tt; t_d (in crossing vt to out at vdd/2) <= 8 ns at slow for the
+* 5.3 mV/ns ramp; gate capacitance on in <= 4 fF; >= 100 mV common-mode room for vt up to
+* 0.45 V at ss, -20 C, 1.62 V.
+* Current: I0 while in < vt (tail), I0 while in > vt (second stage; the tail then has no
+* path), both only while crossing; the inverter draws only while it switches.
+
+.subckt kudtick_comp vdd vss vbp in vt out
+
+* Tail: one vbp unit (W=4 L=2, the contract's unit), I0. The tail current sets the pair's
+* |Vgs| and so the common-mode room at vt = 0.45 V; at ss, -20 C, 1.62 V (ran) 2*I0 left
+* 89 mV, I0 leaves ~120 mV. Speed then comes from a light node n1 (below).
+* Single finger: ad=as=0.29*4, pd=ps=2*(4+0.29).
+Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Input pair: W*L = 3.3*0.15 = 0.495 um^2 (budget 0.3-0.5 um^2): at most 0.495 um^2 *
+* 8.3 fF/um^2 ~ 4.1 fF in strong inversion; near weak inversion, as here, comp_delay
+* measures 2.1-3.4 fF on in over the corners (<= 4 fF). Minimum L and the widest W in the
+* area budget for the lowest |Vgs|, and the bulk on the tail (its own n-well) to drop the
+* body effect: with W=1.5 L=0.25 and bulk on vdd the tail had only 0.19 V left at
+* vt = 0.45 V, ss, -20 C, 1.62 V. comp_delay prints the room left as cm_room_mv.
+* Single finger: ad=as=0.29*W, pd=ps=2*(W+0.29).
+Xp1 d1 in tail tail sky130_fd_pr__pfet_01v8 W=3.3 L=0.15 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+Xp2 n1 vt tail tail sky130_fd_pr__pfet_01v8 W=3.3 L=0.15 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+
+* Mirror load: minimum devices (W=0.42 L=0.15). After the crossing n1 moves as
+* gm*s*t^2/(2*C_n1), so t_d ~ sqrt(C_n1/gm): with I0 in the tail, L=0.5 mirror and second
+* stage gave 8.8 ns at slow, L=0.3 gave 7.9 ns, L=0.15 gives ~5.1 ns (ran).
+Xm1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xm2 n1 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Second stage: common source, W/L twice the mirror's, against one vbp unit (I0): it
+* out-sinks the load once the pair has steered about two thirds of the tail to n1, so n2
+* falls early and hard. Minimum L keeps its gate (on n1) small.
+* Load: ad=as=0.29*4, pd=ps=2*(4+0.29).
+Xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpl n2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Output inverter: minimum sizes with the pfet twice as wide, ample for the 8 fF load;
+* it also restores a sharp logic edge from the slow current-source pull-up on n2.
+Xin out n2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xip out n2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.ends kudtick_comp
