@@ -27,12 +27,12 @@ cwclk clk 0 50f
 .control
 set num_threads=1
 save v(sup) v(clk) i(vsup) v(xdut.vr) @r.xdut.xtim.xr.rbody[i] v(xdut.xcore.vt) v(xdut.va) v(xdut.phi) v(xdut.ra) v(xdut.rb)
-tran 1n 8.3u
+tran 1n 9u
 meas tran vsupv find v(sup) at=50n
 let vh = vsupv/2
-* 32 whole periods after lock: rising CLK crossings from 4 us on
-meas tran t1 when v(clk)=$&vh rise=1 td=4u
-meas tran t2 when v(clk)=$&vh rise=33 td=4u
+* 32 whole periods after lock: rising CLK crossings from 3.5 us on (32 periods end by 8.7 us at slow)
+meas tran t1 when v(clk)=$&vh rise=1 td=3.5u
+meas tran t2 when v(clk)=$&vh rise=33 td=3.5u
 meas tran tf when v(clk)=$&vh fall=1 from=$&t1
 let tp = (t2 - t1)/32
 let f = 1/tp

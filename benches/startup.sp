@@ -24,7 +24,7 @@ cwclk clk 0 50f
 .control
 set num_threads=1
 save v(clk) v(en)
-tran 50p 18.5u 0 50p
+tran 1n 18.5u
 let vh = {vdd}/2
 meas tran ten when v(en)=vh rise=1
 let t10 = ten + 10u

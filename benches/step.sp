@@ -7,7 +7,7 @@
 .include circuit/kudtick.spice
 .param dv = {vdd < 1.79 ? 0.1 : -0.1}
 * tight tolerances: the per-period scatter must sit far below the first excursion
-.options reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17
+.options reltol=1e-5 abstol=1e-14 vntol=1e-7
 
 vsup sup 0 pwl(0 {vdd} 4u {vdd} 4.01u {vdd+dv} 7u {vdd+dv} 7.01u {vdd})
 rsup sup vdda 1
@@ -30,7 +30,7 @@ cwclk clk 0 50f
 .control
 set num_threads=1
 save v(clk)
-tran 20p 10u 0 20p
+tran 0.2n 10u
 wrdata step_clk.txt v(clk)
 .endc
 .end

@@ -24,16 +24,16 @@ cwclk clk 0 50f
 .control
 set num_threads=1
 save v(clk)
-tran 50p 8.3u 0 50p
-meas tran t1 when v(clk)=0.81 rise=1 td=4u
-meas tran t2 when v(clk)=0.81 rise=33 td=4u
+tran 1n 9u
+meas tran t1 when v(clk)=0.81 rise=1 td=3.5u
+meas tran t2 when v(clk)=0.81 rise=33 td=3.5u
 let flo = 32/(t2 - t1)
 alterparam vs = 1.98
 reset
 save v(clk)
-tran 50p 8.3u 0 50p
-meas tran t3 when v(clk)=0.99 rise=1 td=4u
-meas tran t4 when v(clk)=0.99 rise=33 td=4u
+tran 1n 9u
+meas tran t3 when v(clk)=0.99 rise=1 td=3.5u
+meas tran t4 when v(clk)=0.99 rise=33 td=3.5u
 let fhi = 32/(t4 - t3)
 let dv = 100*(fhi/flo - 1)
 let f1 = flo/1e6

@@ -38,14 +38,15 @@ XM2C d2 vbpct s2 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=
 * moved the source current by about 10 % within a half-period. The ramp integrates the current
 * over the half-period while the sample compares it with vr = I*R at one instant, so such a
 * ripple does not cancel (-1 % frequency error, run osc at tt). A slow drift does cancel.
-* Each gate line is fed through two nfet W=0.42 L=10 in series with their gates on vdd (about
-* 0.3 MOhm, estimated at tt) into the sources' own gate capacitance (about 1.4 pF on vbpt,
-* 1.1 pF on vbpct): a low pass of about 0.4 us, which leaves a 125 ns ripple near 1/20 of
-* itself. L=10 stays inside the kit's model range at ss.
-XFP1 vbp vdd fp1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XFP2 fp1 vdd vbpt vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XFC1 vbpc vdd fc1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XFC2 fc1 vdd vbpct vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each gate line is fed through 300 kOhm of res_high_po (two W=0.69 L=318 pieces, 325 Ohm/sq)
+* into the sources' own gate capacitance (about 1.4 pF on vbpt, 1.1 pF on vbpct): a low pass of
+* about 0.4 us, which leaves a 125 ns ripple near 1/20 of itself. A resistor, not a pass nfet:
+* an nfet with its gate on vdd passing 0.9-1.9 V had so little overdrive at fast that vbpt took
+* 4 us to come down from vdd after enable (run osc at fast: no clock edge by 4 us).
+XFP1 vbp fp1 vss sky130_fd_pr__res_high_po W=0.69 L=318
+XFP2 fp1 vbpt vss sky130_fd_pr__res_high_po W=0.69 L=318
+XFC1 vbpc fc1 vss sky130_fd_pr__res_high_po W=0.69 L=318
+XFC2 fc1 vbpct vss sky130_fd_pr__res_high_po W=0.69 L=318
 
 * ---- switch drives. Early pair (pe = phi, pbe = phib, one gate after the input) for the switches
 * that break from R or make to R at the edge; late pair (two more gates) for the bank switches.

@@ -1,0 +1,94 @@
+# Kudtick design notes
+
+One entry for each design failure met: symptom, cause, fix, and the run that showed it. Runs are
+`signoff sim signoff/blocks.toml BENCH --corner C` (block benches) or
+`signoff sim signoff/kudtick.toml BENCH --corner C` (whole-circuit benches) unless named otherwise.
+Attempts at a missed limit are listed under "Limits still missed" at the end, three per limit.
+
+## Bias (kudtick_bias)
+
+1. **Model refused at ss.** Symptom: "Fatal: Pclm not positive" for a pfet W=0.42 L=20 at ss. Cause:
+   the kit's model bin does not hold that geometry at ss. Fix: long devices are series stacks of
+   L <= 15 um. Run: operating point at ss, scratch deck.
+2. **Slow start-up at slow.** Symptom: 1.68 us after EN and 1.38 us after a 1 us supply ramp. Cause:
+   the vbpc branch ran at I0/4 through a long diode and could not pull 0.55 pF of cascode gates down
+   from vdd; the start-up pull-up (five L=15 devices in series) was weak. Fix: vbpc branch at full
+   I0 with a 0.42/3.6 diode pair; the pull-up gated from vbn, strong at zero current and 2-130 nA
+   once running. Now 0.54 us and 1.26 us. Run: bias at slow.
+3. **bias_ok high at 26 % of I0.** Cause: a W=2 L=2 pfet meant as I0/2 carried about 0.7*I0
+   (narrow-width effect), and a W=1 L=2 device 0.49*I0 instead of I0/4. Fix: two contract units in
+   series for I0/2, W=4 L=8 for the vbnc branch. Run: bias-resistor sweep at tt, scratch deck.
+4. **bias_ok comparator stuck mid-rail at fast.** Symptom: its node at 1.0 V, supply current 57 uA
+   through the inverter. Cause: too little gain in a weakened comparator. Fix: back to series units
+   with a full-size sink. Run: operating point at ff, scratch deck.
+5. **Bench: `{vdd}` inside .control.** Symptom: "RHS 0.95*vdd invalid". Cause: parameters are not
+   substituted inside .control. Fix: read the supply level from a source node. Run: bias at tt.
+
+## Timing (kudtick_timing)
+
+6. **vr dipped 38 mV at the phi edge in the block bench.** Cause: the bench held CB in reset when phi
+   rose, which the loop never does. Fix: the bench ramps CB first, as the loop does. Run: timing
+   block bench at tt.
+7. **Source current rippled 10 % within a half-period (whole circuit).** Symptom: err_pct -1.05 % at
+   tt once the OTA was chopped, vr drooping 14 mV within each half-period. Cause: vbp moved 5 mV after
+   every phi edge from the kicks of the clock generator's starved stages, the chopped OTA tail and the
+   comparator tails, all on the shared vbp line; the ramp integrates the current over a half-period
+   while the sample compares it with I*R at one instant, so a ripple within the period does not
+   cancel. Fix: the sources' gates (vbp and vbpc) are fed through a 0.3 MOhm nfet low pass into
+   their own gate capacitance (about 0.4 us). err_pct -1.05 % -> -0.20 %. Run: osc at tt
+   (--samples 0), with a scratch copy of the deck saving vbp, vbpc and vr.
+
+## Comparator and integrator (kudtick_comp, kudtick_integ)
+
+8. **Integrator that could not integrate (plan).** The first plan held the right plate of Cs on the
+   virtual ground X for good and switched only its left plate between vr and the bank. Cause: X then
+   carries only capacitor plates and a gate, so its charge is conserved and vt follows the left plate
+   instead of integrating it: returning the left plate to vr takes back every charge a sample moved.
+   Found by analysis before simulation. Fix: the standard parasitic-insensitive integrator (right
+   plate on vcm during p1, on X during sa/sb); its offset then enters each sample, so the input pair
+   is chopped with phi (DR-7).
+9. **Comparator too slow at slow.** Symptom: t_d 7.6 ns (tail 2*I0, pair W=1.5 L=0.25, mirror
+   L=0.5); a 3*I0 tail then left 18 mV of common-mode room. Cause: the pair's |Vgs| with body effect
+   and too much capacitance on the first-stage node. Fix: pair W=3.3 L=0.15 with its bulk on the
+   tail, tail I0, minimum mirror and second stage: 5.1 ns and 119 mV of room. Run: blk_comp at slow.
+10. **Follower inside the Cint loop.** Symptom: X still 5-7 mV off at the end of an 8 ns sample.
+    Cause: with Cint from X to vt the loop needed a large compensation capacitor. Fix: Cint to the
+    OTA output o1, the follower after it. Run: blk_integ at tt.
+11. **Integrator oscillated with Cs off X.** Symptom: crossover 65 MHz at -14 deg, vt +-20 mV. Cause:
+    feedback factor near 1 and a tiny load. Fix: 0.2 pF from X to vss and 35 fF on o1: 60-72 deg.
+    Run: pm at tt.
+12. **pm bench: erratic |T|.** Cause: 1 GH / 1 GF loop elements made the AC matrix ill-conditioned.
+    Fix: Blackman's impedance method with a 10 GOhm DC path and a 1 mF null on both folding nodes
+    (nulling o1 alone also grounds Cint's far plate). Run: pm at tt.
+13. **Input pair out of room at slow.** Symptom: vcm margin -57 mV (W=6 L=1, bulk on vdd), then 73 mV
+    with 300 kOhm. Cause: body effect; vcm too high at the high-resistor corner. Fix: W=20 L=0.5 with
+    bulk on the tail, vcm from 270 kOhm: 101 mV. Run: blk_integ at slow.
+14. **OTA gain 70.4 dB at slow.** Cause: low output resistance (pair L=0.25, mirror L=1). Fix: pair
+    L=0.5, mirror L=2: 79 dB. Run: blk_integ at slow.
+15. **Unequal vt steps for +-10 mV samples.** Cause: charge returning from the right plate kicked a
+    0.2 pF vcm node. Fix: 1 pF on vcm, samples 1.5 us apart in the bench. Run: blk_integ at tt.
+
+## Clock generator (kudtick_clkgen)
+
+16. **sa and sb pulses 2x apart.** Symptom: ts 5.2 vs 12.3 ns, tr 13 vs 25 ns. Cause: one starved stage
+    per interval, whose rising and falling delays differ. Fix: each interval is a pair of stages with
+    an inverter between them. Run: blk_clkgen at tt (7.01 / 7.04 ns).
+17. **Guard 0.84 ns at fast.** Cause: last stage on parasitics only. Fix: a W=1 L=1 MIM on it: 2.15 ns.
+    Run: blk_clkgen at fast.
+18. **Bench: figures 0 with no error.** Cause: `<` inside a .control `let` is read as a redirection,
+    so the no-crossing check never ran. Fix: `lt` / `gt`, and the check exits 1. Run: blk_clkgen at tt.
+19. **Bench: "Timestep too small"** with a B-source and a sharp comparator stand-in. Fix: EN through
+    kit gates and an RC, a smooth stand-in behind an RC and kit inverters. Run: blk_clkgen at tt.
+
+## Whole circuit
+
+20. **osc: every measure found nothing.** Cause: `meas ... val=vh` with a vector name, which
+    interactive meas cannot evaluate. Fix: `$&vh` substitution (and `$&t1` for td/from/to). Run: osc
+    at tt.
+21. **Ringing on logic edges and vr.** Symptom: overshoot to 1.95 V and ringing after each edge in the
+    osc waveforms. Cause: trapezoidal integration at 1 ns steps. Fix: method=gear in [spice] for every
+    run. Run: scratch copy of the osc deck at tt, trap against gear.
+
+## Limits still missed
+
+(none recorded yet)
