@@ -1,5 +1,5 @@
 * osc: the whole Kudtick oscillator at the typical trim code; rows f_err, mismatch, function_tt, function, current
-* Prints f_mhz, err_pct against 1/(2RC) with R and C read from the oscillator's own devices, idd_ua,
+* Prints f_mhz (averaged over every whole period from 3.5 to 9 us), err_pct against 1/(2RC) with R and C read from the oscillator's own devices, idd_ua,
 * and for the record vt_v, margin_ns, va_start_mv, duty_pct, r_kohm, c_pf.
 .include circuit/kudtick.spice
 
@@ -30,11 +30,14 @@ save v(sup) v(clk) i(vsup) v(xdut.vr) @r.xdut.xtim.xr.rbody[i] v(xdut.xcore.vt) 
 tran 1n 9u
 meas tran vsupv find v(sup) at=50n
 let vh = vsupv/2
-* 32 whole periods after lock: rising CLK crossings from 3.5 us on (32 periods end by 8.7 us at slow)
+* whole periods after lock: from the first rising CLK crossing after 3.5 us to the last one before
+* 9 us (34 periods at slow, 44 at tt, 58 at fast); the count comes from the first period's length
 meas tran t1 when v(clk)=$&vh rise=1 td=3.5u
-meas tran t2 when v(clk)=$&vh rise=33 td=3.5u
+meas tran t1b when v(clk)=$&vh rise=2 td=3.5u
+meas tran t2 when v(clk)=$&vh rise=LAST
 meas tran tf when v(clk)=$&vh fall=1 from=$&t1
-let tp = (t2 - t1)/32
+let nper = floor((t2 - t1)/(t1b - t1) + 0.5)
+let tp = (t2 - t1)/nper
 let f = 1/tp
 * supply current averaged over the same whole periods
 meas tran iavg avg i(vsup) from=$&t1 to=$&t2
@@ -90,5 +93,6 @@ echo "va_start_mv = $&vam"
 echo "duty_pct = $&duty"
 echo "r_kohm = $&rk"
 echo "c_pf = $&cp"
+echo "periods = $&nper"
 .endc
 .end

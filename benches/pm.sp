@@ -47,11 +47,11 @@ Vp1 p1 0 0
 Vsa sa 0 0
 Vsb sb 0 0
 Vrun run 0 {vdd}
-* chopper phase: phi high (A ramps) except in the states that flip it
-Vphi phi 0 {vdd}
-Vphib phib 0 0
+* chopper phase: ch high except in the states that flip it
+Vphi ch 0 {vdd}
+Vphib chb 0 0
 
-Xi vdd 0 vbp vbn vbpc vbnc vr va vb sa sb p1 phi phib run vt kudtick_integ
+Xi vdd 0 vbp vbn vbpc vbnc vr va vb sa sb p1 ch chb run vt kudtick_integ
 
 * vt's loads: two comparators, their in below or above vt (Vin), outputs loaded as in the core
 Vin cin 0 0

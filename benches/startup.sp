@@ -1,6 +1,6 @@
 * startup: the whole oscillator from EN; row startup (slow corner)
 * settle_pct = 100*(f of the first whole period that starts 10 us after EN / final frequency - 1),
-* the final frequency being the mean over 32 whole periods from 14 us on.
+* the final frequency being the mean over 32 whole periods from 12.5 us on (they end by 17.7 us at slow).
 .include circuit/kudtick.spice
 
 vsup sup 0 {vdd}
@@ -23,15 +23,16 @@ cwclk clk 0 50f
 
 .control
 set num_threads=1
-save v(clk) v(en)
+save v(sup) v(clk) v(en)
 tran 1n 18.5u
-let vh = {vdd}/2
-meas tran ten when v(en)=vh rise=1
+meas tran vsupv find v(sup) at=50n
+let vh = vsupv/2
+meas tran ten when v(en)=$&vh rise=1
 let t10 = ten + 10u
-meas tran ta when v(clk)=vh rise=1 td=t10
-meas tran tb when v(clk)=vh rise=2 td=t10
-meas tran t1 when v(clk)=vh rise=1 td=14u
-meas tran t2 when v(clk)=vh rise=33 td=14u
+meas tran ta when v(clk)=$&vh rise=1 td=$&t10
+meas tran tb when v(clk)=$&vh rise=2 td=$&t10
+meas tran t1 when v(clk)=$&vh rise=1 td=12.5u
+meas tran t2 when v(clk)=$&vh rise=33 td=12.5u
 let f10 = 1/(tb - ta)
 let ffin = 32/(t2 - t1)
 let settle = 100*(f10/ffin - 1)

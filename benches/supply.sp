@@ -28,6 +28,8 @@ tran 1n 9u
 meas tran t1 when v(clk)=0.81 rise=1 td=3.5u
 meas tran t2 when v(clk)=0.81 rise=33 td=3.5u
 let flo = 32/(t2 - t1)
+* vectors stay with their plot: carry f(1.62 V) into the second run as a variable
+set flos = "$&flo"
 alterparam vs = 1.98
 reset
 save v(clk)
@@ -35,8 +37,8 @@ tran 1n 9u
 meas tran t3 when v(clk)=0.99 rise=1 td=3.5u
 meas tran t4 when v(clk)=0.99 rise=33 td=3.5u
 let fhi = 32/(t4 - t3)
-let dv = 100*(fhi/flo - 1)
-let f1 = flo/1e6
+let dv = 100*(fhi/$flos - 1)
+let f1 = $flos/1e6
 let f2 = fhi/1e6
 echo "f_162_mhz = $&f1"
 echo "f_198_mhz = $&f2"

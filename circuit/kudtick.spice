@@ -11,9 +11,9 @@ xbias vdd vss bias_en vbp vbn vbpc vbnc bias_ok kudtick_bias
 * timing: R, the two sources, their steering and the two banks
 xtim vdd vss vbp vbpc phi phib ra rb trim0 trim1 trim2 trim3 trim4 vr va vb kudtick_timing
 * core: comparators and integrator (the drawn block)
-xcore vdd vss vbp vbn vbpc vbnc vr va vb sa sb p1 phi phib run ca cb kudtick_core
+xcore vdd vss vbp vbn vbpc vbnc vr va vb sa sb p1 ch chb run ca cb kudtick_core
 * clock generator: run logic, latch, phases, clock buffer
-xclk vdd vss vbp vbn en bias_ok ca cb phi phib clk ra rb sa sb p1 run bias_en kudtick_clkgen
+xclk vdd vss vbp vbn en bias_ok ca cb phi phib clk ra rb sa sb p1 run bias_en ch chb kudtick_clkgen
 *
 * Estimated wire loads, from a floorplan of bias | timing banks | core | clkgen in a row about
 * 250 um long, at 0.08 fF/um for minimum metal2 over substrate (sky130A Magic tech file: metal2
@@ -37,6 +37,8 @@ cw_sa sa vss 12f
 cw_sb sb vss 12f
 cw_p1 p1 vss 12f
 cw_run run vss 12f
+cw_ch ch vss 12f
+cw_chb chb vss 12f
 * comparator decisions from the core to the latch: 100 um
 cw_ca ca vss 8f
 cw_cb cb vss 8f

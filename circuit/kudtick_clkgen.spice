@@ -13,6 +13,7 @@
 *   ra rb      reset of bank A / B (high = reset), also high while run=0
 *   sa sb      sample pulse for bank A / B;  p1 = NOT S, non-overlapping
 *   run        bias_ok AND (en OR (run AND phi));  bias_en = en OR run
+*   ch chb     the integrator's chopper clock: phi delayed past the sample (tap d3), and its complement
 * While run=0: phi=1, phib=0, ra=rb=1, sa=sb=0, p1=1, clk=0.
 * Budget: after each phi edge t_w 5-12 ns, t_s 5-8 ns, gap >= 0.5 ns,
 * t_r 8-12 ns, guard >= 1 ns, the sum <= 35 ns at slow; p1/S non-overlap
@@ -20,7 +21,7 @@
 * Devices: nfet_01v8, pfet_01v8, cap_mim_m3_1 only; single-finger junctions
 * ad=as=0.29*W, pd=ps=2*(W+0.29) (m copies each carry their own).
 
-.subckt kudtick_clkgen vdd vss vbp vbn en bias_ok ca cb phi phib clk ra rb sa sb p1 run bias_en
+.subckt kudtick_clkgen vdd vss vbp vbn en bias_ok ca cb phi phib clk ra rb sa sb p1 run bias_en ch chb
 
 * Run latch: runb = NOT(bias_ok AND (en OR (run AND phi))), an AOI on the
 * internal run (runi) and buffered phi (pb). Min devices: it switches once per
@@ -280,5 +281,18 @@ Xrb_op0 rb runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.243
 Xrb_op1 rb rbn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrb_on0 rb runi rb_o_0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrb_on1 rb_o_0 rbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Chopper clock for the integrator's OTA: phi delayed past the sample (tap d3, one stage D after
+* the sample ends), so each chop swap comes right after a sample and its transient has the rest
+* of the half-period to settle before the next one; the A sample still sees one chopper phase
+* and the B sample the other. Two minimum inverters each, for the chopper's eight switch gates.
+Xch_1p chn1 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xch_1n chn1 d3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_2p chb chn1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xch_2n chb chn1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_3p chn2 d3b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xch_3n chn2 d3b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_4p ch chn2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xch_4n ch chn2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends kudtick_clkgen

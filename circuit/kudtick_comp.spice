@@ -38,17 +38,20 @@ Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=1 ad=1.16 as=1.16 
 Xp1 d1 in tail tail sky130_fd_pr__pfet_01v8 W=3.3 L=0.15 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
 Xp2 n1 vt tail tail sky130_fd_pr__pfet_01v8 W=3.3 L=0.15 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
 
-* Mirror load: minimum devices (W=0.42 L=0.15). After the crossing n1 moves as
-* gm*s*t^2/(2*C_n1), so t_d ~ sqrt(C_n1/gm): with I0 in the tail, L=0.5 mirror and second
-* stage gave 8.8 ns at slow, L=0.3 gave 7.9 ns, L=0.15 gives ~5.1 ns (ran).
-Xm1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xm2 n1 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Mirror load and second stage at L=0.5 (W=0.84, and 1.68 for the second stage). The loop
+* cancels a comparator's offset, but not a large one: with minimum devices here (W=0.42
+* L=0.15, sigma(Vt) ~23 mV) a mismatch draw skewed the duty cycle to 35 % and drove vt to 0 V
+* (err_pct -20 %, run osc at tt with mismatch, seed 14); at L=0.5 the same draw gave 0.8 % and
+* a 49 % duty. After the crossing n1 moves as gm*s*t^2/(2*C_n1), so t_d ~ sqrt(C_n1/gm): L=0.5
+* gave 8.8 ns at slow in blk_comp before the tail was settled at I0 (L=0.15 gave 5.1 ns).
+Xm1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xm2 n1 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Second stage: common source, W/L twice the mirror's, against one vbp unit (I0): it
 * out-sinks the load once the pair has steered about two thirds of the tail to n1, so n2
-* falls early and hard. Minimum L keeps its gate (on n1) small.
+* falls early and hard.
 * Load: ad=as=0.29*4, pd=ps=2*(4+0.29).
-Xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xpl n2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Output inverter: minimum sizes with the pfet twice as wide, ample for the 8 fF load;

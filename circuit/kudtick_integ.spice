@@ -16,15 +16,16 @@
 * and with rp held on X for good, returning lp to vr would take back every charge a sample
 * moved (vt would then follow lp, not integrate it).
 * Offset: the charge moved in a sample is Cs*(v_bank' - vr) - Cs*(V_X - vcm), so each
-* sample carries the OTA's input offset V_X - vcm. The input pair is therefore chopped with
-* phi (DR-7): its gates swap between vcm and X, and its drains swap between the folding
-* nodes, at every phi edge, so the pair's offset enters the A sample (taken while phi=0) and
-* the B sample (phi=1) with opposite signs. The loop zeroes the sum of the two samples in a
-* period, so the offset leaves the period and only skews the duty cycle. The folding sinks'
-* and mirror's own offsets are not chopped; they enter through their gm over the pair's
-* (small: the sinks run at L=2 in moderate inversion beside a weak-inversion pair).
-* integ_dc prints the unchopped lock error as lock_err_mv (phi held).
-*
+* sample carries the OTA's input offset V_X - vcm. The OTA is therefore chopped (DR-7): the
+* input pair's gates swap between vcm and X, and the folding nodes (pair drains and sinks
+* together) swap between the two cascode columns, so the offsets of the pair and of the
+* folding sinks enter the A sample and the B sample with opposite signs. The loop zeroes the
+* sum of the two samples in a period, so they leave the period and only skew the duty cycle.
+* Only the cascodes and the PMOS mirror stay unchopped; the mirror is made large for that.
+* The chopper clock ch is phi delayed past the sample (from the clock generator), so each
+* swap comes just after a sample and settles before the next: swapping at the phi edge itself
+* left the swap's transient in the sample and moved err_pct by -0.8 % (run osc at tt).
+* integ_dc holds the chopper in one phase and prints that phase's lock error as lock_err_mv.
 * OTA: folded cascode, PMOS input pair (vcm on one gate, X on the other) with its bulk on
 * the tail, NMOS folding sinks and cascodes, PMOS low-voltage cascode mirror on top; o1 is
 * its output and Cint's other plate. The OTA cannot bring o1 below ~0.5 V with gain, so an
@@ -44,7 +45,7 @@
 *   vr    timing-resistor voltage, 0.25-0.45 V, source resistance ~21 kOhm
 *   va, vb  bank voltages (3 pF banks), sampled t_w after each phi edge
 *   sa, sb  sample pulses (logic, active high), p1 (logic, high outside the sample pulses)
-*   phi, phib  the latch's phase and its complement (logic): the chopper's clock
+*   ch, chb  the chopper's clock and its complement (logic): phi delayed past the sample
 *   run   logic, low = preset
 *   vt    threshold to both comparators' vt gates, 0.15-0.45 V at lock over corners
 *
@@ -52,7 +53,7 @@
 * every switch state with two comparator gates on vt.
 * Current: tail 3*I0 + the two cascode branches 0.5*I0 each + follower I0 + vcm I0 = 6*I0.
 
-.subckt kudtick_integ vdd vss vbp vbn vbpc vbnc vr va vb sa sb p1 phi phib run vt
+.subckt kudtick_integ vdd vss vbp vbn vbpc vbnc vr va vb sa sb p1 ch chb run vt
 
 * ---- complements for the transmission gates: minimum inverters, they drive only a few
 * switch gates (< 5 fF). Single finger: ad=as=0.29*W, pd=ps=2*(W+0.29).
@@ -102,10 +103,10 @@ XCi x o1 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 m=1
 * X is a virtual
 * ground, so this capacitor moves no signal charge.
 XCx x vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
-* ---- compensation: 4 x 4 um MIM (~35 fF) from o1 to vss, with Cint in series with X's
-* side, sets the crossover at ~8-15 MHz, below the folding and mirror poles (pm.sp
-* prints the margin in every state).
-XCc o1 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=1
+* ---- compensation: 10 x 10 um MIM (~0.2 pF) from o1 to vss, with Cint in series with X's
+* side, holds the crossover at ~6-9 MHz, below the mirror pole at da: with 35 fF the margin
+* was 51 deg at fast, with 0.1 pF 54.9 deg, with 0.2 pF 59.8 deg (pm at fast, ran).
+XCc o1 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
 * ---- preset: W=0.5 TG from X to vt while run is low (Ron ~2 kOhm, small beside the
 * follower's 1/gm); ad=as=0.145, pd=ps=1.58.
 Xpsn x runb vt vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -131,38 +132,46 @@ Xtl tl vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=3 ad=1.16 as=1.16 pd=8
 * the duty-cycle skew and vt's step at each chop small), bulk on the tail to drop the body effect. W=6 L=1 with bulk on vdd left the tail
 * 0.19 V at ss/-20 C/1.62 V (vcm = 0.25 V there); this keeps vcm_margin_mv > 100 there.
 * Deep weak inversion: gm/I near its maximum. ad=as=0.29*20=5.8, pd=ps=2*(20+0.29)=40.58.
-Xpa pda gpa tl tl sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xpb pdb gpb tl tl sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* ---- chopper, gate side: phi=1 puts vcm on Xpa and X on Xpb, phi=0 the other way round.
+Xpa fa gpa tl tl sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpb fb gpb tl tl sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ---- chopper, gate side: ch=1 puts vcm on Xpa and X on Xpb, ch=0 the other way round.
 * nfets alone: both sides sit at 0.25-0.3 V, where a pfet would not conduct. W=1: ~1.5 kOhm
-* into the ~60 fF pair gate settles in 0.1 ns, far inside t_w; the gate and X are within the
-* offset of each other when they meet, so little charge moves at the swap.
-Xg1 gpa phi vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xg2 gpa phib x vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xg3 gpb phi x vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xg4 gpb phib vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- chopper, drain side: the device whose gate is on X always feeds fb (the output side),
-* so the signal keeps its sign and only the pair's offset flips. nfets W=2 at the folding
-* nodes (~0.2 V): ~0.5 kOhm in series with a current-driven node, a few mV at 1.5 uA.
-Xd1 pda phi fa vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2 pda phib fb vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd3 pdb phi fb vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd4 pdb phib fa vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* into the ~60 fF pair gate settles in 0.1 ns; the gate and X are within the offset of each
+* other when they meet, so little charge moves at the swap.
+Xg1 gpa ch vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xg2 gpa chb x vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xg3 gpb ch x vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xg4 gpb chb vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- chopper, folding side: the folding node whose pair device has X on its gate always
+* feeds the output column (csb -> o1), so the signal keeps its sign while the offsets of the
+* pair and of the sinks flip. Chopping only the pair drains (sinks unchopped) left a 3-sigma
+* err_pct of about 6 % over 16 mismatch samples (run osc at tt with mismatch); with the sinks
+* inside the chopper the samples tried fell within 0.7 %. nfets W=2 at the folding nodes
+* (~0.2 V): ~0.5 kOhm in series with the cascodes' sources, a few mV at 2 uA.
+Xd1 fa ch csa vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd2 fa chb csb vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd3 fb ch csb vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd4 fb chb csa vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- folding sinks: 2*I0 each (1.5*I0 from the pair + 0.5*I0 for the cascode branch),
 * two vbn units; W=2 L=2 as the contract's unit. ad=as=0.58, pd=ps=4.58 per unit.
 Xsa fa vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsb fb vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- NMOS cascodes: the contract's W=2 L=1 on vbnc; they carry 0.5*I0 (a quarter of the
 * sink current), so their sources sit higher and give the sinks more |Vds|, not less.
-Xca da vbnc fa vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcb o1 vbnc fb vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- PMOS mirror: W=2 L=2 with gates on da (low-voltage cascode mirror) at 0.5*I0; L=2
-* for output resistance (with L=1 and an L=0.25 pair the gain was 70.4 dB at slow, ran),
-* W=2 to keep da's gate load, and so the mirror pole, well above the crossover. Cascodes W=4 L=1 on vbpc as the contract gives;
-* at half their unit's current they leave the mirror more than its 0.2 V.
-* Mirror ad=as=0.58, pd=ps=4.58; cascodes ad=as=1.16, pd=ps=8.58.
-Xta ta da vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xtb tb da vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xca da vbnc csa vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcb o1 vbnc csb vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- PMOS mirror: W=4 L=4 with gates on da (low-voltage cascode mirror) at 0.5*I0. It is
+* the one part of the OTA left outside the chopper, so its area (16 um^2, sigma(Vt) ~1.5 mV,
+* about 0.7 mV at the input through its gm against the pair's) keeps its offset small; L=4
+* also gives output resistance (with L=1 and an L=0.25 pair the gain was 70.4 dB at slow, ran).
+* Chopping it as well (its devices swapping columns) moved err_pct by +0.8 % at tt (ran): the
+* swap's transient at da had not settled by the next sample. Its pole at da (about 180 fF
+* against 15 uS, near 13 MHz) is why Cc below is large.
+* Cascodes W=4 L=1 on vbpc as the contract gives; at half their unit's current they leave the
+* mirror more than its 0.2 V.
+* Mirror and cascodes ad=as=1.16, pd=ps=8.58.
+Xta ta da vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtb tb da vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xqa da vbpc ta vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xqb o1 vbpc tb vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- source follower o1 -> vt: W=4 L=0.5 at I0 in weak inversion for the smallest

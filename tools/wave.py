@@ -24,8 +24,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out", required=True)
-    ap.add_argument("--t0", type=float, default=2.0e-6)
-    ap.add_argument("--t1", type=float, default=2.5e-6)
+    ap.add_argument("--t0", type=float, default=5.0e-6)
+    ap.add_argument("--t1", type=float, default=5.5e-6)
     a = ap.parse_args(argv)
     src = f"build/signoff/kudtick.sim.osc/spec/osc/{a.corner}/run.sp"
     if not os.path.isfile(src):

@@ -34,7 +34,10 @@ Xeni enn 0 0 vdb vdb enx sky130_fd_sc_hd__inv_1
 Ren enx en 100
 
 * the block, outputs loaded by ~5 fF each (estimate: two min switch gates ~2 fF plus ~3 fF of wire)
-Xcg vdd 0 vbp vbn en bias_ok ca cb phi phib clk ra rb sa sb p1 run bias_en kudtick_clkgen
+Xcg vdd 0 vbp vbn en bias_ok ca cb phi phib clk ra rb sa sb p1 run bias_en ch chb kudtick_clkgen
+* the chopper clock drives the integrator's eight chopper gates and 150 um of wire
+Cch ch 0 20f
+Cchb chb 0 20f
 Cphi phi 0 5f
 Cphib phib 0 5f
 Csa sa 0 5f

@@ -49,8 +49,8 @@ Ckb vb 0 2.9p
 * sample, and the drift measured before sample A (leakage on X) is taken out of each step.
 * Vrdc adds to run for part 2.
 * chopper held in one phase here (phi high), so lock_err_mv shows the unchopped offset path
-Vphi phi 0 {vdd}
-Vphib phib 0 0
+Vphi ch 0 {vdd}
+Vphib chb 0 0
 Vrun rs 0 PWL(0 0 100n 0 100.1n {vdd})
 Vrdc rs2 rs 0
 Rrun rs2 run 100
@@ -61,7 +61,7 @@ Rsa ss sa 100
 Vsb sbs 0 PWL(0 0 2501n 0 2501.1n {vdd} 2509n {vdd} 2509.1n 0)
 Rsb sbs sb 100
 
-Xi vdi 0 vbp vbn vbpc vbnc vr va vb sa sb p1 phi phib run vt kudtick_integ
+Xi vdi 0 vbp vbn vbpc vbnc vr va vb sa sb p1 ch chb run vt kudtick_integ
 
 * vt's loads: two comparators' vt gates (their in at 0, below vt)
 Xc1 vdd 0 vbp 0 vt oa kudtick_comp

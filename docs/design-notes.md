@@ -89,6 +89,47 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     osc waveforms. Cause: trapezoidal integration at 1 ns steps. Fix: method=gear in [spice] for every
     run. Run: scratch copy of the osc deck at tt, trap against gear.
 
+22. **vbpt took 4 us to come down at fast.** Symptom: no clock edge by 4 us at fast; vr at 0 for
+    2 us after enable. Cause: the first gate filter used two nfets with their gates on vdd as the
+    resistor; passing 0.9-1.9 V they had almost no overdrive at ff/85 C, so the filter's time
+    constant grew to microseconds while vbpt was above vbp. Fix: 300 kOhm of res_high_po. The
+    nfet version had also read +1.3 % at tt (the sources were still settling in the measurement
+    window); with the resistor err_pct is -0.13 % (tt), -0.21 % (slow), -0.34 % (fast). Run: osc
+    at the three corners from a scratch copy of the deck with reltol=1e-4.
+23. **err_pct moved with the time step.** Symptom: at tt, -0.20 % (trap, 1 ns), +1.55 % (gear,
+    1 ns), +1.71 % (trap, 0.2 ns), +1.35 % (gear, 0.2 ns), +1.30 % and +1.32 % (trap and gear at
+    reltol=1e-4, 1 ns), all with the nfet filter of note 22. Cause: the default reltol=1e-3 does
+    not hold the charge that a sample moves to the accuracy the loop needs. Fix: gear at
+    reltol=1e-4 for every run ([spice] options), where trap and gear agree within 0.03 %. Run:
+    scratch copies of the osc deck at tt.
+24. **supply: no figure.** Cause: a vector made in the first transient's plot is not visible after
+    `reset` and the second transient. Fix: carry f(1.62 V) as a variable. Run: supply at tt.
+25. **step: noise floor 0.9 % against E1 2.2 %.** Cause: the 2 us before the first step (at 4 us)
+    held the bias's settling, not scatter: vbp settles its last 0.1 % only by about 5 us (a slow
+    tail of the beta multiplier; vt still moves 6 mV from 4 to 7 us), and the frequency followed
+    it by 0.5 %. Fix: steps at 8 us and 12 us, 4 us apart, so that the noise window and the final
+    window lie in settled stretches. The slow tail itself is still there (see Limits). Run: step
+    at tt.
+26. **Mismatch: 3-sigma err_pct about 6 %.** Symptom: osc at tt over 16 mismatch samples gave
+    -3.7 % to +3.4 % (run `signoff sim signoff/kudtick.toml osc --corner tt`, stopped after 16 of
+    30 samples). Cause: only the OTA's input pair was chopped; the folding sinks (W=2 L=2 at 2 uA)
+    and the mirror (W=2 L=2) kept their offsets, a few mV at the input, which each sample carries.
+    Fix, in three steps (scratch copies of the sample decks, seeds 3, 8, 12, 14, 15):
+    (a) chopper moved to the folding nodes, so the sinks are chopped too, and the mirror made
+    W=4 L=4: the samples fell to -0.8 .. -1.2 %, but the nominal moved to -0.91 % and seed 14
+    drove vt to 0 V (-19.7 %); (b) the chopper clocked by phi delayed past the sample (new clock
+    generator outputs ch, chb): nominal +0.17 %, but seed 14 still at -19.7 % and seed 8 +1.5 %
+    with a 66 % duty cycle; (c) the comparator's mirror and second stage at L=0.5 instead of
+    minimum devices, whose mismatch skewed the duty cycle far enough to rail the loop: nominal
+    +0.12 %, seeds 3, 8, 14 at +0.52, +0.40, +0.80 % with duty cycles of 49-53 %.
+27. **Phase margin 51 deg at fast after the mirror grew.** Cause: the W=4 L=4 mirror of note 26
+    put the pole at da (about 180 fF against 15 uS) near 13 MHz, beside the 8-10 MHz crossover.
+    Tried: mirror back to W=2 L=2 with its devices chopped too (swapping columns with ch): margin
+    56.2 deg, mismatch samples within 0.3 % of each other, but the nominal moved to +0.95 % (+0.80 %
+    with minimum chopper switches): the swap's transient at da was not settled by the next sample.
+    Fix: the W=4 L=4 mirror unchopped, and the compensation capacitor on o1 from 35 fF to 0.2 pF:
+    59.8 deg at fast (0.1 pF gave 54.9 deg). Runs: pm deck at fast and osc at tt, scratch copies.
+
 ## Limits still missed
 
 (none recorded yet)
