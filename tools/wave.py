@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Plot of the oscillator at one corner: the two ramps, vr, vt and CLK over a few periods.
 
-It takes the osc deck as signoff assembled it for `make sim` (build/signoff/kudtick.sim.osc/...,
-models and cells included), swaps its .control block for a short transient that writes the
+It takes the osc deck as signoff assembled it (by default for `make sim`,
+build/signoff/kudtick.sim.osc/...; --runs names another run's folder), models and cells included, swaps its .control block for a short transient that writes the
 waveforms, runs ngspice on one thread, and draws a small PNG. It computes no figure.
 """
 import argparse
@@ -26,8 +26,10 @@ def main(argv=None):
     ap.add_argument("--out", required=True)
     ap.add_argument("--t0", type=float, default=5.0e-6)
     ap.add_argument("--t1", type=float, default=5.5e-6)
+    ap.add_argument("--runs", default="build/signoff/kudtick.sim.osc/spec/osc",
+                    help="folder of signoff's osc runs (one sub-folder a corner)")
     a = ap.parse_args(argv)
-    src = f"build/signoff/kudtick.sim.osc/spec/osc/{a.corner}/run.sp"
+    src = f"{a.runs}/{a.corner}/run.sp"
     if not os.path.isfile(src):
         print(f"wave.py: {src} not found: run signoff sim signoff/kudtick.toml osc first",
               file=sys.stderr)
@@ -68,7 +70,7 @@ def main(argv=None):
     ax2.plot(t[keep] * 1e6, d[keep, 9], "k", lw=1)
     ax2.set_ylabel("CLK, V")
     ax2.set_xlabel("time, us")
-    fig.suptitle(f"Kudtick at {a.corner}, schematic (make sim)", fontsize=9)
+    fig.suptitle(f"Kudtick at {a.corner}, schematic (tools/wave.py)", fontsize=9)
     fig.tight_layout()
     fig.savefig(a.out, dpi=80)
     print(f"wrote {a.out}")

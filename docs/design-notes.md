@@ -132,4 +132,22 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
 
 ## Limits still missed
 
-(none recorded yet)
+### ringing (step.ring_pct <= 10 %)
+
+- Attempt 1 (this first cut, make test on 2026-12-23): 30.6 % and 20.3 % at tt (down and up
+  steps), 19.2 % and 19.8 % at slow; fast in signoff/pending. What the per-period frequency shows
+  at slow: the period that holds the 10 ns supply edge is 3.7 % short (the edge lands inside a
+  ramp), the next ones undershoot the final value by 0.7 % and recover over about 3 us. The slow
+  recovery is the bias current re-settling (the same tail as note 25), seen through a frequency
+  that moves about 0.3 % for 1 % of source current. Next: take the sources' gate filter off the
+  beta multiplier's own diode (its 1.4 pF loads the bias loop), and find the fixed charges that
+  make the frequency depend on the current (the ramp-node and sampling switches' charge against
+  C*vr).
+
+### Block budgets (signoff/blocks.toml)
+
+- comp_delay: 11.4 ns at slow against 8 ns, after the L=0.5 change of note 26 (attempt 1).
+- sample_delay and timing_rule: the clock generator's starved stages run 1.6-1.7 times slower at
+  slow than at tt (t_w 16.0 ns, sum 54.6 ns) (attempt 1, as handed over; the suspected cause is
+  the L=0.5 restoring inverters, not yet changed).
+- clkgen_current: 5.4 uA at tt against 3 uA (attempt 1).
