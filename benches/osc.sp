@@ -31,7 +31,8 @@ tran 1n 9u
 meas tran vsupv find v(sup) at=50n
 let vh = vsupv/2
 * whole periods after lock: from the first rising CLK crossing after 3.5 us to the last one before
-* 9 us (34 periods at slow, 44 at tt, 58 at fast); the count comes from the first period's length
+* 9 us (33 periods at slow, 43 at tt, 56 at fast in make test); the count comes from the first
+* period's length
 meas tran t1 when v(clk)=$&vh rise=1 td=3.5u
 meas tran t1b when v(clk)=$&vh rise=2 td=3.5u
 meas tran t2 when v(clk)=$&vh rise=LAST
