@@ -135,7 +135,10 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
 ### ringing (step.ring_pct <= 10 %)
 
 - Attempt 1 (this first cut, make test on 2026-12-23): 30.6 % and 20.3 % at tt (down and up
-  steps), 19.2 % and 19.8 % at slow; fast in signoff/pending. What the per-period frequency shows
+  steps), 19.2 % and 19.8 % at slow; at fast the first step reads 26.8 % (ring.py's function
+  applied by hand to that run's CLK file) and the second is refused: its pre-step window holds a
+  real period-to-period scatter of about 50 ppm (3 sigma 0.016 %) against an E1 of 1.19 %, so the
+  step bench needs tighter tolerances at fast (reltol 1e-5) to give a figure there. What the per-period frequency shows
   at slow: the period that holds the 10 ns supply edge is 3.7 % short (the edge lands inside a
   ramp), the next ones undershoot the final value by 0.7 % and recover over about 3 us. The slow
   recovery is the bias current re-settling (the same tail as note 25), seen through a frequency
