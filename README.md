@@ -18,18 +18,19 @@ nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, one block a file under `circ
                  va        vb        vr                                            │
      [kudtick_core]  compA: va > vt     compB: vb > vt                             │
       (to be drawn)  integrator: Cs samples va or vb against vr -> X,              │
-                     Cint X -> o1, follower o1 -> vt; input pair chopped by phi    │
+                     Cint X -> o1, follower o1 -> vt; OTA chopped by ch        │
                  ca        cb                                                      │
      [kudtick_clkgen] run = bias_ok and (EN or (run and phi)) <───────────────────┘
                       NAND latch (ca taken while phi, cb while phib, both only when armed)
-                      phi -> starved delay line -> sa/sb, p1, ra/rb ; clk = phi and run -> CLK
+                      phi -> starved delay line -> sa/sb, p1, ra/rb, ch (phi delayed past the
+                      sample, the OTA's chopper clock); clk = phi and run -> CLK
 
 ## Results
 
 Whole circuit on transistors, schematic with estimated wire loads (no block is drawn yet), at the
 specification's corners: tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, R and C high), fast (ff,
 1.98 V, 85 C, R and C low). Every figure below comes from `signoff run signoff/kudtick.toml`
-(figures named BENCH.NAME), by `make test` on this machine on 2026-12-23 (the commit that carries this table); none is from a model or an extracted layout.
+(figures named BENCH.NAME), by `make test` on this machine on 2026-12-23 at commit 5222808 (later commits change docs, pending and comments only); none is from a model or an extracted layout.
 
 | Row (figure) | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|

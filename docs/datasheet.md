@@ -24,7 +24,7 @@ flip-flop and 50 fF. ngspice 45, gear integration, reltol=1e-4, one thread.
 
 ## Rows
 
-All figures **schematic**, from `make test` (signoff run on signoff/kudtick.toml) on 2026-12-23.
+All figures **schematic**, from `make test` (signoff run on signoff/kudtick.toml) on 2026-12-23 at commit 5222808.
 Figures in brackets are printed at corners where the row does not apply.
 
 | Row (figure) | Limit | tt | slow | fast | Met |
