@@ -18,7 +18,7 @@ nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, one block a file under `circ
                  va        vb        vr                                            │
      [kudtick_core]  compA: va > vt     compB: vb > vt                             │
       (to be drawn)  integrator: Cs samples va or vb against vr -> X,              │
-                     Cint X -> o1, follower o1 -> vt; OTA chopped by ch        │
+                     Cint X -> o1, follower o1 -> vt; OTA chopped by ch            │
                  ca        cb                                                      │
      [kudtick_clkgen] run = bias_ok and (EN or (run and phi)) <───────────────────┘
                       NAND latch (ca taken while phi, cb while phib, both only when armed)
