@@ -8,11 +8,11 @@ All figures are schematic (no block is drawn yet). "blocks" means `signoff sim s
 | Finding | Test or run | Last figure, and the run that made it | State |
 |---|---|---|---|
 | DR-1 headroom at 1.62 V | blocks: blk_bias vr_est_v, blk_comp cm_room_mv, blk_integ vcm_margin_mv (rows vr_window, comp_room, integ_room); osc prints vt_v | vr 0.330 / 0.277 / 0.396 V; comparator room 484 / 135 / 867 mV; OTA room 366 / 101 / 651 mV at tt / slow / fast (make test); at ff/85 C/1.62 V the block helpers' runs of earlier versions gave vr 0.385 V, comparator room 501 mV, OTA room 293 mV | met at the three corners; the crossing was run on earlier versions of the comparator and integrator only; the other crossings not run |
-| DR-2 stray charge | osc prints va_start_mv and err_pct at every corner; blk_timing va_start_mv (row reset_residue) | va_start_mv 0.030 (tt), 0.005 (slow), 0.073 mV (fast) in osc; err_pct -0.14 / +0.12 / -0.21 % (make test); blk_timing va_start_mv 0.028 / 0.008 / 0.073 mV | the planted fault "P1 bottom-plate switch opened last" is not built; an ordering of the Cs switches (right plate opens first) was simulated at tt and moved err_pct by -0.11 %, not adopted (design notes) |
+| DR-2 stray charge | osc prints va_start_mv and err_pct at every corner; blk_timing va_start_mv (row reset_residue) | va_start_mv 0.030 (tt), 0.005 (slow), 0.073 mV (fast) in osc; err_pct -0.14 / +0.12 / -0.21 % (make test); blk_timing va_start_mv 0.030 / 0.008 / 0.067 mV (make test) | the planted fault "P1 bottom-plate switch opened last" is not built; an ordering of the Cs switches (right plate opens first) was simulated at tt and moved err_pct by -0.11 %, not adopted (design notes) |
 | DR-3 threshold range and integrator gain | osc prints vt_v; blk_integ gain_db at vt 0.15 / 0.30 / 0.45 V (row integ_gain) | gain 77.8-79.9 dB (tt), 79.1-80.3 (slow), 75.8-78.6 (fast) (make test); vt_v at lock 0.269 / 0.224 / 0.323 V (make test) | met at the three corners |
 | DR-4 sequencing at the shortest half-period | osc prints margin_ns (both banks); blk_clkgen rows sample_delay, timing_rule, nonoverlap; the latch takes a request only when armed | margin_ns 29.4 and 33.9 (tt), 22.8 and 29.1 (slow), 22.6 and 26.4 (fast), banks A and B (make test); the clock generator misses its own t_w and timing-rule budgets at slow (pending) | the crossing ss/-20 C/1.62 V with low R and C and the mismatch run of margin_ns are not run; the count of periods with both latch outputs high is not built |
 | DR-5 dead-lock and release | the whole-circuit recovery deck | not built yet (pending review-recovery); the clock generator arms the latch only after the finished bank's reset, so the sample and reset always happen | not built yet |
-| DR-6 ramp-node parasitic | ramp-node capacitance deck; blk_timing err_pct (t_cross against R*C on the block) | the deck is not built yet (pending review-rampcap); the block's own ramp is +0.39 % (tt), +0.25 % (slow), +0.40 % (fast) longer than R*C (blocks) | not built yet |
+| DR-6 ramp-node parasitic | ramp-node capacitance deck; blk_timing err_pct (t_cross against R*C on the block) | the deck is not built yet (pending review-rampcap); the block's own ramp is +0.39 % (tt), +0.25 % (slow), +0.42 % (fast) longer than R*C (make test) | not built yet |
 | DR-7 mismatch of the timing current and OTA offset | osc with 30 samples (row mismatch); forced-mismatch deck | 30 seeds at tt: mean -0.23 %, sigma 0.40 %, mean - 3 sigma -1.42 %, mean + 3 sigma +0.95 %, worst sample -1.09 % (make test); duty_pct 49.7 % at nominal; the forced 2 % / 10 mV deck is not built yet (pending review-forced-mismatch) | sources equal and swapped every half-period; the OTA's input pair chopped with phi |
 | DR-8 steering break and compliance | blk_timing drain_peak_v (row drain_compliance) | drain peak 0.398 / 0.403 / 0.411 V, margin to vdd - 0.5 V 0.90 / 0.72 / 1.07 V (make test) | osc and supply do not print the drain peak yet; the planted fault (extra buffer on the reset) is not built |
 | DR-9 phase margin in every state | pm bench, twelve states (p1, sa, sb, open, comparator in below and above vt, vt at 0.15 and 0.45 V, both chopper phases) | 61.7-65.6 deg (tt), 63.0-67.2 (slow), 59.7-63.6 (fast) (make test) | met |
