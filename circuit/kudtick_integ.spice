@@ -104,7 +104,7 @@ XCi x o1 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 m=1
 * ground, so this capacitor moves no signal charge.
 XCx x vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
 * ---- compensation: 10 x 10 um MIM (~0.2 pF) from o1 to vss, with Cint in series with X's
-* side, holds the crossover at ~6-9 MHz, below the mirror pole at da: with 35 fF the margin
+* side, holds the crossover at 4-6.6 MHz (pm, make test), below the mirror pole at da: with 35 fF the margin
 * was 51 deg at fast, with 0.1 pF 54.9 deg, with 0.2 pF 59.8 deg (pm at fast, ran).
 XCc o1 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
 * ---- preset: W=0.5 TG from X to vt while run is low (Ron ~2 kOhm, small beside the
@@ -126,7 +126,8 @@ XRc2 rcm vss vss sky130_fd_pr__res_high_po W=0.69 L=286.5
 XCcm vcm vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 
 * ---- OTA tail: 3*I0 from three vbp units, 1.5*I0 a side: gm ~ 1.5 uA/(n*Ut) ~ 40 uS sets
-* the crossover gm*beta/C_load ~ 9-12 MHz, so X settles in a few ns of an 8 ns sample.
+* the crossover gm*beta/C_load: 4-6.6 MHz with the 0.2 pF on o1 (pm, make test), so X settles
+* within the half-period that follows each chopper swap.
 Xtl tl vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- input pair: W=20 L=0.5 (10 um^2 a side: the offset is chopped, but a small one keeps
 * the duty-cycle skew and vt's step at each chop small), bulk on the tail to drop the body effect. W=6 L=1 with bulk on vdd left the tail
