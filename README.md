@@ -86,8 +86,11 @@ of .ci/run: signoff on signoff/blocks.toml took 207 s for its spec check (15 blo
 corners); signoff on signoff/kudtick.toml about 60 minutes wall, of which the osc bench (3
 corners and 30 mismatch samples, about 4 minutes a run alone, 8 when eight run together) took
 about 35 minutes, supply (two 9 us runs a corner) about 10, step (26 us a corner) about 20, and
-the planted fault three more osc runs. That is above the 200 core-minutes of benches the
-architecture aims at; the step bench's long settling windows are the largest single item.
+the planted fault three more osc runs. The last clean-clone run of .ci/run (empty HOME, same
+machine, 2026-12-23) took 3436 s wall: blocks 172 s for its spec check, kudtick 2997 s for its
+spec check and 265 s for the fault. make test used 355 core-minutes, above the 200 core-minutes
+of benches the architecture aims at; the step bench's long settling windows and the 33 osc runs
+are the largest items.
 
 ## Layout of the repository
 

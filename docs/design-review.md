@@ -18,7 +18,7 @@ All figures are schematic (no block is drawn yet). "blocks" means `signoff sim s
 | DR-9 phase margin in every state | pm bench, twelve states (p1, sa, sb, open, comparator in below and above vt, vt at 0.15 and 0.45 V, both chopper phases) | 61.7-65.6 deg (tt), 63.0-67.2 (slow), 59.7-63.6 (fast) (make test) | met |
 | DR-10 reference R and C | osc reads R as the timing resistor's voltage over its own body current, and C from the banks' own capacitors and the off trim switches' junctions; prints r_kohm, c_pf | r_kohm 21.40 / 23.66 / 19.00, c_pf 2.919 / 3.376 / 2.503 at tt / slow / fast (make test) | the off switches' gate overlap (under 1 fF each) is not counted, said in the bench |
 | DR-11 trim rows and unit size | benches/blocks/bank_codes.sp (plain ngspice); trim rows | C(0)/C(12) = 0.786, C(1)/C(12) = 0.803, C(31)/C(12) = 1.339 at tt, slow and fast (plain ngspice run of bank_codes.sp) | not a signoff bench yet; the trim rows need the model (pending) |
-| DR-12 CI time | README, section Time | about 60 minutes for signoff/kudtick.toml on 8 cores (make test, 2026-12-23); bench by bench in the README | recorded |
+| DR-12 CI time | README, section Time | .ci/run on a clean clone 3436 s wall on 8 cores; make test 64 minutes, 355 core-minutes (2026-12-23); bench by bench in the README | recorded |
 | DR-13 ringing figure | tools/ring.py with tests/test_ring.py; step bench | ring_pct 30.6 and 20.3 % (tt), 19.2 and 19.8 % (slow), no figure at fast (floor over 1 % of E1 before the second step) (make test); the measurement's own tests pass (14 tests) | the row is missed and pending |
 | DR-14 bias start-up figure | bias bench: 1 us ramp from 95 % of vdd and EN edge, clipped at 0; also a 1 ms ramp with EN tied to vdd and a dip to 1.0 V (S-2) | 0.35 / 0.29 us (tt), 1.25 / 0.54 us (slow), 0.10 / 0.17 us (fast); 1 ms ramp and dip 0 at every corner (make test) | met |
 | DR-15 self-test logic hang and wrap | Icarus cases | not built yet (pending kudtick:spec:logic_bench) | not built yet |
