@@ -9,9 +9,9 @@
 * bias: on while bias_en (en, or the last clock half-period finishing)
 xbias vdd vss bias_en vbp vbn vbpc vbnc bias_ok kudtick_bias
 * timing: R, the two sources, their steering and the two banks
-xtim vdd vss vbp vbpc phi phib ra rb trim0 trim1 trim2 trim3 trim4 vr va vb kudtick_timing
+xtim vdd vss vbp vbpc phi phib ra rb trim0 trim1 trim2 trim3 trim4 vr vcm va vb kudtick_timing
 * core: comparators and integrator (the drawn block)
-xcore vdd vss vbp vbn vbpc vbnc vr va vb sa sb p1 ch chb run ca cb kudtick_core
+xcore vdd vss vbp vbn vbpc vbnc vr vcm va vb sa sb p1 ch chb run ca cb kudtick_core
 * clock generator: run logic, latch, phases, clock buffer
 xclk vdd vss vbp vbn en bias_ok ca cb phi phib clk ra rb sa sb p1 run bias_en ch chb kudtick_clkgen
 *
@@ -23,6 +23,8 @@ cw_va va vss 4f
 cw_vb vb vss 4f
 * vr: timing resistor to the integrator's p1 switch, 100 um
 cw_vr vr vss 8f
+* vcm: the resistor's tap to the integrator, beside vr: 100 um
+cw_vcm vcm vss 8f
 * bias gates run the length of the row: 250 um each
 cw_vbp vbp vss 20f
 cw_vbn vbn vss 20f

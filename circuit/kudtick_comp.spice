@@ -7,6 +7,8 @@
 * Ports (in order):
 *   vdd  1.62-1.98 V supply
 *   vss  ground
+*   run  logic, low while the loop is held (power-down and preset): n1 parked at vss and n2
+*        at vdd, so out is low and no node floats while the bias is off
 *   vbp  bias gate from kudtick_bias: a pfet_01v8 W=4 L=2 with source on vdd carries I0
 *        (1 uA at tt, 0.85 uA at -20 C, 1.2 uA at 85 C, +-20 % process); at vdd while the
 *        bias is off, so the block then draws nothing
@@ -20,7 +22,7 @@
 * Current: I0 while in < vt (tail), I0 while in > vt (second stage; the tail then has no
 * path), both only while crossing; the inverter draws only while it switches.
 
-.subckt kudtick_comp vdd vss vbp in vt out
+.subckt kudtick_comp vdd vss vbp run in vt out
 
 * Tail: one vbp unit (W=4 L=2, the contract's unit), I0. The tail current sets the pair's
 * |Vgs| and so the common-mode room at vt = 0.45 V; at ss, -20 C, 1.62 V (ran) 2*I0 left
@@ -53,6 +55,16 @@ Xm2 n1 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 
 * Load: ad=as=0.29*4, pd=ps=2*(4+0.29).
 Xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xpl n2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Park while run is low. With the bias off the tail, the mirror and the pull-up Xpl carry no
+* current, so n1 and n2 would float and the output inverter could sit mid-rail. n1 goes to vss
+* (Xn2 off, no crowbar against the n2 park) and n2 to vdd (out low, as the latch expects while
+* run is low). Minimum switches: they hold DC nodes; the n1 park sinks at most the tail's I0
+* while the bias is up and run still low. runb from a minimum inverter inside the block.
+Xrbn runb run vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrbp runb run vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xk1 n1 runb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xk2 n2 run vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Output inverter: minimum sizes with the pfet twice as wide, ample for the 8 fF load;
 * it also restores a sharp logic edge from the slow current-source pull-up on n2.

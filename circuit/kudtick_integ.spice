@@ -32,9 +32,9 @@
 * NMOS source follower o1 -> vt shifts it down by ~0.6 V; it sits after the integrator, whose
 * feedback is X-Cint-o1 alone, so the comparators on vt do not load that loop. Its static
 * shift is absorbed by the frequency loop; its gain enters k.
-* vcm = I0 * 270 kOhm (~0.27 V at tt), made by one vbp unit into a res_high_po.
+* vcm = 0.8*vr, a tap of the timing resistor (kudtick_timing): ratioed to vr at every instant.
 * Preset: while run is low a transmission gate ties X to vt, closing the OTA and follower
-* as a unity-gain buffer of vcm: vt = vcm + offset (~0.27 V at tt, near vr) and Cint holds
+* as a unity-gain buffer of vcm: vt = vcm + offset (0.8*vr, near its lock) and Cint holds
 * o1 - X. When run rises the gate opens and the loop starts from there.
 *
 * Ports (in order):
@@ -43,6 +43,7 @@
 *         1 uA at tt, PTAT; at the rails while the bias is off, so the block then draws
 *         nothing)
 *   vr    timing-resistor voltage, 0.25-0.45 V, source resistance ~21 kOhm
+*   vcm   the OTA's reference: a tap of the timing resistor at 0.8*vr, source resistance ~3.4 kOhm
 *   va, vb  bank voltages (3 pF banks), sampled t_w after each phi edge
 *   sa, sb  sample pulses (logic, active high), p1 (logic, high outside the sample pulses)
 *   ch, chb  the chopper's clock and its complement (logic): phi delayed past the sample
@@ -51,9 +52,9 @@
 *
 * Budget: <= 8 uA at tt; OTA gain >= 70 dB for vt = 0.15-0.45 V; phase margin >= 55 deg in
 * every switch state with two comparator gates on vt.
-* Current: tail 3*I0 + the two cascode branches 0.5*I0 each + follower I0 + vcm I0 = 6*I0.
+* Current: tail 3*I0 + the two cascode branches 0.5*I0 each + follower I0 = 5*I0.
 
-.subckt kudtick_integ vdd vss vbp vbn vbpc vbnc vr va vb sa sb p1 ch chb run vt
+.subckt kudtick_integ vdd vss vbp vbn vbpc vbnc vr vcm va vb sa sb p1 ch chb run vt
 
 * ---- complements for the transmission gates: minimum inverters, they drive only a few
 * switch gates (< 5 fF). Single finger: ad=as=0.29*W, pd=ps=2*(W+0.29).
@@ -112,17 +113,14 @@ XCc o1 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
 Xpsn x runb vt vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xpsp x run vt vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- vcm: one vbp unit (I0) into 270 kOhm of res_high_po (325 Ohm/sq, W=0.69:
-* L = 270k/325*0.69 = 573 um, in two 286.5 um pieces) -> ~0.27 V at tt, ~0.25 V at slow
-* (res high, I0 PTAT-low); at 300 kOhm slow gave 0.28 V and only 73 mV vcm margin (ran);
-* the unit keeps |Vds| = vdd - 0.3 V >> 0.25 V. 22 x 22 um MIM (~1 pF) holds vcm against
-* the charge rp brings back after each sample (with 0.2 pF vt's step after a +10 mV
-* sample and a -10 mV one differed by 1.3 mV, ran; the node relaxes in 270 kOhm * 1 pF
-* = 0.27 us).
-* Unit: ad=as=1.16, pd=ps=8.58.
-Xvcm vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRc1 vcm rcm vss sky130_fd_pr__res_high_po W=0.69 L=286.5
-XRc2 rcm vss vss sky130_fd_pr__res_high_po W=0.69 L=286.5
+* ---- vcm: the OTA's reference is a tap of the timing resistor at 0.8*vr (kudtick_timing), so
+* the preset threshold (vt = vcm + offset, ~0.8*vr) and the locked one (vt ~ 0.81*vr at every
+* corner in make test) move with the timing current at once: the loop is left to trim only the
+* comparators' delay and offsets, a few mV, not to chase vr. With vcm made apart from R (one
+* vbp unit into 270 kOhm and 1 pF) the threshold lagged the sources' slow settling and the
+* frequency followed it (design notes, FC-2). The tap's source resistance is ~3.4 kOhm; the
+* 22 x 22 um MIM (~1 pF) holds it against the charge rp brings back after each sample and the
+* steering kicks that vr carries (3.4 ns).
 XCcm vcm vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 
 * ---- OTA tail: 3*I0 from three vbp units, 1.5*I0 a side: gm ~ 1.5 uA/(n*Ut) ~ 40 uS sets

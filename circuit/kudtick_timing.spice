@@ -10,6 +10,7 @@
 *   phi, phib  phase and its complement, CMOS (from the clock generator)
 *   ra, rb     bank resets, CMOS, high = bank shorted to vss (8-12 ns pulses after each sample)
 *   trim0..4   bank trim, CMOS, high = that group of units on (binary 1/2/4/8/16 units)
+*   vcm        tap of R at 0.8*vr: the integrator's reference (gates only; ~3.4 kOhm source)
 *   vr         timing reference node, 0.25 .. 0.45 V, loaded by the sampling switch side (about 0.25 pF)
 *   va, vb     bank ramps, 0 .. about vr + overshoot, each loaded by a comparator gate and a Cs switch
 *
@@ -17,13 +18,18 @@
 * reset 7*Ron*C <= 8 ns; reset release leaves < 0.1 mV; a source's drain stays <= vdd - 0.5 V in the
 * break of its switch-over; a bank never touches vr.
 
-.subckt kudtick_timing vdd vss vbp vbpc phi phib ra rb trim0 trim1 trim2 trim3 trim4 vr va vb
+.subckt kudtick_timing vdd vss vbp vbpc phi phib ra rb trim0 trim1 trim2 trim3 trim4 vr vcm va vb
 
 * ---- R: 21.4 kOhm so that R*C(12) = 62.5 ns with C(12) = 55 units of 53 fF = 2.92 pF.
-* res_high_po 325 Ohm/sq: body (91.7+0.25) um / 1.41 um = 65.2 sq = 21.2 kOhm, plus 0.22 kOhm of
-* heads (sim, blk_timing: 21.40 kOhm at tt). W=1.41, not 0.69, for lower mismatch (it falls as
-* 1/sqrt(W*L)); same material as the bias block's Rb, so vr follows no resistor corner.
-XR vr vss vss sky130_fd_pr__res_high_po W=1.41 L=91.7
+* res_high_po 325 Ohm/sq, W=1.41 (not 0.69: mismatch falls as 1/sqrt(W*L)); same material as the
+* bias block's Rb, so vr follows no resistor corner. Drawn as two pieces in series with a tap,
+* vcm = 0.8*vr, the integrator's reference: the threshold then moves with the timing current at
+* once (integrator header). Each piece is body (L+0.25) um / 1.41 um squares plus ~0.22 kOhm of
+* heads (one piece of L=91.7 read 21.40 kOhm at tt in blk_timing):
+*   bottom (vcm to vss): L=73.1, (73.35/1.41)*325 + 220 = 17.13 kOhm
+*   top (vr to vcm):     L=17.4, (17.65/1.41)*325 + 220 =  4.29 kOhm   -> R 21.42 kOhm, tap 0.800
+XRT vr vcm vss sky130_fd_pr__res_high_po W=1.41 L=17.4
+XRB vcm vss vss sky130_fd_pr__res_high_po W=1.41 L=73.1
 
 * ---- sources: 16 contract units each (W=4 L=2 at vbp) with 16 contract cascodes (W=4 L=1 at vbpc);
 * separate instances for M1 and M2 so they mismatch as they will in silicon
