@@ -1,6 +1,9 @@
-* osc: the whole Kudtick oscillator at the typical trim code; rows f_err, mismatch, function_tt, function, current
-* Prints f_mhz (averaged over every whole period from 3.5 to 9 us), err_pct against 1/(2RC) with R and C read from the oscillator's own devices, idd_ua,
-* and for the record vt_v, margin_ns, va_start_mv, duty_pct, r_kohm, c_pf.
+* osc: the whole Kudtick oscillator at the typical trim code; rows f_err, mismatch, function_tt, function, current, osc_settled
+* f_mhz over 32 whole periods counted by CLK crossings from the first rising edge after 2.5 us; a
+* run with fewer whole periods than that fails (its last crossing is not found). err_pct against
+* 1/(2RC) with R and C read from the oscillator's own devices; idd_ua over the same periods.
+* The window is shown settled: f_first_mhz and f_last_mhz are its first and last 16 periods, and
+* drift_pct their difference. For the record: vt_v, margin_ns, va_start_mv, duty_pct, r_kohm, c_pf.
 .include circuit/kudtick.spice
 
 * supply through a bond and rail resistance
@@ -19,33 +22,35 @@ rt4 trim4 0 1k
 
 xdut vdda 0 en trim0 trim1 trim2 trim3 trim4 clk kudtick
 
-* CLK load: one kit flip-flop clock pin, on its own supply, plus 50 fF of clock wire
+* CLK load: one kit flip-flop clock pin plus 50 fF of clock wire; the flop toggles (D from its Q
+* through a kit inverter), so every node of the load is driven
 vff vff 0 {vdd}
-xff clk ffq 0 0 vff vff ffq_n sky130_fd_sc_hd__dfxtp_1
+xff clk ffd 0 0 vff vff ffq sky130_fd_sc_hd__dfxtp_1
+xfi ffq 0 0 vff vff ffd sky130_fd_sc_hd__inv_1
 cwclk clk 0 50f
 
 .control
 set num_threads=1
-save v(sup) v(clk) i(vsup) v(xdut.vr) @r.xdut.xtim.xr.rbody[i] v(xdut.xcore.vt) v(xdut.va) v(xdut.phi) v(xdut.ra) v(xdut.rb)
-tran 1n 9u
+save v(sup) v(clk) i(vsup) v(xdut.vr) @r.xdut.xtim.xrb.rbody[i] v(xdut.xcore.vt) v(xdut.va) v(xdut.phi) v(xdut.ra) v(xdut.rb)
+tran 1n 7u
 meas tran vsupv find v(sup) at=50n
 let vh = vsupv/2
-* whole periods after lock: from the first rising CLK crossing after 3.5 us to the last one before
-* 9 us (33 periods at slow, 43 at tt, 56 at fast in make test); the count comes from the first
-* period's length
-meas tran t1 when v(clk)=$&vh rise=1 td=3.5u
-meas tran t1b when v(clk)=$&vh rise=2 td=3.5u
-meas tran t2 when v(clk)=$&vh rise=LAST
+* 32 whole periods from the first rising CLK crossing after 2.5 us, counted edge by edge
+meas tran t1 when v(clk)=$&vh rise=1 td=2.5u
+meas tran tm when v(clk)=$&vh rise=17 td=2.5u
+meas tran t2 when v(clk)=$&vh rise=33 td=2.5u
 meas tran tf when v(clk)=$&vh fall=1 from=$&t1
-let nper = floor((t2 - t1)/(t1b - t1) + 0.5)
-let tp = (t2 - t1)/nper
+let tp = (t2 - t1)/32
 let f = 1/tp
+let f1 = 16/(tm - t1)
+let f2 = 16/(t2 - tm)
 * supply current averaged over the same whole periods
 meas tran iavg avg i(vsup) from=$&t1 to=$&t2
 meas tran vtavg avg v(xdut.xcore.vt) from=$&t1 to=$&t2
-* R from the oscillator's own resistor: its voltage over its current (temperature included)
+* R from the oscillator's own resistor: vr over the current in its lower piece (the tap between
+* the pieces carries only gates, so the same current flows in both), temperature included
 meas tran vravg avg v(xdut.vr) from=$&t1 to=$&t2
-meas tran iravg avg @r.xdut.xtim.xr.rbody[i] from=$&t1 to=$&t2
+meas tran iravg avg @r.xdut.xtim.xrb.rbody[i] from=$&t1 to=$&t2
 let r = vravg/iravg
 * C: mean of the two banks at this code, from the oscillator's own capacitors (see c_pf below)
 * The bench runs code 12, so groups 4 and 8 are on; the off groups 1, 2 and 16 count as their units
@@ -79,6 +84,9 @@ let mb = (tpb - trb)*1e9
 * va where the A ramp starts (DR-2)
 meas tran vastart find v(xdut.va) when v(xdut.phi)=$&vh rise=1 td=$&t1
 let fm = f/1e6
+let f1m = f1/1e6
+let f2m = f2/1e6
+let drift = 100*(f2/f1 - 1)
 let idd = -iavg*1e6
 let duty = 100*(tf - t1)/tp
 let vam = vastart*1e3
@@ -87,6 +95,9 @@ let cp = c*1e12
 echo "f_mhz = $&fm"
 echo "err_pct = $&err"
 echo "idd_ua = $&idd"
+echo "f_first_mhz = $&f1m"
+echo "f_last_mhz = $&f2m"
+echo "drift_pct = $&drift"
 echo "vt_v = $&vtavg"
 echo "margin_ns = $&ma"
 echo "margin_ns = $&mb"
@@ -94,6 +105,5 @@ echo "va_start_mv = $&vam"
 echo "duty_pct = $&duty"
 echo "r_kohm = $&rk"
 echo "c_pf = $&cp"
-echo "periods = $&nper"
 .endc
 .end

@@ -1,6 +1,8 @@
-* supply: the whole oscillator at 1.62 V and at 1.98 V at the corner's process and temperature; row supply
-* dvdd_pct = 100*(f(1.98 V)/f(1.62 V) - 1), each frequency over 32 whole periods after lock. The two
-* runs share one mismatch draw (alterparam keeps it).
+* supply: the whole oscillator at 1.62 V and at 1.98 V at the corner's process and temperature; rows supply, supply_settled
+* dvdd_pct = 100*(f(1.98 V)/f(1.62 V) - 1), each frequency over 32 whole periods counted by CLK
+* crossings from the first rising edge after 2.5 us (a run with fewer fails). Each window is shown
+* settled: drift_pct (printed for each supply) compares its last 16 periods with its first 16.
+* The two runs share one mismatch draw (alterparam keeps it).
 .include circuit/kudtick.spice
 .param vs = 1.62
 
@@ -17,31 +19,40 @@ rt4 trim4 0 1k
 
 xdut vdda 0 en trim0 trim1 trim2 trim3 trim4 clk kudtick
 
+* CLK load: a kit flip-flop that toggles (D from Q through a kit inverter) plus 50 fF of wire
 vff vff 0 {vs}
-xff clk ffq 0 0 vff vff ffq_n sky130_fd_sc_hd__dfxtp_1
+xff clk ffd 0 0 vff vff ffq sky130_fd_sc_hd__dfxtp_1
+xfi ffq 0 0 vff vff ffd sky130_fd_sc_hd__inv_1
 cwclk clk 0 50f
 
 .control
 set num_threads=1
 save v(clk)
-tran 1n 9u
-meas tran t1 when v(clk)=0.81 rise=1 td=3.5u
-meas tran t2 when v(clk)=0.81 rise=33 td=3.5u
+tran 1n 8u
+meas tran t1 when v(clk)=0.81 rise=1 td=2.5u
+meas tran tm when v(clk)=0.81 rise=17 td=2.5u
+meas tran t2 when v(clk)=0.81 rise=33 td=2.5u
 let flo = 32/(t2 - t1)
+let dlo = 100*((tm - t1)/(t2 - tm) - 1)
 * vectors stay with their plot: carry f(1.62 V) into the second run as a variable
 set flos = "$&flo"
+set dlos = "$&dlo"
 alterparam vs = 1.98
 reset
 save v(clk)
-tran 1n 9u
-meas tran t3 when v(clk)=0.99 rise=1 td=3.5u
-meas tran t4 when v(clk)=0.99 rise=33 td=3.5u
+tran 1n 8u
+meas tran t3 when v(clk)=0.99 rise=1 td=2.5u
+meas tran tn when v(clk)=0.99 rise=17 td=2.5u
+meas tran t4 when v(clk)=0.99 rise=33 td=2.5u
 let fhi = 32/(t4 - t3)
+let dhi = 100*((tn - t3)/(t4 - tn) - 1)
 let dv = 100*(fhi/$flos - 1)
 let f1 = $flos/1e6
 let f2 = fhi/1e6
 echo "f_162_mhz = $&f1"
 echo "f_198_mhz = $&f2"
+echo "drift_pct = $dlos"
+echo "drift_pct = $&dhi"
 echo "dvdd_pct = $&dv"
 .endc
 .end

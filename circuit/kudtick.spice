@@ -7,9 +7,9 @@
 .include kudtick_core.spice
 .subckt kudtick vdd vss en trim0 trim1 trim2 trim3 trim4 clk
 * bias: on while bias_en (en, or the last clock half-period finishing)
-xbias vdd vss bias_en vbp vbn vbpc vbnc bias_ok kudtick_bias
+xbias vdd vss bias_en vbp vbn vbpc vbnc bias_ok vbps kudtick_bias
 * timing: R, the two sources, their steering and the two banks
-xtim vdd vss vbp vbpc phi phib ra rb trim0 trim1 trim2 trim3 trim4 vr vcm va vb kudtick_timing
+xtim vdd vss vbps vbpc phi phib ra rb trim0 trim1 trim2 trim3 trim4 vr vcm va vb kudtick_timing
 * core: comparators and integrator (the drawn block)
 xcore vdd vss vbp vbn vbpc vbnc vr vcm va vb sa sb p1 ch chb run ca cb kudtick_core
 * clock generator: run logic, latch, phases, clock buffer
@@ -27,6 +27,8 @@ cw_vr vr vss 8f
 cw_vcm vcm vss 8f
 * bias gates run the length of the row: 250 um each
 cw_vbp vbp vss 20f
+* vbps: bias to the timing sources, 100 um
+cw_vbps vbps vss 8f
 cw_vbn vbn vss 20f
 cw_vbpc vbpc vss 20f
 cw_vbnc vbnc vss 20f

@@ -14,15 +14,18 @@
 *   vbpc     cascode gate for a pfet_01v8 W=4 L=1 under such a unit, keeps the unit's |Vds| >= 0.2 V
 *            down to 1.62 V; vdd while en is low
 *   vbnc     cascode gate for an nfet_01v8 W=2 L=1 on such a unit (unit Vds about 0.25 V); vss while en low
+*   vbps     the timing sources' private gate line: like vbp (a W=4 L=2 unit carries I0) but made by
+*            its own diode, fed from the core's vg, so no other block's switching kicks reach it;
+*            vdd while en is low
 *   bias_ok  CMOS output, high once I0 is above about 60 % of its nominal value; low while en is low
 *
 * Budget: I0 = 1 uA +-20 % at tt (PTAT: about 0.85 uA at -20 C, 1.1-1.2 uA at 85 C); vr in
 * 0.25 .. 0.45 V at every corner; <= 5 uA from vdd at tt, start-up and bias_ok included; I0 up within
 * 1 us after en, static start-up (1 ms supply ramp and a dip to 1.0 V included).
-* Branch currents at tt (sim): core 2*I0, vbn I0, vbpc I0, vbnc 0.21 uA, bias_ok 0.43 uA, start-up
+* Branch currents at tt (sim): core 2*I0, vbn I0, vbps I0, vbpc I0, vbnc 0.21 uA, bias_ok 0.43 uA, start-up
 * 0.03 uA: 4.6 uA in all (6.5 uA at fast). Power-down (en low, sim): 0.3 nA at tt, 39 nA at ff/85 C.
 
-.subckt kudtick_bias vdd vss en vbp vbn vbpc vbnc bias_ok
+.subckt kudtick_bias vdd vss en vbp vbn vbpc vbnc bias_ok vbps
 
 * ---- enable inverter (enb high = off); minimum logic, switches only DC nodes
 XIEP enb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -45,6 +48,18 @@ XRB vs vss vss sky130_fd_pr__res_high_po W=0.69 L=150
 * ---- vbn: one PMOS unit into the contract's NMOS unit W=2 L=2 as a diode
 XP3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- vbps: the timing sources' own gate line. The shared vbp line carries the kicks of every
+* switching block (starved delay stages, comparator and OTA tails: 5 mV after each edge, whole
+* circuit at tt), which move a weak-inversion source by ~15 % within a half-period; the ramp
+* integrates that while the sample sees one instant, so it does not cancel. A low pass between
+* vbp and the sources (300 kOhm twice into their 1.4 pF) stopped the kicks but made the source
+* current settle with tau ~0.6 us after enable and after a supply step, which the frequency followed
+* (design notes, FC-2). Here a copy of N1 (gate on vg, which only this block's devices load) sinks
+* I0 from a diode unit whose gate carries only the 32 source units: the line settles with the
+* bias core (C/gm ~ 1.4 pF / 20 uS ~ 70 ns) and no other block touches it. Cost: I0.
+XN7 vbps vg vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP7 vbps vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- vbpc: a contract NMOS unit (N5 at vbn) sinks I0 through a PMOS diode pair of W/L = 0.42/3.6,
 * which runs at about 34 times the current density of the W=4 L=1 cascode, so its Vsg is larger by
@@ -81,6 +96,7 @@ XMSO sn enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd
 
 * ---- power-down clamps (en low): minimum switches, they only hold DC nodes at a rail
 XPD1 vbp en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD3 vbps en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD2 vbpc en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XND1 vbn enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XND2 vbnc enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

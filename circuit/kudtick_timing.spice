@@ -6,7 +6,8 @@
 *
 * Ports (in order):
 *   vdd, vss   supply 1.62 .. 1.98 V, ground
-*   vbp, vbpc  bias contract: unit pfet gate and its cascode gate (from kudtick_bias)
+*   vbps, vbpc the sources' private unit gate line and the cascode gate (kudtick_bias); the sources
+*              sit on them directly, no filter (kudtick_bias, vbps)
 *   phi, phib  phase and its complement, CMOS (from the clock generator)
 *   ra, rb     bank resets, CMOS, high = bank shorted to vss (8-12 ns pulses after each sample)
 *   trim0..4   bank trim, CMOS, high = that group of units on (binary 1/2/4/8/16 units)
@@ -18,7 +19,7 @@
 * reset 7*Ron*C <= 8 ns; reset release leaves < 0.1 mV; a source's drain stays <= vdd - 0.5 V in the
 * break of its switch-over; a bank never touches vr.
 
-.subckt kudtick_timing vdd vss vbp vbpc phi phib ra rb trim0 trim1 trim2 trim3 trim4 vr vcm va vb
+.subckt kudtick_timing vdd vss vbps vbpc phi phib ra rb trim0 trim1 trim2 trim3 trim4 vr vcm va vb
 
 * ---- R: 21.4 kOhm so that R*C(12) = 62.5 ns with C(12) = 55 units of 53 fF = 2.92 pF.
 * res_high_po 325 Ohm/sq, W=1.41 (not 0.69: mismatch falls as 1/sqrt(W*L)); same material as the
@@ -31,28 +32,74 @@
 XRT vr vcm vss sky130_fd_pr__res_high_po W=1.41 L=17.4
 XRB vcm vss vss sky130_fd_pr__res_high_po W=1.41 L=73.1
 
-* ---- sources: 16 contract units each (W=4 L=2 at vbp) with 16 contract cascodes (W=4 L=1 at vbpc);
-* separate instances for M1 and M2 so they mismatch as they will in silicon
-XM1 s1 vbpt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-XM1C d1 vbpct s1 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-XM2 s2 vbpt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-XM2C d2 vbpct s2 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-
-* ---- gate filters for the sources. The shared vbp and vbpc lines carry the kicks of every
-* switching block (the clock generator's starved stages, the chopped OTA tail, the comparator
-* tails): 5 mV on vbp after each edge (sim, whole circuit at tt, before this filter), which
-* moved the source current by about 10 % within a half-period. The ramp integrates the current
-* over the half-period while the sample compares it with vr = I*R at one instant, so such a
-* ripple does not cancel (-1 % frequency error, run osc at tt). A slow drift does cancel.
-* Each gate line is fed through 300 kOhm of res_high_po (two W=0.69 L=318 pieces, 325 Ohm/sq)
-* into the sources' own gate capacitance (about 1.4 pF on vbpt, 1.1 pF on vbpct): a low pass of
-* about 0.4 us, which leaves a 125 ns ripple near 1/20 of itself. A resistor, not a pass nfet:
-* an nfet with its gate on vdd passing 0.9-1.9 V had so little overdrive at fast that vbpt took
-* 4 us to come down from vdd after enable (run osc at fast: no clock edge by 4 us).
-XFP1 vbp fp1 vss sky130_fd_pr__res_high_po W=0.69 L=318
-XFP2 fp1 vbpt vss sky130_fd_pr__res_high_po W=0.69 L=318
-XFC1 vbpc fc1 vss sky130_fd_pr__res_high_po W=0.69 L=318
-XFC2 fc1 vbpct vss sky130_fd_pr__res_high_po W=0.69 L=318
+* ---- sources: 16 contract units each (W=4 L=2 at vbps) with 16 contract cascodes (W=4 L=1 at vbpc).
+* Each unit is its own instance (not m=16): copies made with m share one mismatch draw and would
+* overstate the array's mismatch by sqrt(16); as drawn, each unit mismatches on its own.
+* Unit: ad=as=1.16, pd=ps=8.58.
+XM1_00 s1_00 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_00 d1 vbpc s1_00 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_01 s1_01 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_01 d1 vbpc s1_01 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_02 s1_02 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_02 d1 vbpc s1_02 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_03 s1_03 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_03 d1 vbpc s1_03 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_04 s1_04 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_04 d1 vbpc s1_04 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_05 s1_05 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_05 d1 vbpc s1_05 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_06 s1_06 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_06 d1 vbpc s1_06 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_07 s1_07 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_07 d1 vbpc s1_07 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_08 s1_08 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_08 d1 vbpc s1_08 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_09 s1_09 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_09 d1 vbpc s1_09 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_10 s1_10 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_10 d1 vbpc s1_10 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_11 s1_11 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_11 d1 vbpc s1_11 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_12 s1_12 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_12 d1 vbpc s1_12 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_13 s1_13 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_13 d1 vbpc s1_13 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_14 s1_14 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_14 d1 vbpc s1_14 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_15 s1_15 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1C_15 d1 vbpc s1_15 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_00 s2_00 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_00 d2 vbpc s2_00 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_01 s2_01 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_01 d2 vbpc s2_01 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_02 s2_02 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_02 d2 vbpc s2_02 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_03 s2_03 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_03 d2 vbpc s2_03 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_04 s2_04 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_04 d2 vbpc s2_04 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_05 s2_05 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_05 d2 vbpc s2_05 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_06 s2_06 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_06 d2 vbpc s2_06 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_07 s2_07 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_07 d2 vbpc s2_07 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_08 s2_08 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_08 d2 vbpc s2_08 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_09 s2_09 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_09 d2 vbpc s2_09 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_10 s2_10 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_10 d2 vbpc s2_10 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_11 s2_11 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_11 d2 vbpc s2_11 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_12 s2_12 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_12 d2 vbpc s2_12 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_13 s2_13 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_13 d2 vbpc s2_13 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_14 s2_14 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_14 d2 vbpc s2_14 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2_15 s2_15 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C_15 d2 vbpc s2_15 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- switch drives. Early pair (pe = phi, pbe = phib, one gate after the input) for the switches
 * that break from R or make to R at the edge; late pair (two more gates) for the bank switches.
@@ -118,30 +165,32 @@ XSBD vb grbb vb vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * ---- banks: each of 43 fixed units plus binary groups of 1/2/4/8/16, all the same W=5 L=5 MIM
 * cell (53 fF; C(12) = 55 units = 2.92 pF). Top plate (first pin) on the ramp node; the bottom
-* plate of a trim group goes to vss through its switch. m copies of one cell per group (a group
-* shares one mismatch draw).
+* plate of a trim group goes to vss through its switch. m copies of one cell per group, with the
+* model's mult set to the same count: the kit's MIM mismatch is sigma/sqrt(w*l*mult), so the group's
+* one draw has the spread of m independent units' sum (m alone would give each group one unit's
+* spread, sqrt(m) too large).
 * Trim switch widths follow the group so that Ron*C_group stays near 0.2 ns (estimate, tt): an on
 * group settles within the sample delay; off, the switch's drain junction in series with the
 * group is the group's residual, inside C. Sim, bank_codes (tt, slow and fast alike to 0.1 %):
 * C(0)/C(12) = 0.786, C(1)/C(12) = 0.803, C(31)/C(12) = 1.339 (ideal 0.782, 0.800, 1.345): the
 * ramp node's own parasitics (switch junctions, 6 fF load) add about 0.4 % to every code.
-XCA_FIX va vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=43
-XCA_B0 va ca0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
-XCA_B1 va ca1 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=2
-XCA_B2 va ca2 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=4
-XCA_B3 va ca3 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=8
-XCA_B4 va ca4 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=16
+XCA_FIX va vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=43 mult=43
+XCA_B0 va ca0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1 mult=1
+XCA_B1 va ca1 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=2 mult=2
+XCA_B2 va ca2 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=4 mult=4
+XCA_B3 va ca3 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=8 mult=8
+XCA_B4 va ca4 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=16 mult=16
 XKA0 ca0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKA1 ca1 trim1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKA2 ca2 trim2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XKA3 ca3 trim3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKA4 ca4 trim4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB_FIX vb vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=43
-XCB_B0 vb cb0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
-XCB_B1 vb cb1 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=2
-XCB_B2 vb cb2 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=4
-XCB_B3 vb cb3 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=8
-XCB_B4 vb cb4 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=16
+XCB_FIX vb vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=43 mult=43
+XCB_B0 vb cb0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1 mult=1
+XCB_B1 vb cb1 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=2 mult=2
+XCB_B2 vb cb2 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=4 mult=4
+XCB_B3 vb cb3 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=8 mult=8
+XCB_B4 vb cb4 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=16 mult=16
 XKB0 cb0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKB1 cb1 trim1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKB2 cb2 trim2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
