@@ -1,19 +1,21 @@
 * bias: start-up time of kudtick_bias after a 1 us and a 1 ms supply ramp, an enable edge and a supply dip; row bias_start
 * Prints start_us for each case (a) 1 us ramp, (b) en edge, (c) 1 ms ramp, (d) dip to 1.0 V: from the
 * supply (or en) event to a unit mirror's output current reaching 90 % of its final value, clipped at 0.
+* The unit sits on vbps, the timing sources' line, the last to come up (its diode charges the 16-unit
+* sources' 1.4 pF of gate).
 * For the record: i0_ua (final unit current, case b) and idd_ua (the bias block's own supply current,
 * case b, from the transient after settling).
 * Each case is its own instance with its own supply (100 Ohm source impedance) and the chip's load:
-* a 16-unit cascoded timing-source mirror into 0.3 V, 40 fF on vbp and 20 fF on vbpc, vbn, vbnc
+* the two 16-unit cascoded timing sources (on vbps) into 0.3 V, 40 fF on vbp and 20 fF on vbpc, vbn, vbnc
 * (the other blocks' unit gates), and one cascoded unit mirror into a 0 V source that reads I0.
 
-.subckt bias_load vdd vbp vbpc vbn vbnc
-* 16-unit timing source with its cascode, drain held at a 0.3 V load
-xls vls vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-xlc vlo vbpc vls vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
+.subckt bias_load vdd vbp vbps vbpc vbn vbnc
+* the two 16-unit timing sources with their cascodes, drains held at a 0.3 V load
+xls vls vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32
+xlc vlo vbpc vls vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32
 vlo vlo 0 0.3
-* the other blocks' unit gates
-cgp vbp 0 40f
+* the other blocks' unit gates: about 17 units on vbp (comparators 4, OTA 3, delay line 9, bias_ok 1) at ~45 fF
+cgp vbp 0 0.75p
 cgpc vbpc 0 20f
 cgn vbn 0 20f
 cgnc vbnc 0 20f
@@ -28,9 +30,9 @@ xuc iout vbpc vus vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps
 * (a) supply ramp 0 -> vdd in 1 us from 1 us, en tied to vdd
 vsa sa 0 pwl(0 0 1u 0 2u {vdd})
 rsa sa vdda 100
-xba vdda 0 vdda vbpa vbna vbpca vbnca oka kudtick_bias
-xla vdda vbpa vbpca vbna vbnca bias_load
-xua vdda vbpa vbpca ia unit_out
+xba vdda 0 vdda vbpa vbna vbpca vbnca oka vbpsa kudtick_bias
+xla vdda vbpa vbpsa vbpca vbna vbnca bias_load
+xua vdda vbpsa vbpca ia unit_out
 via ia 0 0
 
 * (b) supply settled, en 0 -> vdd at 2 us, 100 ps edge through 1 kOhm; vddb feeds only the block
@@ -39,25 +41,25 @@ rsb sb vddb 100
 vib vddb vddbb 0
 ven ens 0 pulse(0 {vdd} 2u 100p 100p 1 2)
 ren ens enb 1k
-xbb vddbb 0 enb vbpb vbnb vbpcb vbncb okb kudtick_bias
-xlb vddb vbpb vbpcb vbnb vbncb bias_load
-xub vddb vbpb vbpcb ib unit_out
+xbb vddbb 0 enb vbpb vbnb vbpcb vbncb okb vbpsb kudtick_bias
+xlb vddb vbpb vbpsb vbpcb vbnb vbncb bias_load
+xub vddb vbpsb vbpcb ib unit_out
 vib2 ib 0 0
 
 * (c) supply ramp 0 -> vdd in 1 ms from 1 us, en tied to vdd
 vsc sc 0 pwl(0 0 1u 0 1001u {vdd})
 rsc sc vddc 100
-xbc vddc 0 vddc vbpc_ vbnc_ vbpcc vbncc okc kudtick_bias
-xlc vddc vbpc_ vbpcc vbnc_ vbncc bias_load
-xuc vddc vbpc_ vbpcc ic unit_out
+xbc vddc 0 vddc vbpc_ vbnc_ vbpcc vbncc okc vbpsc kudtick_bias
+xlc vddc vbpc_ vbpsc vbpcc vbnc_ vbncc bias_load
+xuc vddc vbpsc vbpcc ic unit_out
 vic ic 0 0
 
 * (d) settled supply dips to 1.0 V: 1 us down from 10 us, 5 us at 1.0 V, 1 us back up
 vsd sd 0 pwl(0 {vdd} 10u {vdd} 11u 1.0 16u 1.0 17u {vdd})
 rsd sd vddd 100
-xbd vddd 0 vddd vbpd vbnd vbpcd vbncd okd kudtick_bias
-xld vddd vbpd vbpcd vbnd vbncd bias_load
-xud vddd vbpd vbpcd id unit_out
+xbd vddd 0 vddd vbpd vbnd vbpcd vbncd okd vbpsd kudtick_bias
+xld vddd vbpd vbpsd vbpcd vbnd vbncd bias_load
+xud vddd vbpsd vbpcd id unit_out
 vid id 0 0
 
 .control

@@ -1,6 +1,7 @@
-* osc: the whole Kudtick oscillator at the typical trim code; rows f_err, mismatch, function_tt, function, current, osc_settled
-* f_mhz over 32 whole periods counted by CLK crossings from the first rising edge after 2.5 us; a
-* run with fewer whole periods than that fails (its last crossing is not found). err_pct against
+* osc: the whole Kudtick oscillator at the typical trim code; rows f_err, mismatch, function_tt, function, current, osc_window
+* f_mhz over 32 whole periods counted by CLK crossings from the first rising edge after 2.5 us
+* (3.5 us at 1.62 V); a run with fewer whole periods than that fails (its last crossing is not
+* found). err_pct against
 * 1/(2RC) with R and C read from the oscillator's own devices; idd_ua over the same periods.
 * The window is shown settled: f_first_mhz and f_last_mhz are its first and last 16 periods, and
 * drift_pct their difference. For the record: vt_v, margin_ns, va_start_mv, duty_pct, r_kohm, c_pf.
@@ -20,6 +21,11 @@ rt2 trim2 trh 1k
 rt3 trim3 trh 1k
 rt4 trim4 0 1k
 
+* run length: 32 periods from 2.5 us (3.5 us at the slow corner, 1.62 V, whose bias settles later and
+* whose clock runs at about 6.3 MHz)
+.param tstop = {vdd < 1.7 ? 9.0u : 6.7u}
+.tran 1n {tstop}
+
 xdut vdda 0 en trim0 trim1 trim2 trim3 trim4 clk kudtick
 
 * CLK load: one kit flip-flop clock pin plus 50 fF of clock wire; the flop toggles (D from its Q
@@ -32,13 +38,17 @@ cwclk clk 0 50f
 .control
 set num_threads=1
 save v(sup) v(clk) i(vsup) v(xdut.vr) @r.xdut.xtim.xrb.rbody[i] v(xdut.xcore.vt) v(xdut.va) v(xdut.phi) v(xdut.ra) v(xdut.rb)
-tran 1n 7u
+run
 meas tran vsupv find v(sup) at=50n
 let vh = vsupv/2
-* 32 whole periods from the first rising CLK crossing after 2.5 us, counted edge by edge
-meas tran t1 when v(clk)=$&vh rise=1 td=2.5u
-meas tran tm when v(clk)=$&vh rise=17 td=2.5u
-meas tran t2 when v(clk)=$&vh rise=33 td=2.5u
+let tw = 2.5e-6
+if vsupv lt 1.7
+  let tw = 3.5e-6
+end
+* 32 whole periods from the first rising CLK crossing after tw, counted edge by edge
+meas tran t1 when v(clk)=$&vh rise=1 td=$&tw
+meas tran tm when v(clk)=$&vh rise=17 td=$&tw
+meas tran t2 when v(clk)=$&vh rise=33 td=$&tw
 meas tran tf when v(clk)=$&vh fall=1 from=$&t1
 let tp = (t2 - t1)/32
 let f = 1/tp

@@ -17,7 +17,8 @@
 *   vbps     the timing sources' private gate line: like vbp (a W=4 L=2 unit carries I0) but made by
 *            its own diode, fed from the core's vg, so no other block's switching kicks reach it;
 *            vdd while en is low
-*   bias_ok  CMOS output, high once I0 is above about 60 % of its nominal value; low while en is low
+*   bias_ok  CMOS output, high about 1 us after I0 first passes about 60 % of its nominal value (so the
+*            start-up overshoot has died away); low at once when I0 falls below that, and while en is low
 *
 * Budget: I0 = 1 uA +-20 % at tt (PTAT: about 0.85 uA at -20 C, 1.1-1.2 uA at 85 C); vr in
 * 0.25 .. 0.45 V at every corner; <= 5 uA from vdd at tt, start-up and bias_ok included; I0 up within
@@ -112,10 +113,27 @@ XPOKB okn vbp pk vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=
 XNOK okn vg sd vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRD sd vss vss sky130_fd_pr__res_high_po W=0.69 L=170
 XNOO okn enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* two minimum inverters restore the slow okn edge to a logic level
+* one minimum inverter restores the slow okn edge to a logic level (okb low = current up)
 XI1P okb okn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XI1N okb okn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI2P bias_ok okb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI2N bias_ok okb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- settling delay: bias_ok rises about 1 us after the current first passes 0.6*I0, and falls at
+* once with it. The start-up overshoots (the unit current peaks at 10-15 times I0 about 0.2 us
+* after en, then settles with tau ~0.2 us); a loop released into that starts its integrator from
+* a threshold that the overshoot has pulled far off and bursts at up to 80 MHz (whole circuit at
+* tt, design notes). Released ~1 us later, the current is within ~1 % and the preset threshold
+* (0.815*vr) within a few mV of lock. The delay must not follow the overshooting bias, so it is a
+* fixed current: two W=0.42 L=15 pfets in series with their gates on okb (on only once okb is
+* low, so nothing flows in power-down), ~0.2-0.3 uA, into a 13 x 13 um MIM (~0.35 pF): about
+* 0.35 pF * 0.9 V / 0.25 uA ~ 1.2 us to the inverter's threshold. okb high empties it at once.
+XDP1 dp1 okb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDP2 okd okb dp1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDR okd okb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDC okd vss sky130_fd_pr__cap_mim_m3_1 W=13 L=13 m=1
+* okd ramps slowly through the first inverter's threshold: L=1 devices limit its crowbar current
+* (a few uA for ~0.1 us, once per enable); a minimum inverter then drives bias_ok
+XI3P okdb okd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI3N okdb okd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2P bias_ok okdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2N bias_ok okdb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends kudtick_bias

@@ -11,7 +11,7 @@
 *   phi, phib  phase and its complement, CMOS (from the clock generator)
 *   ra, rb     bank resets, CMOS, high = bank shorted to vss (8-12 ns pulses after each sample)
 *   trim0..4   bank trim, CMOS, high = that group of units on (binary 1/2/4/8/16 units)
-*   vcm        tap of R at 0.8*vr: the integrator's reference (gates only; ~3.4 kOhm source)
+*   vcm        tap of R at 0.815*vr: the integrator's reference (gates only; ~3.4 kOhm source)
 *   vr         timing reference node, 0.25 .. 0.45 V, loaded by the sampling switch side (about 0.25 pF)
 *   va, vb     bank ramps, 0 .. about vr + overshoot, each loaded by a comparator gate and a Cs switch
 *
@@ -24,82 +24,25 @@
 * ---- R: 21.4 kOhm so that R*C(12) = 62.5 ns with C(12) = 55 units of 53 fF = 2.92 pF.
 * res_high_po 325 Ohm/sq, W=1.41 (not 0.69: mismatch falls as 1/sqrt(W*L)); same material as the
 * bias block's Rb, so vr follows no resistor corner. Drawn as two pieces in series with a tap,
-* vcm = 0.8*vr, the integrator's reference: the threshold then moves with the timing current at
-* once (integrator header). Each piece is body (L+0.25) um / 1.41 um squares plus ~0.22 kOhm of
+* vcm, the integrator's reference: the threshold then moves with the timing current at once
+* (integrator header). The tap sits at 0.815*vr, where the locked threshold sat at every corner
+* (vt/vr 0.815 / 0.81 / 0.816 at tt / slow / fast in make test), so the preset starts the loop
+* within a few mV of lock. Each piece is body (L+0.25) um / 1.41 um squares plus ~0.22 kOhm of
 * heads (one piece of L=91.7 read 21.40 kOhm at tt in blk_timing):
-*   bottom (vcm to vss): L=73.1, (73.35/1.41)*325 + 220 = 17.13 kOhm
-*   top (vr to vcm):     L=17.4, (17.65/1.41)*325 + 220 =  4.29 kOhm   -> R 21.42 kOhm, tap 0.800
-XRT vr vcm vss sky130_fd_pr__res_high_po W=1.41 L=17.4
-XRB vcm vss vss sky130_fd_pr__res_high_po W=1.41 L=73.1
+*   bottom (vcm to vss): L=74.55, (74.80/1.41)*325 + 220 = 17.46 kOhm
+*   top (vr to vcm):     L=15.98, (16.23/1.41)*325 + 220 =  3.96 kOhm   -> R 21.42 kOhm, tap 0.815
+XRT vr vcm vss sky130_fd_pr__res_high_po W=1.41 L=15.98
+XRB vcm vss vss sky130_fd_pr__res_high_po W=1.41 L=74.55
 
-* ---- sources: 16 contract units each (W=4 L=2 at vbps) with 16 contract cascodes (W=4 L=1 at vbpc).
-* Each unit is its own instance (not m=16): copies made with m share one mismatch draw and would
-* overstate the array's mismatch by sqrt(16); as drawn, each unit mismatches on its own.
-* Unit: ad=as=1.16, pd=ps=8.58.
-XM1_00 s1_00 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_00 d1 vbpc s1_00 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_01 s1_01 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_01 d1 vbpc s1_01 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_02 s1_02 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_02 d1 vbpc s1_02 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_03 s1_03 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_03 d1 vbpc s1_03 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_04 s1_04 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_04 d1 vbpc s1_04 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_05 s1_05 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_05 d1 vbpc s1_05 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_06 s1_06 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_06 d1 vbpc s1_06 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_07 s1_07 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_07 d1 vbpc s1_07 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_08 s1_08 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_08 d1 vbpc s1_08 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_09 s1_09 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_09 d1 vbpc s1_09 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_10 s1_10 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_10 d1 vbpc s1_10 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_11 s1_11 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_11 d1 vbpc s1_11 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_12 s1_12 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_12 d1 vbpc s1_12 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_13 s1_13 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_13 d1 vbpc s1_13 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_14 s1_14 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_14 d1 vbpc s1_14 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_15 s1_15 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1C_15 d1 vbpc s1_15 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_00 s2_00 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_00 d2 vbpc s2_00 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_01 s2_01 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_01 d2 vbpc s2_01 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_02 s2_02 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_02 d2 vbpc s2_02 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_03 s2_03 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_03 d2 vbpc s2_03 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_04 s2_04 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_04 d2 vbpc s2_04 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_05 s2_05 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_05 d2 vbpc s2_05 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_06 s2_06 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_06 d2 vbpc s2_06 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_07 s2_07 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_07 d2 vbpc s2_07 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_08 s2_08 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_08 d2 vbpc s2_08 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_09 s2_09 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_09 d2 vbpc s2_09 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_10 s2_10 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_10 d2 vbpc s2_10 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_11 s2_11 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_11 d2 vbpc s2_11 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_12 s2_12 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_12 d2 vbpc s2_12 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_13 s2_13 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_13 d2 vbpc s2_13 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_14 s2_14 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_14 d2 vbpc s2_14 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2_15 s2_15 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2C_15 d2 vbpc s2_15 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- sources: 16 contract units each (W=4 L=2 at vbps) with 16 contract cascodes (W=4 L=1 at
+* vbpc), drawn as 16 separate units. Simulated as m=16 copies with the model's mult set to 16: the
+* kit's Vt mismatch is sigma/sqrt(w*l*mult), so the one draw has the spread of the sum of 16
+* independent units (m alone would give the array one unit's spread, sqrt(16) too large; 16 separate
+* instances give the same spread and ran twice as slow, whole circuit at tt).
+XM1 s1 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
+XM1C d1 vbpc s1 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
+XM2 s2 vbps vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
+XM2C d2 vbpc s2 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 
 * ---- switch drives. Early pair (pe = phi, pbe = phib, one gate after the input) for the switches
 * that break from R or make to R at the edge; late pair (two more gates) for the bank switches.

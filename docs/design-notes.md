@@ -130,6 +130,38 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     Fix: the W=4 L=4 mirror unchopped, and the compensation capacitor on o1 from 35 fF to 0.2 pF:
     59.8 deg at fast (0.1 pF gave 54.9 deg). Runs: pm deck at fast and osc at tt, scratch copies.
 
+## Settling and start (second cut)
+
+28. **The locked frequency followed a slow tail outside the loop (FC-2).** Symptom: at tt the
+    frequency over 3.5-4.5 us read +0.22 % against its final value and settled within 0.02 % only
+    at about 6 us; after a supply step it undershot for about 3 us. Mechanism, measured (one 14 us
+    run at tt of the first cut, saving vbp, the sources' filtered gates vbpt and vbpct, vbpc, vbn,
+    vr, vt, vcm and the resistor's current; scratch copy of the osc deck): the timing current
+    settled with tau = 0.58 us (-3.3 % at 3 us, -0.59 % at 4 us), vbpt lagging vbp (+0.44 mV
+    against +0.16 mV at 4 us) through the 300 kOhm filters; vt lagged the current (-2.5 mV at
+    4 us) and the frequency followed the difference. The bias core alone, with chip-like loads on
+    its lines, settles within 0.1 % by 1.9 us at tt after a start-up overshoot to 15 times I0
+    (scratch deck, bias block alone at tt, slow, fast: 1.9, 2.2, 1.7 us). Two causes, both fixed:
+    (a) the threshold did not move with vr: vt = vcm + Vcint - Vgs, with vcm made by its own unit
+    into 270 kOhm and 1 pF, so a change of the timing current changed the time to reach vt at
+    once and the integrator had to chase it. Fix: vcm is a tap of the timing resistor itself
+    (0.815*vr), so the threshold is ratioed to vr at every instant and the integrator trims only
+    the comparators' delay and offsets. (b) the sources' gate filter (two 300 kOhm stages into
+    1.4 pF). Fix: a private gate line vbps for the sources, made by its own diode in the bias
+    block from the core's vg, which no switching block loads; no filter. Run (second cut, same
+    scratch deck at tt, 10 us): the timing current within 0.1 % by 1.5 us; the frequency within
+    0.03 % by 3 us, then limited by the loop's own settling (tau 0.35 us) from a vt that the
+    start-up had pulled 26 mV low (next note).
+29. **The loop started from a threshold pulled low by the start-up (FC-1, FC-3).** Symptom: at tt
+    the first CLK periods after EN were 52, 14.4, 17.8, 22, 28 ns (a burst near 70 MHz) and vt
+    started near 0 V. Cause: run rose at 0.27 us, while the bias was still in its start-up
+    overshoot (unit current up to 15 times I0) and the OTA that presets vt was not yet biased, so
+    the loop began integrating from vt ~ 0 at a fraction of its lock. Fix: bias_ok rises about
+    1 us after the current first passes 0.6*I0 (a fixed-current delay on a 0.35 pF MIM, not one
+    that follows the overshooting bias), so run waits for a settled current and the preset
+    (vt = vcm + offset, 0.815*vr) starts the loop within a few mV of lock. Bias block alone:
+    bias_ok at 1.01 / 1.69 / 0.69 us after EN at tt / slow / fast.
+
 ## Limits still missed
 
 ### ringing (step.ring_pct <= 10 %)
