@@ -58,7 +58,10 @@ Cbb vb 0 3p
 Vp1 p1 0 0
 Vsa sa 0 0
 Vsb sb 0 0
-Vrun run 0 {vdd}
+* run: low in the bias transient (integrator preset, comparators parked, as on the chip while
+* the bias starts; with run high there vt sat near 0 V, level with the comparators' inputs, and
+* their outputs drew about 57 uA at fast), high for the AC runs
+Vrun run 0 0
 * chopper phase: ch high except in the states that flip it
 Vphi ch 0 {vdd}
 Vphib chb 0 0
@@ -97,12 +100,16 @@ if vddm < -1e29 | vbpt < -1e29
   quit 1
 end
 set vhs = "$&vddm"
-set vbpts = "$&vbpt"
+let vsgt = vddm - vbpt
+set vsgts = "$&vsgt"
 alter vend dc = $vhs
+alter vrun dc = $vhs
 op
-let dvbp = abs(v(vbp) - $vbpts)*1e3
-echo "op_vbp_diff_mv = $&dvbp"
-if dvbp > 5
+* compared as vdd - vbp, the units' |Vgs|: vdd itself moves with the bench's load current
+* through the supply resistance
+let dvsg = abs(v(vdd) - v(vbp) - $vsgts)*1e3
+echo "op_vsg_diff_mv = $&dvsg"
+if dvsg > 5
   echo "ERROR: the operating point found another bias state than the transient"
   quit 1
 end

@@ -154,13 +154,16 @@ echo "idd_in_high_ua = $&iddh3"
 * gate capacitance on in: 1 MHz AC with in below (0), at (0.30 V) and above (1.5 V) vt, en and
 * run held high; the operating point must hold the bias the transient settled to
 set vhs = "$&vdda"
-set vbpts = "$&vbpt"
+let vsgt = vdda - vbpt
+set vsgts = "$&vsgt"
 alter vend dc = $vhs
 alter vrund dc = $vhs
 op
-let dvbp = abs(v(vbp) - $vbpts)*1e3
-echo "op_vbp_diff_mv = $&dvbp"
-if dvbp > 5
+* compared as vdd - vbp, the units' |Vgs|: vdd itself moves with the bench's load current
+* through the supply resistance
+let dvsg = abs(v(vdd) - v(vbp) - $vsgts)*1e3
+echo "op_vsg_diff_mv = $&dvsg"
+if dvsg > 5
   echo "ERROR: the operating point found another bias state than the transient"
   quit 1
 end

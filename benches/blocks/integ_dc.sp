@@ -122,7 +122,8 @@ foreach m $mlist
   end
 end
 set vhs = "$&vddm"
-set vbpts = "$&vbpt"
+let vsgt = vddm - vbpt
+set vsgts = "$&vsgt"
 let da = vaa - vra
 let db = vbb - vrb
 let drift = (vt0 - vtd0)/295e-9*1e-6*1e3
@@ -166,9 +167,11 @@ alter vend dc = $vhs
 alter vrdc dc = $vhs
 alter rbrk = 10G
 op
-let dvbp = abs(v(vbp) - $vbpts)*1e3
-echo "op_vbp_diff_mv = $&dvbp"
-if dvbp > 5
+* compared as vdd - vbp, the units' |Vgs|: vdd itself moves with the bench's load current
+* through the supply resistance
+let dvsg = abs(v(vdd) - v(vbp) - $vsgts)*1e3
+echo "op_vsg_diff_mv = $&dvsg"
+if dvsg > 5
   echo "ERROR: the operating point found another bias state than the transient"
   quit 1
 end
