@@ -29,11 +29,16 @@ resistor corner and missed the real I0 by 10-15 % at slow and fast (real I0 0.73
    it over the code-12 ramp itself, from M2 into R (the sources are equal without mismatch):
    2.966 pF. The four blocks ramp together, so the ratios need no settled bias. The earlier start
    took the run from 240 s to 45 s at tt. Run: blk_bank at tt.
-4. **Operating point against the transient.** blk_comp's AC part, blk_integ's part 2 and pm need an
-   operating point with the bias on; a self-biased block could land in its zero-current state
-   there. The decks hold en (and run) high for it and stop if vbp differs from the settled
-   transient by more than 5 mV. Seen: at most 1.9 mV (pm at fast, after a 3 us transient), 0.2 mV
-   elsewhere. Not a failure; recorded because the check is new.
+4. **pm: the operating point seemed to miss the settled bias at fast.** Symptom: vbp at the AC
+   runs' operating point 1.9 mV above the end of the bias transient (2.9 mV after a 6 us
+   transient). Cause: not the bias: vdd differed by as much, because in the transient run was
+   high, vt sat near 0 V, level with the comparators' grounded inputs, and their outputs drew
+   about 57 uA through the bench's 50 Ohm supply; vdd - vbp agreed to 1 uV. Fix: run held low
+   during the transient (preset, comparators parked, as on the chip while the bias starts) and
+   high for the AC runs; the check (blk_comp, blk_integ and pm stop if the operating point is
+   more than 5 mV from the transient's bias, since a self-biased block could sit in its
+   zero-current state there) now compares vdd - vbp. Now within 0.14 mV in every deck. Run: pm
+   at fast.
 
 ## Block budgets as the benches now see them (circuits unchanged)
 
