@@ -37,7 +37,7 @@ resistor corner and missed the real I0 by 10-15 % at slow and fast (real I0 0.73
    during the transient (preset, comparators parked, as on the chip while the bias starts) and
    high for the AC runs; the check (blk_comp, blk_integ and pm stop if the operating point is
    more than 5 mV from the transient's bias, since a self-biased block could sit in its
-   zero-current state there) now compares vdd - vbp. Now within 0.14 mV in every deck. Run: pm
+   zero-current state there) now compares vdd - vbp. Now within 0.2 mV in every deck at every corner. Run: pm
    at fast.
 
 ## Block budgets as the benches now see them (circuits unchanged)
