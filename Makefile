@@ -4,7 +4,9 @@
 
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
-CONFIGS := signoff/blocks.toml signoff/kudtick.toml
+CONFIGS := $(wildcard signoff/*.toml)
+# the locked limits file is included by kudtick.toml, not a configuration of its own
+CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 export PDK_ROOT
 
 .PHONY: sim test pytest signoff pydeps plotdeps pending clean
@@ -16,7 +18,7 @@ plotdeps:
 	@$(PYTHON) -c "import matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib numpy
 
 # The main job: the whole oscillator at typical (no mismatch samples), its figures, and a plot of
-# the ramps, vt and CLK written to build/sim/osc_tt.png
+# the ramps, vt and CLK written to build/sim/osc_tt.png from the waveform that same run wrote
 sim: plotdeps
 	signoff sim signoff/kudtick.toml osc --corner tt --samples 0
 	mkdir -p build/sim

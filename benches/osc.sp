@@ -37,7 +37,7 @@ cwclk clk 0 50f
 
 .control
 set num_threads=1
-save v(sup) v(clk) i(vsup) v(xdut.vr) @r.xdut.xtim.xrb.rbody[i] v(xdut.xcore.vt) v(xdut.va) v(xdut.phi) v(xdut.ra) v(xdut.rb)
+save v(sup) v(clk) i(vsup) v(xdut.vr) @r.xdut.xtim.xrb.rbody[i] v(xdut.xcore.vt) v(xdut.va) v(xdut.vb) v(xdut.phi) v(xdut.ra) v(xdut.rb)
 run
 meas tran vsupv find v(sup) at=50n
 let vh = vsupv/2
@@ -115,5 +115,8 @@ echo "va_start_mv = $&vam"
 echo "duty_pct = $&duty"
 echo "r_kohm = $&rk"
 echo "c_pf = $&cp"
+* waveforms for the datasheet's plot (tools/wave.py), on the 1 ns grid of the tran line
+linearize v(xdut.va) v(xdut.vb) v(xdut.vr) v(xdut.xcore.vt) v(clk)
+wrdata osc_wave.txt v(xdut.va) v(xdut.vb) v(xdut.vr) v(xdut.xcore.vt) v(clk)
 .endc
 .end
