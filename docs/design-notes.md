@@ -178,6 +178,26 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
   beta multiplier's own diode (its 1.4 pF loads the bias loop), and find the fixed charges that
   make the frequency depend on the current (the ramp-node and sampling switches' charge against
   C*vr).
+- Attempt 2 (second cut: threshold ratioed to vr by the resistor's tap, sources on a private
+  diode line without the gate filter, bias_ok after the bias settles; step bench at tt with steps
+  at 6 and 10 us): 0.48 % (down step) and 70.5 % (up step). The per-period frequency after the up
+  step: +1.76 % (the period holding the edge), then -1.24, -0.78, -0.39 % decaying with the loop's
+  tau (~0.25 us). A 6.5 us run with one down step at 4 us, saving the bias lines, vt, vcm, o1, X and
+  the timing current (scratch copy of the step deck at tt) showed the cause: the timing current
+  dips 6.7 % and comes back to -2.5 % over ~0.4 us (the private diode line lags vdd by ~5 mV at the
+  edge, and its feeder copy's channel-length modulation adds 1.5 % per 100 mV to the core's 0.9 %);
+  while the current moves, the ramp integrates an average that the sampled vr does not see, the
+  integrator takes wrong steps, and the loop then works them off. The slow, opposite excursion is
+  what the figure counts.
+- Attempt 3 (sources on the bias core's own diode, the switching blocks on a copy; the same
+  scratch run): after the down step the periods read -1.75 % (edge), -0.17, +0.35, +0.22, +0.15 %:
+  ring about 20 %. The current dips 4.7 % and settles to -0.9 % (the core's own supply
+  sensitivity) over ~0.3 us. Analysis: the wrong integration is about the lag of the sources' gate
+  behind vdd times its recovery time, which is C_vss/gm of that line: decoupling it to vdd does not
+  change the product. What is left: a bias core with cascoded mirrors (its 0.9 % per 100 mV is the
+  channel-length modulation of P1 and N2, whose drains follow vdd), which at 1.62 V and ss, -20 C
+  has no room for an NMOS cascode under the core diode (vbps at 0.44 V there). The row stays
+  pending with attempt 3's figure as its best; the whole-corner figure comes from the make test run.
 
 ### Block budgets (signoff/blocks.toml)
 
