@@ -9,12 +9,17 @@
 *   en         enable in;  bias_ok  bias settled in
 *   ca cb      comparator A / B out (bank above vt)
 *   phi phib   phase: phi=1 ramps bank A, phi=0 bank B
-*   clk        buffered (phi AND run), drives one dfxtp_1 CLK + 50 fF
+*   clk        buffered (phi AND run AND rel), drives one dfxtp_1 CLK + 50 fF; rel rises at the
+*              first phi fall after 16 whole half-periods of run (FC-1), so CLK's first pulse
+*              is a whole high half-period and no start-up edge reaches it
 *   ra rb      reset of bank A / B (high = reset), also high while run=0
 *   sa sb      sample pulse for bank A / B;  p1 = NOT S, non-overlapping
 *   run        bias_ok AND (en OR (run AND phi));  bias_en = en OR run
-*   ch chb     the integrator's chopper clock: phi delayed past the sample (tap d3), and its complement
-* While run=0: phi=1, phib=0, ra=rb=1, sa=sb=0, p1=1, clk=0.
+*   ch chb     the integrator's chopper clock: phi delayed past the sample (tap d3), and its complement,
+*              break-before-make on both edges (both low for a few hundred ps)
+* While run=0: phi=1, phib=0, ra=rb=1, sa=sb=0, p1=1, clk=0, rel=0.
+* While bias_en=0 (power-down, vbp=vdd, vbn=vss): every starved ramp node is parked at the
+* level it holds with run=0 by a switch on bias_en, so no node floats and enable makes no glitch.
 * Budget: after each phi edge t_w 5-12 ns, t_s 5-8 ns, gap >= 0.5 ns,
 * t_r 8-12 ns, guard >= 1 ns, the sum <= 35 ns at slow; p1/S non-overlap
 * >= 0.5 ns; clk edges < 0.5 ns; supply current <= 3 uA at tt, 8 MHz.
@@ -100,15 +105,146 @@ Xbf_phin phi pa vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 Xbf_phibp phib pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbf_phibn phib pb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* clk = buffered (phi AND run). NAND2 predriver, then nfet W=1 / pfet W=2 into
+* clk = buffered (phi AND run AND rel). NAND3 predriver, then nfet W=1 / pfet W=2 into
 * one dfxtp_1 CLK pin (~2 fF) plus 50 fF wire, sized by hand estimate for
-* 10-90 % edges under 0.5 ns (edge time not yet measured).
+* 10-90 % edges under 0.5 ns (edge time not yet measured). rel changes only while
+* phi is low (pb = 0 holds ckn high), so it cannot cut or start a pulse.
 Xckp0 ckn pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xckp1 ckn runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xckp2 ckn rel vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xckn0 ckn pb ck_0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xckn1 ck_0 runi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xckn1 ck_0 runi ck_1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xckn2 ck_1 rel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xck_op clk ckn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xck_on clk ckn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Release counter (FC-1): CLK stays low until the loop has turned phi over 16 whole
+* half-periods after run rose, whatever the comparators did at start. Ripple count of
+* phi rises on four static master-slave flops, then a release flop taken at a phi fall.
+* 16, not 8: while the bias settles just after bias_ok its currents overshoot (vbp 0.41 V
+* against 0.69 V at tt when run rose in blk_clkgen), the delay line runs several times
+* fast and the armed gating then lets half-periods of 6-10 ns through; a whole-circuit
+* start showed about 14 such half-periods.
+* Every flop: transmission-gate master (open while its clock is low) and slave, NAND2
+* master and NOR2 slave so that run low (runi = 0, runb = 1) clears it (q = 0) whatever
+* the clock does. All minimum devices: they switch a few times per enable, nothing waits
+* on them but the next phi edge (>= 25 ns away).
+* Gated phase g = phi AND NOT rel (NOR2 on pa, rel, then an inverter for gb): the count
+* stops once released, so the counter draws nothing while the clock runs; rel rises with
+* pa high, when g is already low, so the gate makes no edge. gb = pa OR rel clocks the
+* release flop, which then stops too.
+Xcg_p0 cg_a pa vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcg_p1 cg rel cg_a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcg_n0 cg pa vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcg_n1 cg rel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcg_ip cgb cg vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcg_in cgb cg vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* F0: toggles on each rise of the gated phase g (q0 = half the count of phi rises).
+Xcf0_t1n cq0b cgb cf0_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_t1p cq0b cg cf0_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_mp0 cf0_mb cf0_m1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_mp1 cf0_mb runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_mn0 cf0_mb cf0_m1 cf0_ma vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_mn1 cf0_ma runi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_fp cf0_mf cf0_mb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_fn cf0_mf cf0_mb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_t2n cf0_mf cg cf0_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_t2p cf0_mf cgb cf0_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_t3n cf0_mb cg cf0_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_t3p cf0_mb cgb cf0_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_sp0 cf0_sa cf0_s1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_sp1 cq0 runb cf0_sa vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_sn0 cq0 cf0_s1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_sn1 cq0 runb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_qp cq0b cq0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_qn cq0b cq0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_t4n cq0b cgb cf0_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf0_t4p cq0b cg cf0_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* F1: toggles on each fall of q0.
+Xcf1_t1n cq1b cq0 cf1_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_t1p cq1b cq0b cf1_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_mp0 cf1_mb cf1_m1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_mp1 cf1_mb runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_mn0 cf1_mb cf1_m1 cf1_ma vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_mn1 cf1_ma runi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_fp cf1_mf cf1_mb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_fn cf1_mf cf1_mb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_t2n cf1_mf cq0b cf1_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_t2p cf1_mf cq0 cf1_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_t3n cf1_mb cq0b cf1_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_t3p cf1_mb cq0 cf1_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_sp0 cf1_sa cf1_s1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_sp1 cq1 runb cf1_sa vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_sn0 cq1 cf1_s1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_sn1 cq1 runb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_qp cq1b cq1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_qn cq1b cq1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_t4n cq1b cq0 cf1_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf1_t4p cq1b cq0b cf1_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* F2: toggles on each fall of q1.
+Xcf2_t1n cq2b cq1 cf2_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_t1p cq2b cq1b cf2_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_mp0 cf2_mb cf2_m1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_mp1 cf2_mb runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_mn0 cf2_mb cf2_m1 cf2_ma vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_mn1 cf2_ma runi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_fp cf2_mf cf2_mb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_fn cf2_mf cf2_mb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_t2n cf2_mf cq1b cf2_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_t2p cf2_mf cq1 cf2_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_t3n cf2_mb cq1b cf2_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_t3p cf2_mb cq1 cf2_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_sp0 cf2_sa cf2_s1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_sp1 cq2 runb cf2_sa vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_sn0 cq2 cf2_s1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_sn1 cq2 runb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_qp cq2b cq2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_qn cq2b cq2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_t4n cq2b cq1 cf2_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf2_t4p cq2b cq1b cf2_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* F3: toggles on each fall of q2, so q3 rises at the 8th phi rise after run: 16 half-periods.
+Xcf3_t1n cq3b cq2 cf3_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_t1p cq3b cq2b cf3_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_mp0 cf3_mb cf3_m1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_mp1 cf3_mb runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_mn0 cf3_mb cf3_m1 cf3_ma vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_mn1 cf3_ma runi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_fp cf3_mf cf3_mb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_fn cf3_mf cf3_mb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_t2n cf3_mf cq2b cf3_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_t2p cf3_mf cq2 cf3_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_t3n cf3_mb cq2b cf3_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_t3p cf3_mb cq2 cf3_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_sp0 cf3_sa cf3_s1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_sp1 cq3 runb cf3_sa vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_sn0 cq3 cf3_s1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_sn1 cq3 runb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_qp cq3b cq3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_qn cq3b cq3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_t4n cq3b cq2 cf3_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcf3_t4p cq3b cq2b cf3_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* FR: takes q3 at a rise of gb = pa OR rel, i.e. at a phi fall, so rel rises while phi is low
+* and the first clk pulse is a whole high half-period; once rel = 1, gb stays high and FR holds.
+Xcfr_t1n cq3 cg cfr_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_t1p cq3 cgb cfr_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_mp0 cfr_mb cfr_m1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_mp1 cfr_mb runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_mn0 cfr_mb cfr_m1 cfr_ma vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_mn1 cfr_ma runi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_fp cfr_mf cfr_mb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_fn cfr_mf cfr_mb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_t2n cfr_mf cgb cfr_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_t2p cfr_mf cg cfr_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_t3n cfr_mb cgb cfr_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_t3p cfr_mb cg cfr_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_sp0 cfr_sa cfr_s1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_sp1 rel runb cfr_sa vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_sn0 rel cfr_s1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_sn1 rel runb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_qp relb rel vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_qn relb rel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_t4n relb cg cfr_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcfr_t4p relb cgb cfr_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Delay line. Each SI stage is a current-starved inverter: starve devices are
 * bias units (pfet W=4 L=2 on vbp, nfet W=2 L=2 on vbn, k units in m) so the
@@ -203,18 +339,35 @@ Xdl_e2rn d4b te2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.121
 Xdl_e2ip d4 d4b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdl_e2in d4 d4b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Stage F: d4 -> d5, the guard (>= 1 ns at fast), k=1 with MIM W=1 L=1 (parasitics
-* alone gave 0.84 ns at fast): armed = (d5 has followed phi), used through d5/d5b
+* Stage F: d4 -> d5, the guard (>= 1 ns at fast), k=1 with MIM W=1 L=2 (parasitics
+* alone gave 0.84 ns at fast; W=1 L=1 gave 2.0 ns, but an armed minimum half-period of
+* 24.7 ns at fast, under the 25 ns that CLK's shortest pulse must hold when both
+* comparators stick high): armed = (d5 has followed phi), used through d5/d5b
 * in the request gates.
 Xdl_fps dl_f_p vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 Xdl_fpw tf d4 dl_f_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdl_fnw tf d4 dl_f_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdl_fns dl_f_n vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-Xdl_fc tf vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+Xdl_fc tf vss sky130_fd_pr__cap_mim_m3_1 W=1 L=2
 Xdl_frp d5 tf vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdl_frn d5 tf vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdl_fip d5b d5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdl_fin d5b d5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Power-down parks (FC-5): with the bias off (vbp = vdd, vbn = vss) both sides of each
+* ramp node are off. A minimum switch on bias_en holds each one at its run=0 level (pa=0:
+* ta1, tb, tc1, td, te1, tf high; ta2, tc2, te2 low), so the restore inverters see a rail
+* and the enable starts from the state the line holds anyway. Minimum size: they only hold a
+* node against leakage, and add ~0.2 fF of junction to the ramp they park.
+Xpk_a1 ta1 bias_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpk_a2 ta2 ben vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpk_b tb bias_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpk_c1 tc1 bias_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpk_c2 tc2 ben vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpk_d td bias_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpk_e1 te1 bias_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpk_e2 te2 ben vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpk_f tf bias_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sa = run AND (NOT phi) AND d1 AND (NOT d2); sb = run AND phi AND (NOT d1) AND d2.
 * NAND4 + inverter, output 0.84/0.42 for the switch gates of Cs.
@@ -285,14 +438,28 @@ Xrb_on1 rb_o_0 rbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.
 * Chopper clock for the integrator's OTA: phi delayed past the sample (tap d3, one stage D after
 * the sample ends), so each chop swap comes right after a sample and its transient has the rest
 * of the half-period to settle before the next one; the A sample still sees one chopper phase
-* and the B sample the other. Two minimum inverters each, for the chopper's eight switch gates.
-Xch_1p chn1 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xch_1n chn1 d3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xch_2p chb chn1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xch_2n chb chn1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xch_3p chn2 d3b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xch_3n chn2 d3b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xch_4p ch chn2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xch_4n ch chn2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* and the B sample the other. Break-before-make (FC-4): ch = NOT d3 and chb = d3, each through
+* a NOR2 whose second input is the other output itself, so neither predriver can rise until
+* the other clock, at the chopper's gates, has fallen below the NOR's threshold; the gap is
+* that fall plus one NOR and two inverters. NOR2 minimum devices (they drive one inverter),
+* but the pfet on the other clock is L=0.5: it lowers that input's threshold and slows the
+* make, so the gap stays near 0.2 ns at fast (0.13 ns at tt with L=0.15);
+* the outputs 0.84/0.42 for the chopper's eight switch gates and 150 um of wire (~20 fF).
+Xch_ap0 ch_a1 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_ap1 chpa chb ch_a1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_an0 chpa d3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_an1 chpa chb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_a2p chna chpa vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_a2n chna chpa vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_a3p ch chna vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xch_a3n ch chna vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_bp0 ch_b1 d3b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_bp1 chpb ch ch_b1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_bn0 chpb d3b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_bn1 chpb ch vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_b2p chnb chpb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_b2n chnb chpb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xch_b3p chb chnb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xch_b3n chb chnb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends kudtick_clkgen
