@@ -1,31 +1,35 @@
-kudtick_clkgen phases: t_w, t_s, gap, t_r, guard, p1 non-overlap, armed minimum half-period, clk on en fall and in reset, supply current at ~8 MHz
-* Timeline: 0-300 ns run low (bias_ok, en low); bias_ok up at 300 ns, en up at
-* 350 ns; the loop runs on the comparator stand-in (~62 ns half-periods);
-* 1400-1700 ns ca = cb = 1 forced (armed gating alone sets the half-period);
-* arm at 1900 ns: the load flop's Q takes en low ~1 ns after the next clk rise;
-* run then falls at the end of that high half-period and stays low to 2300 ns.
+kudtick_clkgen phases: t_w, t_s, gap, t_r, guard, p1 non-overlap, chopper break, release count, armed minimum half-period, clk on en fall, supply current running and powered down
+* Timeline: 0-200 ns en low, bias off (power-down current from the start); en up at 200 ns
+* enables the project's bias block through the clock generator's bias_en, whose bias_ok
+* starts run; the comparator stand-in trips ~6 ns into every ramp for the first ~100 ns of
+* run (a start-up burst), then at vt = 0.32 V (~62 ns half-periods); CLK must stay low for
+* the first 16 half-periods; the phases and the current are taken from 300 ns after the
+* release (the bias has settled); 2150-2400 ns ca = cb = 1 forced (armed gating alone sets
+* the half-period); arm at 2500 ns: the load flop's Q takes en low ~1 ns after the next clk
+* rise; run then falls at the end of that high half-period, bias_en falls and the bias
+* turns off; power-down current again from 250 ns after run fell.
 
 * supply of the block alone (its current is idd), 2 Ohm source plus 10 pF decoupling
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 2
 Cdec vdd 0 10p
-* bench supply for the stand-ins and the load flop
+* bench supply for the bias block, the stand-ins and the load flop
 Vbs vdb 0 {vdd}
 
-* bias stand-in: PTAT I0 (1 uA at 27 C) into diode-connected unit devices
-Bi0n vdb vbn I = 1u*(temper+273.15)/300.15
-Xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Bi0p vbp 0 I = 1u*(temper+273.15)/300.15
-Xbp vbp vbp vdb vdb sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias: the project's own block, enabled by the clock generator's bias_en as in the
+* whole circuit; its gate lines carry the whole-row wire estimate (250 um, 20 fF each)
+Xbias vdb 0 bias_en vbp vbn vbpc vbnc bias_ok kudtick_bias
+Cwbp vbp 0 20f
+Cwbn vbn 0 20f
+Cwbpc vbpc 0 20f
+Cwbnc vbnc 0 20f
 
-* bias_ok and en through 100 Ohm, 0.2 ns source edges. en also falls once the
-* load flop (D = arm) has taken a clk edge after arm: qg = NAND(Q, arm) (the
-* flop has no reset, so Q counts only after arm), delayed ~0.5 ns by 10k/50f,
-* then en = ens AND qg through kit gates: en falls ~1 ns after that clk rise
-Vbok bok 0 pwl(0 0 300n 0 300.2n {vdd})
-Rbok bok bias_ok 100
-Vens ens 0 pwl(0 0 350n 0 350.2n {vdd})
-Varm arm 0 pwl(0 0 1900n 0 1900.2n {vdd})
+* en through 100 Ohm, 0.2 ns source edge. en also falls once the load flop (D = arm) has
+* taken a clk edge after arm: qg = NAND(Q, arm) (the flop has no reset, so Q counts only
+* after arm), delayed ~0.5 ns by 10k/50f, then en = ens AND qg through kit gates: en
+* falls ~1 ns after that clk rise
+Vens ens 0 pwl(0 0 200n 0 200.2n {vdd})
+Varm arm 0 pwl(0 0 2500n 0 2500.2n {vdd})
 Xqg q arm 0 0 vdb vdb qg sky130_fd_sc_hd__nand2_1
 Rqg qg qgd 10k
 Cqg qgd 0 50f
@@ -53,9 +57,14 @@ Xff clk arm 0 0 vdb vdb q sky130_fd_sc_hd__dfxtp_1
 Cclk clk 0 50f
 
 * comparator stand-in: 1 pF banks ramped at 5.3 mV/ns while phi (phib) says so,
-* emptied through 200 Ohm while ra (rb) is high; compared with vt = 0.32 V;
-* frc forces both outputs high; kit inverter pairs give real edges
-Vfrc frc 0 pwl(0 0 1400n 0 1400.2n {vdd} 1700n {vdd} 1700.2n 0)
+* emptied through 200 Ohm while ra (rb) is high; compared with vt; frc forces both
+* outputs high; kit inverter pairs give real edges through 1k/20f.
+* Start-up burst: vt is 0.03 V (a trip ~6 ns into each ramp) until ~100 ns after run rose
+* (run through 150k/1p), then 0.32 V, as a comparator on an unsettled threshold would do.
+Rrd run rund 150k
+Crd rund 0 1p
+Bvt vts 0 V = 0.03 + 0.29*0.5*(1+tanh((v(rund)-{vdd/2})/0.02))
+Vfrc frc 0 pwl(0 0 2150n 0 2150.2n {vdd} 2400n {vdd} 2400.2n 0)
 Cva va 0 1p
 Bva 0 va I = 5.3u*0.5*(1+tanh(20*(v(phi)-{vdd/2})))
 Bra va 0 I = v(va)/200*0.5*(1+tanh(20*(v(ra)-{vdd/2})))
@@ -64,8 +73,8 @@ Bvb 0 vb I = 5.3u*0.5*(1+tanh(20*(v(phib)-{vdd/2})))
 Brb vb 0 I = v(vb)/200*0.5*(1+tanh(20*(v(rb)-{vdd/2})))
 Rva va 0 1G
 Rvb vb 0 1G
-Bca cas 0 V = {vdd}*(1 - (0.5 - 0.5*tanh((v(va)-0.32)/5m))*(1 - v(frc)/{vdd}))
-Bcb cbs 0 V = {vdd}*(1 - (0.5 - 0.5*tanh((v(vb)-0.32)/5m))*(1 - v(frc)/{vdd}))
+Bca cas 0 V = {vdd}*(1 - (0.5 - 0.5*tanh((v(va)-v(vts))/5m))*(1 - v(frc)/{vdd}))
+Bcb cbs 0 V = {vdd}*(1 - (0.5 - 0.5*tanh((v(vb)-v(vts))/5m))*(1 - v(frc)/{vdd}))
 Rca cas cap 1k
 Cca cap 0 20f
 Rcb cbs cbp 1k
@@ -77,12 +86,24 @@ Xib2 cb1 0 0 vdb vdb cb sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save phi sa sb ra rb p1 clk en run vdd i(vsup)
-tran 20p 2300n
+save phi sa sb ra rb p1 clk en run ch chb vdd i(vsup)
+tran 20p 3000n
 let vh = v(vdd)[0]/2
+* the chopper gates are nfets on nodes near 0.25 V: a clock below 0.3 V is off
+let vlo = 0.3
 
 * every figure is first set to -1; a meas that finds nothing leaves it there
 * and the check at the end stops the run with exit code 1
+
+* run and the release: the first clk rise after run, the phi edges before it
+let trun = -1
+let tck0 = -1
+meas tran trun when v(run)=$&vh rise=1
+meas tran tck0 when v(clk)=$&vh rise=1 td=$&trun
+* steady state from the first clk rise 300 ns after the release (bias settled)
+let tss = -1
+let tss0 = tck0 + 300n
+meas tran tss when v(clk)=$&vh rise=1 td=$&tss0
 
 * steady state, A side (phi falls)
 let tpa = -1
@@ -92,7 +113,7 @@ let trar = -1
 let traf = -1
 let tp1fa = -1
 let tp1ra = -1
-meas tran tpa when v(phi)=$&vh fall=1 td=800n
+meas tran tpa when v(phi)=$&vh fall=1 td=$&tss
 meas tran tsar when v(sa)=$&vh rise=1 td=$&tpa
 meas tran tsaf when v(sa)=$&vh fall=1 td=$&tsar
 meas tran trar when v(ra)=$&vh rise=1 td=$&tsaf
@@ -117,11 +138,22 @@ meas tran tp1rb when v(p1)=$&vh rise=1 td=$&tp1fb
 let tpc = -1
 meas tran tpc when v(phi)=$&vh fall=1 td=$&tpb
 
+* chopper clocks after each phi edge: after phi falls ch falls and chb rises, after phi
+* rises chb falls and ch rises; the gap is the time both are below 0.3 V
+let tchfa = -1
+let tchbra = -1
+let tchbfb = -1
+let tchrb = -1
+meas tran tchfa when v(ch)=$&vlo fall=1 td=$&tpa
+meas tran tchbra when v(chb)=$&vlo rise=1 td=$&tpa
+meas tran tchbfb when v(chb)=$&vlo fall=1 td=$&tpb
+meas tran tchrb when v(ch)=$&vlo rise=1 td=$&tpb
+
 * supply current over four clk periods of the running loop
 let tc1 = -1
 let tc5 = -1
-meas tran tc1 when v(clk)=$&vh rise=1 td=800n
-meas tran tc5 when v(clk)=$&vh rise=5 td=800n
+meas tran tc1 when v(clk)=$&vh rise=1 td=$&tss
+meas tran tc5 when v(clk)=$&vh rise=5 td=$&tss
 meas tran qdd integ i(vsup) from=$&tc1 to=$&tc5
 
 * forced ca = cb = 1: half-periods and guard (reset end to the next phi edge)
@@ -130,7 +162,7 @@ let tr1 = -1
 let tf2 = -1
 let tgaf = -1
 let tgbf = -1
-meas tran tf1 when v(phi)=$&vh fall=1 td=1450n
+meas tran tf1 when v(phi)=$&vh fall=1 td=2200n
 meas tran tr1 when v(phi)=$&vh rise=1 td=$&tf1
 meas tran tf2 when v(phi)=$&vh fall=1 td=$&tr1
 meas tran tgaf when v(ra)=$&vh fall=1 td=$&tf1
@@ -141,22 +173,81 @@ let ten = -1
 let tcr = -1
 let tcf = -1
 let trunf = -1
-meas tran ten when v(en)=$&vh fall=1 td=1800n
+meas tran ten when v(en)=$&vh fall=1 td=2400n
 let tcr0 = ten - 5n
 meas tran tcr when v(clk)=$&vh rise=1 td=$&tcr0
 meas tran tcf when v(clk)=$&vh fall=1 td=$&tcr
 meas tran trunf when v(run)=$&vh fall=1 td=$&tcr
 let tlow = trunf + 2n
-meas tran vck0 max v(clk) from=10n to=290n
-meas tran vck1 max v(clk) from=$&tlow to=2300n
+meas tran vck0 max v(clk) from=10n to=190n
+meas tran vck1 max v(clk) from=$&tlow to=3000n
 
-let bad = (tpa lt 0) + (tsar lt 0) + (tsaf lt 0) + (trar lt 0) + (traf lt 0) + (tp1fa lt 0) + (tp1ra lt 0)
+* power-down current: from the start (en low, bias off) and 250-350 ns after run fell
+meas tran qoff0 integ i(vsup) from=100n to=190n
+let toff1 = trunf + 250n
+let toff2 = trunf + 350n
+meas tran qoff1 integ i(vsup) from=$&toff1 to=$&toff2
+
+let bad = (trun lt 0) + (tck0 lt 0) + (tss lt 0)
+let bad = bad + (tpa lt 0) + (tsar lt 0) + (tsaf lt 0) + (trar lt 0) + (traf lt 0) + (tp1fa lt 0) + (tp1ra lt 0)
 let bad = bad + (tpb lt 0) + (tsbr lt 0) + (tsbf lt 0) + (trbr lt 0) + (trbf lt 0) + (tp1fb lt 0) + (tp1rb lt 0)
+let bad = bad + (tchfa lt 0) + (tchbra lt 0) + (tchbfb lt 0) + (tchrb lt 0)
 let bad = bad + (tpc lt 0) + (tc1 lt 0) + (tc5 lt 0) + (tf1 lt 0) + (tr1 lt 0) + (tf2 lt 0) + (tgaf lt 0) + (tgbf lt 0)
-let bad = bad + (ten lt 0) + (tcr lt 0) + (tcf lt 0) + (trunf lt 0) + (tcr gt ten)
+let bad = bad + (ten lt 0) + (tcr lt 0) + (tcf lt 0) + (trunf lt 0) + (tcr gt ten) + (tc5 gt 2140n) + (toff2 gt 2990n)
 if bad > 0
   echo "ERROR: $&bad measurements found no crossing"
   quit 1
+end
+
+* phi half-periods from run to the first clk rise (the masked ones, burst included), and
+* every clk pulse, high and low, from run to the end: count the crossings on the saved
+* points after run, then take each by meas
+let vp = v(phi)
+let vc = v(clk)
+let tm = time
+let np = length(tm)
+let d1 = vc[1,np-1] - vh
+let d0 = vc[0,np-2] - vh
+let f1v = vp[1,np-1] - vh
+let f0v = vp[0,np-2] - vh
+let t1 = tm[1,np-1]
+let xc = (d1*d0 lt 0)*(t1 gt trun)
+let nxc = mean(xc)*length(xc)
+let xp = (f1v*f0v lt 0)*(t1 gt trun)*(t1 lt tck0)
+let nxp = mean(xp)*length(xp)
+if nxc < 20
+  echo "ERROR: only $&nxc clk crossings after run"
+  quit 1
+end
+let k = 1
+let tlast = trun
+let pmin = 1
+while k <= nxc
+  let tx = -1
+  meas tran tx when v(clk)=$&vh cross=$&k td=$&trun
+  if tx lt 0
+    echo "ERROR: clk crossing $&k not found"
+    quit 1
+  end
+  if k gt 1
+    let pmin = min(pmin, tx - tlast)
+  end
+  let tlast = tx
+  let k = k + 1
+end
+let k = 1
+let tlast = trun
+let hmin = 1
+while k <= nxp
+  let tx = -1
+  meas tran tx when v(phi)=$&vh cross=$&k td=$&trun
+  if tx lt 0
+    echo "ERROR: phi crossing $&k not found"
+    quit 1
+  end
+  let hmin = min(hmin, tx - tlast)
+  let tlast = tx
+  let k = k + 1
 end
 
 let twa = (tsar - tpa)*1e9
@@ -177,6 +268,7 @@ let tr_lo_ns = min(tra, trb)
 let no1 = min(tsar - tp1fa, tsbr - tp1fb)
 let no2 = min(tp1ra - tsaf, tp1rb - tsbf)
 let nonoverlap_ns = min(no1, no2)*1e9
+let chop_gap_ns = min(tchbra - tchfa, tchrb - tchbfb)*1e9
 let half_lo_ns = (tpb - tpa)*1e9
 let half_hi_ns = (tpc - tpb)*1e9
 let tseq_ns = max(twa + tsa + gpa + tra, twb + tsb + gpb + trb)
@@ -186,7 +278,13 @@ let tsum_ns = tseq_ns + guard_ns
 let clk_high_ns = (tcf - tcr)*1e9
 let en_after_clk_ns = (ten - tcr)*1e9
 let clk_low_in_reset = max(vck0, vck1)
+let clk_min_pulse_ns = pmin*1e9
+let masked_half_periods = nxp
+let masked_min_half_ns = hmin*1e9
+let release_ns = (tck0 - trun)*1e9
 let idd_ua = -qdd/(tc5 - tc1)*1e6
+let idd_off_start_na = -qoff0/90n*1e9
+let idd_off_na = -qoff1/100n*1e9
 let f_mhz = 4/(tc5 - tc1)*1e-6
 echo "tw_ns = $&tw_ns"
 echo "tw_lo_ns = $&tw_lo_ns"
@@ -198,13 +296,20 @@ echo "tr_lo_ns = $&tr_lo_ns"
 echo "guard_ns = $&guard_ns"
 echo "tsum_ns = $&tsum_ns"
 echo "nonoverlap_ns = $&nonoverlap_ns"
+echo "chop_gap_ns = $&chop_gap_ns"
 echo "tmin_ns = $&tmin_ns"
 echo "half_lo_ns = $&half_lo_ns"
 echo "half_hi_ns = $&half_hi_ns"
 echo "clk_high_ns = $&clk_high_ns"
 echo "en_after_clk_ns = $&en_after_clk_ns"
 echo "clk_low_in_reset = $&clk_low_in_reset"
+echo "clk_min_pulse_ns = $&clk_min_pulse_ns"
+echo "masked_half_periods = $&masked_half_periods"
+echo "masked_min_half_ns = $&masked_min_half_ns"
+echo "release_ns = $&release_ns"
 echo "f_mhz = $&f_mhz"
 echo "idd_ua = $&idd_ua"
+echo "idd_off_start_na = $&idd_off_start_na"
+echo "idd_off_na = $&idd_off_na"
 .endc
 .end
