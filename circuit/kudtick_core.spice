@@ -5,15 +5,12 @@
 *        sa sb p1 ch chb run in: logic phases from kudtick_clkgen (ch chops the OTA) | ca cb out: comparator decisions
 * Budget: comparators <= 6 uA each, integrator <= 8 uA at tt
 * vt stays inside the core: it is the loop's threshold, set by the integrator and read by both
-* comparators. Until the core is drawn, the wire on vt is estimated below.
+* comparators. The core is drawn (layout/core.py): its wires, vt's included, come from the
+* extracted layout, so no wire load is estimated here.
 .subckt kudtick_core vdd vss vbp vbn vbpc vbnc vr vcm va vb sa sb p1 ch chb run ca cb
 * comparator A asks to end the A half-period when va passes vt; B likewise for vb
 xcmpa vdd vss vbp run va vt ca kudtick_comp
 xcmpb vdd vss vbp run vb vt cb kudtick_comp
 * the integrator samples the finished bank against vr and moves vt
 xint vdd vss vbp vbn vbpc vbnc vr vcm va vb sa sb p1 ch chb run vt kudtick_integ
-* vt runs between the integrator and the two comparator gates: about 40 um of metal2 inside the
-* core at 0.08 fF/um (sky130A Magic tech file: metal2 17.5 aF/um2 area, 37.76 aF/um fringe per edge,
-* 0.14 um wide)
-cw_vt vt vss 3.2f
 .ends kudtick_core

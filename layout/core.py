@@ -1,0 +1,569 @@
+#!/usr/bin/env python3
+"""kudtick_core layout: two comparators (kudtick_comp) and the integrator (kudtick_integ).
+
+Writes build/gds/kudtick_core.gds. Run from the project root:
+    $PYTHON_EXE layout/core.py        (or: make gds)
+The kit's Magic device generators draw every transistor and MIM capacitor (one Magic run,
+build/gds/core_devices.gds); this script places them by hand in rows and draws the wires with
+the klayout module. Devices with shared diffusion carry several schematic transistors; the
+tables below give each strip's and each gate's net, and the schematic device it belongs to.
+
+Wiring, all straight: transistor rows alternate pfet (gates up, diffusion strips down) and nfet
+(gates down, strips up). Between two rows lies a channel of horizontal metal2 tracks, one per
+net; each strip, gate and guard ring drops a metal1 stub to its net's track (via1). A net in
+more than one channel gets one vertical metal3 line (via2 at each track). MIM plates reach the
+bottom channel in metal3. Every port is labelled on its metal2 track in the top cell.
+"""
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+OUT = os.path.join(ROOT, "build", "gds", "kudtick_core.gds")
+DEVGDS = os.path.join(ROOT, "build", "gds", "core_devices.gds")
+TOP = "kudtick_core"
+
+# ---- layers (GDS layer, datatype)
+L = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li": (67, 20),
+     "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+     "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "m2pin": (69, 16), "m2txt": (69, 5)}
+
+# ---- wiring rules used here (um): widths and pitches with margin over the kit's minima
+GRID = 0.005
+TRK_W = 0.30      # metal2 track: via1 (0.15) and via2 (0.20) land inside with their enclosures
+TRK_P = 0.60      # track pitch
+V1_M1 = (0.26, 0.32)   # metal1 landing around a via1 (x, y)
+SP_W = 0.40       # metal3 vertical line
+SP_P = 0.80       # metal3 pitch
+ROW_GAP_P = 1.40  # between pfet guard rings (n-well spacing 1.27)
+ROW_GAP_N = 0.60  # between nfet guard rings
+CH_MARGIN = 0.80  # channel edge to its first and last track centre
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 3)
+
+
+# ---- the devices: (key, type, W per finger, L, nf, gate side)
+# strips: nf+1 nets left to right; gates: nf nets; dummies: the end fingers are shorted dummies
+# (gate joined to the outer strip, all on the ring's net); links: (finger, strip) gate-drain joins
+class Dev:
+    def __init__(self, name, typ, w, l, nf, strips, gates, ring, dummies=False, links=(), note=""):
+        assert len(strips) == nf + 1 and len(gates) == nf, name
+        self.name, self.typ, self.w, self.l, self.nf = name, typ, w, l, nf
+        self.strips, self.gates, self.ring = list(strips), list(gates), ring
+        self.dummies, self.links, self.note = dummies, list(links), note
+        self.gside = "top" if typ == "p" else "bot"   # pfets: gates up; nfets: gates down
+
+    def key(self):
+        return (self.typ, self.w, self.l, self.nf, self.gside)
+
+
+def comp_devices(p, inp, vt, out):
+    """One kudtick_comp. p: prefix of its inner nets; inp, vt, out: the nets on its in, vt, out."""
+    tail, d1, n1, n2, runb = p + "tail", p + "d1", p + "n1", p + "n2", p + "runb"
+    # input pair Xp1 (in, d1) / Xp2 (vt, n1): W = 3.3 as four fingers each (0.825 drawn on the
+    # 5 nm grid as 0.83), A B B A by two-finger units with the tail outside, a shorted dummy at
+    # each end; own n-well on the tail with its guard ring
+    wp = 3.3 / 4
+    T = tail
+    pair = Dev(p + "pair", "p", wp, 0.15, 10,
+               [T, T, d1, T, n1, T, n1, T, d1, T, T],
+               [T, inp, inp, vt, vt, vt, vt, inp, inp, T], ring=T, dummies=True,
+               note="Xp1 fingers 1,2,7,8; Xp2 fingers 3-6")
+    prow = [
+        Dev(p + "ptl", "p", 4, 2, 2, [tail, "vdd", n2], ["vbp", "vbp"], "vdd", note="Xtail | Xpl"),
+        Dev(p + "prb", "p", 0.84, 0.15, 2, [runb, "vdd", out], ["run", n2], "vdd", note="Xrbp | Xip"),
+        Dev(p + "pk2", "p", 0.42, 0.15, 1, [n2, "vdd"], ["run"], "vdd", note="Xk2"),
+        pair,
+    ]
+    nrow = [
+        Dev(p + "nm", "n", 0.84, 0.5, 2, [d1, "vss", n1], [d1, d1], "vss", links=[(0, 0)],
+            note="Xm1 | Xm2, gates on d1"),
+        Dev(p + "nn2", "n", 1.68, 0.5, 1, ["vss", n2], [n1], "vss", note="Xn2"),
+        Dev(p + "nrb", "n", 0.42, 0.15, 2, [runb, "vss", n1], ["run", runb], "vss", note="Xrbn | Xk1"),
+        Dev(p + "nin", "n", 0.42, 0.15, 1, ["vss", out], [n2], "vss", note="Xin"),
+    ]
+    return prow, nrow
+
+
+# ---- integrator rows
+OTA_P = [
+    Dev("tl", "p", 4, 2, 3, ["tl", "vdd", "tl", "vdd"], ["vbp"] * 3, "vdd", note="Xtl m=3"),
+    # input pair W=20: four fingers of 5 each, A B B A by units, tail outside, end dummies
+    Dev("pair", "p", 20 / 4, 0.5, 10,
+        ["tl", "tl", "fa", "tl", "fb", "tl", "fb", "tl", "fa", "tl", "tl"],
+        ["tl", "gpa", "gpa", "gpb", "gpb", "gpb", "gpb", "gpa", "gpa", "tl"], "tl", dummies=True,
+        note="Xpa fingers 1,2,7,8; Xpb fingers 3-6"),
+    Dev("qa", "p", 4, 1, 1, ["da", "ta"], ["vbpc"], "vdd", note="Xqa"),
+    # PMOS mirror W=4 L=4: four fingers of 1 each, A B B A by units, vdd outside, end dummies
+    Dev("mir", "p", 1, 4, 10,
+        ["vdd", "vdd", "ta", "vdd", "tb", "vdd", "tb", "vdd", "ta", "vdd", "vdd"],
+        ["vdd", "da", "da", "da", "da", "da", "da", "da", "da", "vdd"], "vdd", dummies=True,
+        note="Xta fingers 1,2,7,8; Xtb fingers 3-6"),
+    Dev("qb", "p", 4, 1, 1, ["tb", "o1"], ["vbpc"], "vdd", note="Xqb"),
+]
+OTA_N = [
+    Dev("gch", "n", 1, 0.15, 4, ["vcm", "gpa", "x", "gpb", "vcm"], ["ch", "chb", "ch", "chb"], "vss",
+        note="Xg1 Xg2 Xg3 Xg4"),
+    Dev("dch", "n", 2, 0.15, 4, ["csa", "fa", "csb", "fb", "csa"], ["ch", "chb", "ch", "chb"], "vss",
+        note="Xd1 Xd2 Xd3 Xd4"),
+    # folding sinks W=2 L=2 m=2 each: four fingers of 1 each, A B B A by units, vss outside
+    Dev("snk", "n", 1, 2, 10,
+        ["vss", "vss", "fa", "vss", "fb", "vss", "fb", "vss", "fa", "vss", "vss"],
+        ["vss", "vbn", "vbn", "vbn", "vbn", "vbn", "vbn", "vbn", "vbn", "vss"], "vss", dummies=True,
+        note="Xsa fingers 1,2,7,8; Xsb fingers 3-6"),
+    Dev("ca", "n", 2, 1, 1, ["csa", "da"], ["vbnc"], "vss", note="Xca"),
+    Dev("cb", "n", 2, 1, 1, ["o1", "csb"], ["vbnc"], "vss", note="Xcb"),
+    Dev("sfs", "n", 2, 2, 1, ["vss", "vt"], ["vbn"], "vss", note="Xsfs"),
+    Dev("sf", "n", 4, 0.5, 1, ["vt", "vdd"], ["o1"], "vss", note="Xsf"),
+]
+SW_P = [
+    Dev("ipa", "p", 0.84, 0.15, 2, ["p1b", "vdd", "sab"], ["p1", "sa"], "vdd", note="Xi1p | Xi2p"),
+    Dev("ipb", "p", 0.84, 0.15, 2, ["sbb", "vdd", "runb"], ["sb", "run"], "vdd", note="Xi3p | Xi4p"),
+    Dev("lpa", "p", 1, 0.15, 2, ["vr", "lp", "vb"], ["p1b", "sbb"], "vdd", note="Xl1p | Xl3p"),
+    Dev("lpb", "p", 1, 0.15, 1, ["va", "lp"], ["sab"], "vdd", note="Xl2p"),
+    Dev("rpb", "p", 0.5, 0.15, 1, ["vcm", "rp"], ["p1b"], "vdd", note="Xr1p"),
+    Dev("rpa", "p", 0.5, 0.15, 3, ["vt", "x", "rp", "x"], ["run", "sab", "sbb"], "vdd",
+        note="Xpsp | Xr2p | Xr3p"),
+]
+SW_N = [
+    Dev("ina", "n", 0.42, 0.15, 2, ["p1b", "vss", "sab"], ["p1", "sa"], "vss", note="Xi1n | Xi2n"),
+    Dev("inb", "n", 0.42, 0.15, 2, ["sbb", "vss", "runb"], ["sb", "run"], "vss", note="Xi3n | Xi4n"),
+    Dev("lna", "n", 1, 0.15, 2, ["vr", "lp", "vb"], ["p1", "sb"], "vss", note="Xl1n | Xl3n"),
+    Dev("lnb", "n", 1, 0.15, 1, ["va", "lp"], ["sa"], "vss", note="Xl2n"),
+    Dev("rnb", "n", 0.5, 0.15, 1, ["vcm", "rp"], ["p1"], "vss", note="Xr1n"),
+    Dev("rna", "n", 0.5, 0.15, 3, ["vt", "x", "rp", "x"], ["runb", "sa", "sb"], "vss",
+        note="Xpsn | Xr2n | Xr3n"),
+]
+CA_P, CA_N = comp_devices("a_", "va", "vt", "ca")
+CB_P, CB_N = comp_devices("b_", "vb", "vt", "cb")
+
+# ---- MIM capacitors (name, W, L, top plate net, bottom plate net), left to right
+CAPS = [("Ccm", 22, 22, "vcm", "vss"), ("Ci", 14, 14, "x", "o1"), ("Cx", 10, 10, "x", "vss"),
+        ("Cc", 10, 10, "o1", "vss"), ("Cs", 7, 7, "rp", "lp"), ("Cv", 5, 5, "vt", "vss")]
+CAP_GAP = 2.0
+
+PORTS = "vdd vss vbp vbn vbpc vbnc vr vcm va vb sa sb p1 ch chb run ca cb".split()
+LABELS = ["vt"]   # inner nets labelled (text only) for the benches' probes
+
+ROWS = [  # top to bottom; each row's devices left to right
+    ("p", OTA_P),
+    ("n", OTA_N),
+    ("p", SW_P + CA_P + CB_P),
+    ("n", SW_N + CA_N + CB_N),
+]
+
+
+# ---------------------------------------------------------------- device generation (Magic)
+def gen_tcl(keys):
+    lines = ["drc off", "snap internal"]
+    for i, k in enumerate(keys):
+        if k[0] == "cap":
+            _, w, l = k
+            lines.append(f"set c{i} [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 "
+                         f"w {w} l {l}]")
+        else:
+            typ, w, l, nf, gside = k
+            dev = "sky130_fd_pr__pfet_01v8" if typ == "p" else "sky130_fd_pr__nfet_01v8"
+            topc, botc = (1, 0) if gside == "top" else (0, 1)
+            extra = ""
+            if nf > 1 and l < 0.26:
+                # all gate contacts on one side: the kit interleaves them below L = 0.26 um;
+                # a 0.33 um effective finger pitch leaves room for a contact on each finger
+                extra = " min_allc 0 min_effl 0.33"
+            lines.append(f"set c{i} [magic::gencell_makecell sky130::{dev} w {w:.3f} l {l} nf {nf} "
+                         f"guard 1 topc {topc} botc {botc} viagl 100 viagr 0{extra}]")
+        lines.append(f'puts "DEVCELL {i} $c{i}"')
+    lines.append("load core_devices")
+    for i in range(len(keys)):
+        lines.append(f"box {i * 60}um 0 {i * 60}um 0")
+        lines.append(f"getcell $c{i} child 0 0")
+    lines.append(f"gds write {DEVGDS}")
+    lines.append("quit -noprompt")
+    return "\n".join(lines) + "\n"
+
+
+def make_devices(keys):
+    os.makedirs(os.path.dirname(DEVGDS), exist_ok=True)
+    tcl = os.path.join(os.path.dirname(DEVGDS), "core_devices.tcl")
+    with open(tcl, "w") as f:
+        f.write(gen_tcl(keys))
+    rc = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, tcl],
+                       capture_output=True, text=True, cwd=os.path.dirname(DEVGDS))
+    names = {}
+    for line in r.stdout.splitlines():
+        if line.startswith("DEVCELL "):
+            _, i, n = line.split()
+            names[keys[int(i)]] = n
+    if len(names) != len(keys) or not os.path.exists(DEVGDS):
+        sys.stderr.write(r.stdout[-3000:] + r.stderr[-3000:])
+        sys.exit("device generation failed")
+    return names
+
+
+# ---------------------------------------------------------------- geometry helpers
+ly = db.Layout()
+ly.dbu = 0.001
+LI = {k: ly.layer(*v) for k, v in L.items()}
+shapes_log = []   # (layer, box, net) of every wire shape drawn here, for the own spacing check
+
+
+def box(x0, y0, x1, y1):
+    return db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+
+
+def paint(top, layer, b, net):
+    top.shapes(LI[layer]).insert(b)
+    if layer in ("m1", "m2", "m3", "m4"):
+        shapes_log.append((layer, b, net))
+
+
+def via1(top, x, y, net):
+    paint(top, "via1", box(x - 0.075, y - 0.075, x + 0.075, y + 0.075), net)
+    paint(top, "m1", box(x - V1_M1[0] / 2, y - V1_M1[1] / 2, x + V1_M1[0] / 2, y + V1_M1[1] / 2), net)
+    paint(top, "m2", box(x - 0.16, y - TRK_W / 2, x + 0.16, y + TRK_W / 2), net)
+
+
+def via2(top, x, y, net):
+    paint(top, "via2", box(x - 0.1, y - 0.1, x + 0.1, y + 0.1), net)
+    paint(top, "m2", box(x - 0.2, y - TRK_W / 2, x + 0.2, y + TRK_W / 2), net)
+    paint(top, "m3", box(x - SP_W / 2, y - SP_W / 2, x + SP_W / 2, y + SP_W / 2), net)
+
+
+def via3(top, x, y, net):
+    paint(top, "via3", box(x - 0.1, y - 0.1, x + 0.1, y + 0.1), net)
+    paint(top, "m3", box(x - 0.2, y - 0.2, x + 0.2, y + 0.2), net)
+    paint(top, "m4", box(x - 0.2, y - 0.2, x + 0.2, y + 0.2), net)
+
+
+# ---------------------------------------------------------------- pins of a generated cell
+def cell_pins(cell):
+    def boxes(layer):
+        return [s.dbox for s in cell.shapes(LI[layer]).each() if s.is_box()]
+    diff, poly, tap, m1 = boxes("diff"), boxes("poly"), boxes("tap"), boxes("m1")
+    strips = sorted([b for b in m1 if any(b.overlaps(d) for d in diff)], key=lambda b: b.left)
+    pads = sorted([b for b in m1 if not any(b.overlaps(d) for d in diff)
+                   and any(b.overlaps(p) for p in poly)], key=lambda b: b.left)
+    ringm1 = sorted([b for b in m1 if any(b.overlaps(t) for t in tap)], key=lambda b: b.left)
+    ring = db.DBox()
+    for t in tap:
+        ring += t
+    return {"strips": strips, "pads": pads, "ringm1": ringm1, "ring": ring, "bbox": cell.dbbox()}
+
+
+# ---------------------------------------------------------------- build
+def main():
+    devs = [d for _, row in ROWS for d in row]
+    keys = sorted({d.key() for d in devs}) + sorted({("cap", c[1], c[2]) for c in CAPS})
+    names = make_devices(keys)
+    ly.read(DEVGDS)
+    lib = ly.cell("core_devices")
+    pins = {}
+    for k, n in names.items():
+        pins[k] = cell_pins(ly.cell(n))
+    top = ly.create_cell(TOP)
+
+    # channel pin lists: channel index c lies below row c (c = 0 above the first row)
+    # pins: (x, y_from, net, channel, width, kind)
+    stubs = []          # (channel, x, y_from, width, net)
+    placed = []         # (dev, x, y) origin of each device cell
+    # --- place rows top-down; a row's height is its tallest cell; channels sized afterwards,
+    # so first place at y = 0 and collect pins relative to the row, then shift.
+    row_geo = []
+    for ri, (typ, row) in enumerate(ROWS):
+        x = 0.0
+        items = []
+        prev_typ = None
+        for d in row:
+            p = pins[d.key()]
+            gap = ROW_GAP_P if (d.typ == "p" or prev_typ == "p") else ROW_GAP_N
+            if prev_typ is None:
+                gap = 0
+            ox = x + gap - p["bbox"].left
+            items.append((d, ox))
+            x = ox + p["bbox"].right
+            prev_typ = d.typ
+        ymin = min(pins[d.key()]["bbox"].bottom for d, _ in items)
+        ymax = max(pins[d.key()]["bbox"].top for d, _ in items)
+        row_geo.append((items, ymin, ymax))
+
+    # nets per channel: channel ri is above row ri; channel ri+1 below it
+    def dev_pins(d, ox, oy):
+        """(side, x, y_edge, width, net) of every stub of device d placed at (ox, oy)."""
+        p = pins[d.key()]
+        out = []
+        sd_side = "bot" if d.gside == "top" else "top"
+        for i, (b, net) in enumerate(zip(p["strips"], d.strips)):
+            y = b.bottom if sd_side == "bot" else b.top
+            out.append((sd_side, ox + b.center().x, oy + y, b.width(), net))
+        # gates: runs of equal nets on adjacent fingers are joined by a bar; one stub per run
+        fingers = list(range(d.nf))
+        if d.dummies:
+            fingers = fingers[1:-1]
+        linked = {f for f, _ in d.links}
+        runs = []
+        for f in fingers:
+            if runs and d.gates[runs[-1][-1]] == d.gates[f] and runs[-1][-1] == f - 1:
+                runs[-1].append(f)
+            else:
+                runs.append([f])
+        for r in runs:
+            if any(f in linked for f in r):
+                continue        # reached through its drain strip
+            mid = r[len(r) // 2]
+            b = p["pads"][mid]
+            y = b.top if d.gside == "top" else b.bottom
+            out.append((d.gside, ox + b.center().x, oy + y, min(b.width(), 0.26), d.gates[mid]))
+        rb = p["ringm1"][0]
+        y = rb.bottom if sd_side == "bot" else rb.top
+        out.append((sd_side, ox + rb.center().x, oy + y, rb.width(), d.ring))
+        return out
+
+    def dev_local(d, ox, oy):
+        """Bars joining gate pads of a run, dummy and diode links: metal1 inside the device."""
+        p = pins[d.key()]
+        fingers = list(range(d.nf))
+        inner = fingers[1:-1] if d.dummies else fingers
+        for a, b in zip(inner, inner[1:]):
+            if d.gates[a] == d.gates[b]:
+                pa, pb = p["pads"][a], p["pads"][b]
+                paint(top, "m1", box(ox + pa.left, oy + pa.bottom, ox + pb.right, oy + pb.top), d.gates[a])
+        links = list(d.links)
+        if d.dummies:
+            links += [(0, 0), (d.nf - 1, d.nf)]
+        for f, s in links:
+            pa, sb = p["pads"][f], p["strips"][s]
+            net = d.strips[s]
+            if d.gside == "top":
+                paint(top, "m1", box(ox + sb.left, oy + sb.top - 0.01, ox + sb.right, oy + pa.top), net)
+            else:
+                paint(top, "m1", box(ox + sb.left, oy + pa.bottom, ox + sb.right, oy + sb.bottom + 0.01), net)
+            paint(top, "m1", box(ox + min(sb.left, pa.left), oy + pa.bottom,
+                                 ox + max(sb.right, pa.right), oy + pa.top), net)
+
+    # provisional pins at row origin y = 0: which nets enter which channel
+    nch = len(ROWS) + 1
+    chan_nets = [dict() for _ in range(nch)]   # channel -> net -> [sides]
+    for ri, (items, ymin, ymax) in enumerate(row_geo):
+        for d, ox in items:
+            for side, x, y, w, net in dev_pins(d, ox, 0):
+                ch = ri if side == "top" else ri + 1
+                chan_nets[ch].setdefault(net, set()).add("below" if side == "top" else "above")
+    # capacitors enter the last channel from below
+    for name, w, l, tnet, bnet in CAPS:
+        for net in (tnet, bnet):
+            chan_nets[nch - 1].setdefault(net, set()).add("below")
+    # track order in each channel: a stub from above must end above a stub from below that
+    # it would otherwise cross (same x); then nets only from above first, only from below last
+    chan_stubs = [[] for _ in range(nch)]
+    for ri, (items, ymin, ymax) in enumerate(row_geo):
+        for d, ox in items:
+            for side, x, y, w, net in dev_pins(d, ox, 0):
+                if side == "top":
+                    chan_stubs[ri].append((x, net, "below"))
+                else:
+                    chan_stubs[ri + 1].append((x, net, "above"))
+    chan_tracks = []
+    rank = {frozenset({"above"}): 0, frozenset({"above", "below"}): 1, frozenset({"below"}): 2}
+    for ch in range(nch):
+        nets = chan_nets[ch]
+        above = {n: set() for n in nets}       # net -> nets that must lie below it
+        st = chan_stubs[ch]
+        for xa, na, sa in st:
+            for xb, nb, sb in st:
+                if sa == "above" and sb == "below" and na != nb and abs(xa - xb) < 0.45:
+                    above[na].add(nb)
+        order, left = [], set(nets)
+        while left:
+            free = [n for n in left if not any(n in above[m] for m in left if m != n)]
+            if not free:
+                n0 = min(left, key=lambda n: (rank[frozenset(nets[n])], n))
+                print(f"channel {ch}: crossing stubs cannot all be ordered; {n0} taken first")
+                free = [n0]
+            n = min(free, key=lambda n: (rank[frozenset(nets[n])], n))
+            order.append(n)
+            left.remove(n)
+        chan_tracks.append(order)
+
+    # vertical positions, top-down
+    y = 0.0
+    chan_y = []       # channel -> {net: y}
+    row_y = []
+    for ri in range(nch):
+        tr = chan_tracks[ri]
+        h = 2 * CH_MARGIN + max(0, len(tr) - 1) * TRK_P
+        ytop = y
+        chan_y.append({n: snap(ytop - CH_MARGIN - i * TRK_P) for i, n in enumerate(tr)})
+        y = ytop - h
+        if ri < len(ROWS):
+            items, ymin, ymax = row_geo[ri]
+            oy = snap(y - ymax)
+            row_y.append(oy)
+            y = oy + ymin
+    cap_top = y
+
+    # place devices and draw stubs
+    for ri, (items, ymin, ymax) in enumerate(row_geo):
+        oy = row_y[ri]
+        for d, ox in items:
+            ox = snap(ox)
+            top.insert(db.DCellInstArray(ly.cell(names[d.key()]).cell_index(), db.DTrans(ox, oy)))
+            placed.append((d, ox, oy))
+            dev_local(d, ox, oy)
+            for side, x, ye, w, net in dev_pins(d, ox, oy):
+                ch = ri if side == "top" else ri + 1
+                stubs.append((ch, snap(x), ye, w, net, "m1"))
+
+    # capacitors below the last channel, top edges aligned
+    x = 0.0
+    cap_pins = []
+    for name, w, l, tnet, bnet in CAPS:
+        k = ("cap", w, l)
+        p = ly.cell(names[k])
+        bb = p.dbbox()
+        ox = snap(x - bb.left)
+        oy = snap(cap_top - 1.0 - bb.top)
+        top.insert(db.DCellInstArray(p.cell_index(), db.DTrans(ox, oy)))
+        capm = [s.dbox for s in p.shapes(LI["capm"]).each()][0].moved(db.DVector(ox, oy))
+        m4s = sorted([s.dbox.moved(db.DVector(ox, oy)) for s in p.shapes(LI["m4"]).each()],
+                     key=lambda b: b.left)
+        m3 = [s.dbox.moved(db.DVector(ox, oy)) for s in p.shapes(LI["m3"]).each()][0]
+        plate = m4s[0]
+        # top plate: metal4 up past the capacitor, 1.6 um clear of capm, via3 down to metal3
+        xt = snap(plate.left + 1.0)
+        yv = snap(capm.top + 1.6)
+        paint(top, "m4", box(xt - 0.5, plate.top - 0.5, xt + 0.5, yv + 0.2), tnet)
+        via3(top, xt, yv, tnet)
+        cap_pins.append((xt, yv, tnet))
+        # bottom plate: its metal3 straight up at the right-hand side
+        xb = snap(m3.right - 0.4)
+        paint(top, "m3", box(xb - 0.4, m3.top - 0.5, xb + 0.4, m3.top + 0.2), bnet)
+        cap_pins.append((xb, m3.top, bnet))
+        x = ox + bb.right + CAP_GAP
+    for x, ye, net in cap_pins:
+        stubs.append((nch - 1, x, ye, SP_W, net, "m3"))
+
+    # ---- tracks: stubs and spines
+    spines = {}   # net -> x
+    multi = [n for n in set().union(*[set(c) for c in chan_tracks])
+             if sum(n in c for c in chan_tracks) > 1]
+    # obstacles for spines: metal3 of capacitor stubs (x, y range)
+    m3_obst = [(x, ye - 10, chan_y[nch - 1][net], net) for x, ye, net in cap_pins]
+    used = []
+    for net in sorted(multi):
+        chs = [c for c in range(nch) if net in chan_y[c]]
+        ytop, ybot = chan_y[chs[0]][net], chan_y[chs[-1]][net]
+        xs = sorted(s[1] for s in stubs if s[4] == net)
+        x0 = xs[len(xs) // 2]
+        best = None
+        for k in range(0, 400):
+            for sgn in (1, -1):
+                xc = snap(x0 + sgn * k * SP_P / 2)
+                ok = all(abs(xc - ux) >= SP_P for ux in used)
+                ok = ok and all(abs(xc - ox_) >= SP_P or yb > ytop + 0.6 or yt < ybot - 0.6
+                                for ox_, yb, yt, n2 in m3_obst if n2 != net)
+                # no metal1 stub of another net under a via2 landing: via2 sits on metal2 only
+                if ok:
+                    best = xc
+                    break
+            if best is not None:
+                break
+        used.append(best)
+        spines[net] = best
+        paint(top, "m3", box(best - SP_W / 2, ybot - SP_W / 2, best + SP_W / 2, ytop + SP_W / 2), net)
+
+    extent = {}   # (channel, net) -> [xmin, xmax]
+    vias = {}     # (channel, net, via) -> [x]
+    for ch, x, ye, w, net, lay in stubs:
+        yt = chan_y[ch][net]
+        if lay == "m1":
+            paint(top, "m1", box(x - w / 2, ye, x + w / 2, yt), net)
+            vias.setdefault((ch, net, 1), []).append(x)
+        else:
+            paint(top, "m3", box(x - SP_W / 2, ye, x + SP_W / 2, yt), net)
+            vias.setdefault((ch, net, 2), []).append(x)
+        e = extent.setdefault((ch, net), [x, x])
+        e[0], e[1] = min(e[0], x), max(e[1], x)
+    for net, x in spines.items():
+        for ch in range(nch):
+            if net in chan_y[ch]:
+                vias.setdefault((ch, net, 2), []).append(x)
+    # one via per cluster of landings closer than a via pitch; a bar joins the cluster
+    for (ch, net, v), xs in vias.items():
+        yt = chan_y[ch][net]
+        xs = sorted(xs)
+        clusters = [[xs[0]]]
+        for x in xs[1:]:
+            if x - clusters[-1][-1] < 0.6:
+                clusters[-1].append(x)
+            else:
+                clusters.append([x])
+        for c in clusters:
+            if v == 1:
+                via1(top, c[0], yt, net)
+                if len(c) > 1:
+                    paint(top, "m1", box(c[0] - V1_M1[0] / 2, yt - V1_M1[1] / 2,
+                                         c[-1] + V1_M1[0] / 2, yt + V1_M1[1] / 2), net)
+            else:
+                via2(top, c[0], yt, net)
+                if len(c) > 1:
+                    paint(top, "m3", box(c[0] - SP_W / 2, yt - SP_W / 2,
+                                         c[-1] + SP_W / 2, yt + SP_W / 2), net)
+    for net, x in spines.items():
+        for ch in range(nch):
+            if net in chan_y[ch]:
+                e = extent.setdefault((ch, net), [x, x])
+                e[0], e[1] = min(e[0], x), max(e[1], x)
+    labelled = set()
+    for (ch, net), (x0, x1) in sorted(extent.items()):
+        yt = chan_y[ch][net]
+        if x1 - x0 < 1.0:
+            x1 = x0 + 1.0
+        paint(top, "m2", box(x0 - 0.25, yt - TRK_W / 2, x1 + 0.25, yt + TRK_W / 2), net)
+        if net in PORTS and net not in labelled:
+            b = box(x0 - 0.25, yt - TRK_W / 2, x0 + 0.35, yt + TRK_W / 2)
+            top.shapes(LI["m2pin"]).insert(b)
+            top.shapes(LI["m2pin"]).insert(db.DText(net, db.DTrans(b.center().x, b.center().y)))
+            labelled.add(net)
+        if net in LABELS and net not in labelled:
+            top.shapes(LI["m2txt"]).insert(db.DText(net, db.DTrans(x0, yt)))
+            labelled.add(net)
+    missing = [p for p in PORTS if p not in labelled]
+    if missing:
+        sys.exit(f"ports without a track: {missing}")
+
+    # n-well bridges: none needed (pfet rings 1.4 um apart)
+    # ---- own check: different nets on one metal closer than its spacing
+    space = {"m1": 0.14, "m2": 0.14, "m3": 0.30, "m4": 0.30}
+    errs = 0
+    for layer in space:
+        items = [(b, n) for l_, b, n in shapes_log if l_ == layer]
+        items.sort(key=lambda t: t[0].left)
+        for i, (b, n) in enumerate(items):
+            for b2, n2 in items[i + 1:]:
+                if b2.left > b.right + space[layer]:
+                    break
+                if n2 != n and b.enlarged(space[layer] - 0.001, space[layer] - 0.001).overlaps(b2):
+                    errs += 1
+                    if errs <= 30:
+                        print(f"conflict {layer} {n} {b} / {n2} {b2}")
+    # also metal1 stubs against the devices' own metal1 of other nets is left to DRC/LVS
+
+    ly.delete_cell(lib.cell_index())
+    bb = top.dbbox()
+    top.transform(db.DTrans(-bb.left, -bb.bottom))
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    ly.write(OUT)
+    bb = top.dbbox()
+    print(f"{TOP}: {bb.width():.2f} x {bb.height():.2f} um, {len(placed)} device cells, "
+          f"{len(CAPS)} MIM, {len(spines)} metal3 lines, own conflicts {errs}")
+    return 1 if errs else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
