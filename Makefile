@@ -7,7 +7,13 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := signoff/blocks.toml signoff/kudtick.toml
 export PDK_ROOT
 
-.PHONY: sim test pytest signoff pydeps plotdeps pending clean
+.PHONY: sim test pytest signoff pydeps plotdeps pending clean gds
+
+# The core's layout: the kit's Magic device generators and the klayout module draw
+# build/gds/kudtick_core.gds (signoff/core.toml judges it)
+LAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+gds:
+	$(LAYOUT_PY) layout/core.py
 
 pydeps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest

@@ -1,0 +1,86 @@
+core_dc: kudtick_core alone, the comparators' trip points against the integrator's preset vt
+* Run: signoff sim signoff/core.toml core_dc --corner tt   (slow, fast)
+* The bias block (kudtick_bias) feeds the core's four bias gates. While run is low the
+* integrator presets vt to vcm plus its offset; run then rises with p1 high (the left plate on
+* vr, the right plate on vcm) and no sample, so vt holds while va, then vb, ramp slowly through
+* it. Each comparator's trip point is the ramp's value when its output crosses vdd/2, against vt
+* at that instant: trip_a_mv and trip_b_mv (offset plus the slope times the delay), trip_mv the
+* larger of the two in size; preset_mv is vt - vcm at the end of the preset.
+* Prints trip_mv, trip_a_mv, trip_b_mv, preset_mv, vt_v, idd_ua (core and bias, while holding).
+
+.include circuit/kudtick_bias.spice
+
+* supply through 10 Ohm of rail, with bench-side decoupling
+vsup sup 0 {vdd}
+rsup sup vdd 10
+cdec vdd 0 100p
+
+* enable high from the start through 1 kOhm
+ven ens 0 {vdd}
+ren ens en 1k
+xbias vdd 0 en vbp vbn vbpc vbnc bias_ok kudtick_bias
+
+* vr: 0.33 V behind the timing resistor's ~21 kOhm; vcm: its 0.8 tap behind ~3.4 kOhm
+vvr vrs 0 0.33
+rvr vrs vr 21k
+vvcm vcms 0 0.264
+rvcm vcms vcm 3.4k
+
+* ramps: 3 pF banks through 100 Ohm; va from 0.15 to 0.45 V over 1.2 us (0.25 mV/ns) from
+* 2.0 us, then back to 0; vb likewise from 3.6 us
+vra ras 0 pwl(0 0 1.9u 0 1.95u 0.15 2.0u 0.15 3.2u 0.45 3.25u 0.45 3.3u 0)
+rra ras va 100
+cba va 0 3p
+vrb rbs 0 pwl(0 0 3.5u 0 3.55u 0.15 3.6u 0.15 4.8u 0.45 4.85u 0.45 4.9u 0)
+rrb rbs vb 100
+cbb vb 0 3p
+
+* logic: run low (preset) until 1.5 us; p1 high, no sample; chopper in one phase
+vhi hi 0 {vdd}
+vrun runs 0 pwl(0 0 1.5u 0 1.5001u {vdd})
+rrun runs run 100
+rp1 hi p1 100
+rsa sa 0 100
+rsb sb 0 100
+rch hi ch 100
+rchb chb 0 100
+
+xdut vdd 0 vbp vbn vbpc vbnc vr vcm va vb sa sb p1 ch chb run ca cb kudtick_core
+
+* loads: a NAND2 input of the latch and 8 fF of wire on each decision
+xla ca vdd 0 0 vdd vdd ya sky130_fd_sc_hd__nand2_1
+xlb cb vdd 0 0 vdd vdd yb sky130_fd_sc_hd__nand2_1
+cwa ca 0 8f
+cwb cb 0 8f
+
+.control
+set num_threads=1
+save v(vdd) v(va) v(vb) v(ca) v(cb) v(vcm) v(xdut.vt) i(vsup)
+tran 1n 5u
+meas tran vddv find v(vdd) at=1.4u
+let vh = vddv/2
+meas tran vtp avg v(xdut.vt) from=1.3u to=1.5u
+meas tran vcmp avg v(vcm) from=1.3u to=1.5u
+meas tran iddh avg i(vsup) from=1.6u to=1.9u
+meas tran tca when v(ca)=$&vh rise=1 td=1.9u
+meas tran tcb when v(cb)=$&vh rise=1 td=3.5u
+meas tran vatrip find v(va) at=$&tca
+meas tran vta find v(xdut.vt) at=$&tca
+meas tran vbtrip find v(vb) at=$&tcb
+meas tran vtb find v(xdut.vt) at=$&tcb
+let trip_a = 1000*(vatrip - vta)
+let trip_b = 1000*(vbtrip - vtb)
+let trip = trip_a
+if abs(trip_b) > abs(trip_a)
+  let trip = trip_b
+end
+let preset = 1000*(vtp - vcmp)
+let idd = -1e6*iddh
+echo "trip_mv = $&trip"
+echo "trip_a_mv = $&trip_a"
+echo "trip_b_mv = $&trip_b"
+echo "preset_mv = $&preset"
+echo "vt_v = $&vtp"
+echo "idd_ua = $&idd"
+.endc
+.end
