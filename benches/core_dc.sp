@@ -4,8 +4,9 @@ core_dc: kudtick_core alone, the comparators' trip points against the integrator
 * integrator presets vt to vcm plus its offset; run then rises with p1 high (the left plate on
 * vr, the right plate on vcm) and no sample, so vt holds while va, then vb, ramp slowly through
 * it. Each comparator's trip point is the ramp's value when its output crosses vdd/2, against vt
-* at that instant: trip_a_mv and trip_b_mv (offset plus the slope times the delay), trip_mv the
-* larger of the two in size; preset_mv is vt - vcm at the end of the preset.
+* just before (100-150 ns earlier, clear of the decision's own kick on vt): trip_a_mv and
+* trip_b_mv (offset plus the slope times the delay), trip_mv the larger of the two in size;
+* preset_mv is vt - vcm at the end of the preset.
 * Prints trip_mv, trip_a_mv, trip_b_mv, preset_mv, vt_v, idd_ua (core and bias, while holding).
 
 .include circuit/kudtick_bias.spice
@@ -65,9 +66,14 @@ meas tran iddh avg i(vsup) from=1.6u to=1.9u
 meas tran tca when v(ca)=$&vh rise=1 td=1.9u
 meas tran tcb when v(cb)=$&vh rise=1 td=3.5u
 meas tran vatrip find v(va) at=$&tca
-meas tran vta find v(xdut.vt) at=$&tca
+* vt just before each crossing: at the decision itself the comparator's own kick moves vt
+let ta0 = tca - 150n
+let ta1 = tca - 100n
+let tb0 = tcb - 150n
+let tb1 = tcb - 100n
+meas tran vta avg v(xdut.vt) from=$&ta0 to=$&ta1
 meas tran vbtrip find v(vb) at=$&tcb
-meas tran vtb find v(xdut.vt) at=$&tcb
+meas tran vtb avg v(xdut.vt) from=$&tb0 to=$&tb1
 let trip_a = 1000*(vatrip - vta)
 let trip_b = 1000*(vbtrip - vtb)
 let trip = trip_a

@@ -75,19 +75,29 @@ def comp_devices(p, inp, vt, out):
                [T, inp, inp, vt, vt, vt, vt, inp, inp, T], ring=T, dummies=True,
                note="Xp1 fingers 1,2,7,8; Xp2 fingers 3-6")
     prow = [
-        Dev(p + "ptl", "p", 4, 2, 2, [tail, "vdd", n2], ["vbp", "vbp"], "vdd", note="Xtail | Xpl"),
-        Dev(p + "prb", "p", 0.84, 0.15, 2, [runb, "vdd", out], ["run", n2], "vdd", note="Xrbp | Xip"),
-        Dev(p + "pk2", "p", 0.42, 0.15, 1, [n2, "vdd"], ["run"], "vdd", note="Xk2"),
         pair,
+        Dev(p + "ptl", "p", 4, 2, 2, [tail, "vdd", n2], ["vbp", "vbp"], "vdd", note="Xtail | Xpl"),
+        Dev(p + "pk2", "p", 0.42, 0.15, 1, [n2, "vdd"], ["run"], "vdd", note="Xk2"),
+        Dev(p + "prb", "p", 0.84, 0.15, 2, [runb, "vdd", out], ["run", n2], "vdd", note="Xrbp | Xip"),
     ]
     nrow = [
         Dev(p + "nm", "n", 0.84, 0.5, 2, [d1, "vss", n1], [d1, d1], "vss", links=[(0, 0)],
             note="Xm1 | Xm2, gates on d1"),
-        Dev(p + "nn2", "n", 1.68, 0.5, 1, ["vss", n2], [n1], "vss", note="Xn2"),
-        Dev(p + "nrb", "n", 0.42, 0.15, 2, [runb, "vss", n1], ["run", runb], "vss", note="Xrbn | Xk1"),
+        Dev(p + "nrb", "n", 0.42, 0.15, 2, [n1, "vss", runb], [runb, "run"], "vss", note="Xk1 | Xrbn"),
+        Dev(p + "nn2", "n", 1.68, 0.5, 1, [n2, "vss"], [n1], "vss", note="Xn2"),
         Dev(p + "nin", "n", 0.42, 0.15, 1, ["vss", out], [n2], "vss", note="Xin"),
     ]
     return prow, nrow
+
+
+def mirrored(devs):
+    """The same devices in mirror image: row order and each device's strips and gates reversed."""
+    out = []
+    for d in reversed(devs):
+        m = Dev(d.name, d.typ, d.w, d.l, d.nf, d.strips[::-1], d.gates[::-1], d.ring, d.dummies,
+                [(d.nf - 1 - f, d.nf - s_) for f, s_ in d.links], d.note)
+        out.append(m)
+    return out
 
 
 # ---- integrator rows
@@ -139,13 +149,20 @@ SW_N = [
     Dev("rna", "n", 0.5, 0.15, 3, ["vt", "x", "rp", "x"], ["runb", "sa", "sb"], "vss",
         note="Xpsn | Xr2n | Xr3n"),
 ]
-CA_P, CA_N = comp_devices("a_", "va", "vt", "ca")
+# comparator A in mirror image beside B: the two input pairs meet in the middle, on vt
+CA_P, CA_N = (mirrored(r) for r in comp_devices("a_", "va", "vt", "ca"))
 CB_P, CB_N = comp_devices("b_", "vb", "vt", "cb")
 
 # ---- MIM capacitors (name, W, L, top plate net, bottom plate net), left to right
-CAPS = [("Ccm", 22, 22, "vcm", "vss"), ("Ci", 14, 14, "x", "o1"), ("Cx", 10, 10, "x", "vss"),
-        ("Cc", 10, 10, "o1", "vss"), ("Cs", 7, 7, "rp", "lp"), ("Cv", 5, 5, "vt", "vss")]
+CAPS = [("Cs", 7, 7, "rp", "lp"), ("Ci", 14, 14, "x", "o1"), ("Cx", 10, 10, "x", "vss"),
+        ("Cv", 5, 5, "vt", "vss"), ("Cc", 10, 10, "o1", "vss"), ("Ccm", 22, 22, "vcm", "vss")]
 CAP_GAP = 2.0
+
+# where a net's metal3 line stands: by default at the middle of its pins; va's at the switches,
+# so that its metal2 in the channel between the switch rows does not run beside vt's
+SPINE_AT = {"va": min}
+# nets whose metal2 tracks never run side by side in a channel: vt and the ramps it is compared with
+APART = {frozenset(p) for p in (("vt", "va"), ("vt", "vb"))}
 
 PORTS = "vdd vss vbp vbn vbpc vbnc vr vcm va vb sa sb p1 ch chb run ca cb".split()
 LABELS = ["vt"]   # inner nets labelled (text only) for the benches' probes
@@ -153,8 +170,8 @@ LABELS = ["vt"]   # inner nets labelled (text only) for the benches' probes
 ROWS = [  # top to bottom; each row's devices left to right
     ("p", OTA_P),
     ("n", OTA_N),
-    ("p", SW_P + CA_P + CB_P),
-    ("n", SW_N + CA_N + CB_N),
+    ("p", SW_P[::-1] + CA_P + CB_P),
+    ("n", SW_N[::-1] + CA_N + CB_N),
 ]
 
 
@@ -346,59 +363,115 @@ def main():
             paint(top, "m1", box(ox + min(sb.left, pa.left), oy + pa.bottom,
                                  ox + max(sb.right, pa.right), oy + pa.top), net)
 
-    # provisional pins at row origin y = 0: which nets enter which channel
     nch = len(ROWS) + 1
-    chan_nets = [dict() for _ in range(nch)]   # channel -> net -> [sides]
-    for ri, (items, ymin, ymax) in enumerate(row_geo):
-        for d, ox in items:
-            for side, x, y, w, net in dev_pins(d, ox, 0):
-                ch = ri if side == "top" else ri + 1
-                chan_nets[ch].setdefault(net, set()).add("below" if side == "top" else "above")
-    # capacitors enter the last channel from below
+
+    # capacitors: x placement now, y once the channels are sized
+    cap_geo = []      # (cell, ox, capm, m4 plate, m3 plate, top net, bottom net) relative to y = 0
+    x = 0.0
     for name, w, l, tnet, bnet in CAPS:
-        for net in (tnet, bnet):
-            chan_nets[nch - 1].setdefault(net, set()).add("below")
-    # track order in each channel: a stub from above must end above a stub from below that
-    # it would otherwise cross (same x); then nets only from above first, only from below last
+        c = ly.cell(names[("cap", w, l)])
+        bb = c.dbbox()
+        ox = snap(x - bb.left)
+        capm = [s_.dbox for s_ in c.shapes(LI["capm"]).each()][0].moved(db.DVector(ox, 0))
+        m4s = sorted([s_.dbox.moved(db.DVector(ox, 0)) for s_ in c.shapes(LI["m4"]).each()],
+                     key=lambda b_: b_.left)
+        m3 = [s_.dbox.moved(db.DVector(ox, 0)) for s_ in c.shapes(LI["m3"]).each()][0]
+        cap_geo.append((c, ox, bb, capm, m4s[0], m3, tnet, bnet))
+        x = ox + bb.right + CAP_GAP
+    # cap stubs: top plate at 1 um in from the plate's left edge, bottom plate at the right
+    cap_x = []
+    for c, ox, bb, capm, plate, m3, tnet, bnet in cap_geo:
+        cap_x.append((snap(plate.left + 1.0), tnet, "top"))
+        cap_x.append((snap(m3.right - 0.4), bnet, "bot"))
+
+    # stubs entering each channel: (x, net, from) with from "above" or "below"
     chan_stubs = [[] for _ in range(nch)]
     for ri, (items, ymin, ymax) in enumerate(row_geo):
         for d, ox in items:
-            for side, x, y, w, net in dev_pins(d, ox, 0):
+            for side, x, y, w, net in dev_pins(d, snap(ox), 0):
                 if side == "top":
-                    chan_stubs[ri].append((x, net, "below"))
+                    chan_stubs[ri].append((snap(x), net, "below"))
                 else:
-                    chan_stubs[ri + 1].append((x, net, "above"))
-    chan_tracks = []
-    rank = {frozenset({"above"}): 0, frozenset({"above", "below"}): 1, frozenset({"below"}): 2}
+                    chan_stubs[ri + 1].append((snap(x), net, "above"))
+    for x, net, _ in cap_x:
+        chan_stubs[nch - 1].append((x, net, "below"))
+    chan_nets = [sorted({n for _, n, _ in st}) for st in chan_stubs]
+
+    # metal3 lines for nets in more than one channel: near the middle of their pins, apart from
+    # each other and, where they reach the last channel, from the capacitors' metal3
+    spines = {}
+    used = []
+    multi = sorted({n for c in chan_nets for n in c if sum(n in c2 for c2 in chan_nets) > 1})
+    for net in multi:
+        chs = [c for c in range(nch) if net in chan_nets[c]]
+        xs = sorted(x for c in chs for x, n, _ in chan_stubs[c] if n == net)
+        x0 = SPINE_AT.get(net, lambda v: v[len(v) // 2])(xs)
+        obst = [x for x, n, _ in cap_x if n != net] if chs[-1] == nch - 1 else []
+        best = None
+        for k in range(0, 1000):
+            for sgn in (1, -1):
+                xc = snap(x0 + sgn * k * 0.1)
+                if all(abs(xc - u) >= SP_P for u in used) and all(abs(xc - o) >= SP_P for o in obst):
+                    best = xc
+                    break
+            if best is not None:
+                break
+        used.append(best)
+        spines[net] = (best, chs[0], chs[-1])
+
+    # tracks: one interval per net and channel, packed into rows (left edge first); a stub from
+    # above must end above any other net's stub from below at the same x
+    chan_rows = []    # channel -> list of rows, each a list of nets
     for ch in range(nch):
         nets = chan_nets[ch]
-        above = {n: set() for n in nets}       # net -> nets that must lie below it
+        iv = {}
+        for x, n, _ in chan_stubs[ch]:
+            e = iv.setdefault(n, [x, x])
+            e[0], e[1] = min(e[0], x), max(e[1], x)
+        for n, (sx, c0, c1) in spines.items():
+            if n in iv:
+                iv[n][0], iv[n][1] = min(iv[n][0], sx), max(iv[n][1], sx)
+        for n in iv:
+            if iv[n][1] - iv[n][0] < 1.0:
+                iv[n][1] = iv[n][0] + 1.0
+        above = {n: set() for n in nets}
         st = chan_stubs[ch]
         for xa, na, sa in st:
             for xb, nb, sb in st:
                 if sa == "above" and sb == "below" and na != nb and abs(xa - xb) < 0.45:
                     above[na].add(nb)
-        order, left = [], set(nets)
+        rows, left = [], set(nets)
         while left:
             free = [n for n in left if not any(n in above[m] for m in left if m != n)]
             if not free:
-                n0 = min(left, key=lambda n: (rank[frozenset(nets[n])], n))
+                n0 = min(left)
                 print(f"channel {ch}: crossing stubs cannot all be ordered; {n0} taken first")
                 free = [n0]
-            n = min(free, key=lambda n: (rank[frozenset(nets[n])], n))
-            order.append(n)
-            left.remove(n)
-        chan_tracks.append(order)
+            row, end = [], -1e9
+            prev = rows[-1] if rows else []
+            for n in sorted(free, key=lambda n: iv[n][0]):
+                beside = any(frozenset((n, m)) in APART and iv[n][0] < iv[m][1] + 2
+                             and iv[m][0] < iv[n][1] + 2 for m in prev)
+                if iv[n][0] - end >= 0.5 + 0.3 and not beside:
+                    row.append(n)
+                    end = iv[n][1]
+            rows.append(row)      # a row left empty parts two nets kept apart
+            left -= set(row)
+        chan_rows.append((rows, iv))
 
+    if os.environ.get("CORE_TRACKS"):
+        for ch, (rows, iv) in enumerate(chan_rows):
+            for i, r in enumerate(rows):
+                print(ch, i, " ".join(f"{n}[{iv[n][0]:.1f},{iv[n][1]:.1f}]" for n in r))
     # vertical positions, top-down
     y = 0.0
     chan_y = []       # channel -> {net: y}
     row_y = []
     for ri in range(nch):
-        tr = chan_tracks[ri]
-        h = 2 * CH_MARGIN + max(0, len(tr) - 1) * TRK_P
+        rows, iv = chan_rows[ri]
+        h = 2 * CH_MARGIN + max(0, len(rows) - 1) * TRK_P
         ytop = y
-        chan_y.append({n: snap(ytop - CH_MARGIN - i * TRK_P) for i, n in enumerate(tr)})
+        chan_y.append({n: snap(ytop - CH_MARGIN - i * TRK_P) for i, r in enumerate(rows) for n in r})
         y = ytop - h
         if ri < len(ROWS):
             items, ymin, ymax = row_geo[ri]
@@ -420,20 +493,12 @@ def main():
                 stubs.append((ch, snap(x), ye, w, net, "m1"))
 
     # capacitors below the last channel, top edges aligned
-    x = 0.0
     cap_pins = []
-    for name, w, l, tnet, bnet in CAPS:
-        k = ("cap", w, l)
-        p = ly.cell(names[k])
-        bb = p.dbbox()
-        ox = snap(x - bb.left)
+    for c, ox, bb, capm, plate, m3, tnet, bnet in cap_geo:
         oy = snap(cap_top - 1.0 - bb.top)
-        top.insert(db.DCellInstArray(p.cell_index(), db.DTrans(ox, oy)))
-        capm = [s.dbox for s in p.shapes(LI["capm"]).each()][0].moved(db.DVector(ox, oy))
-        m4s = sorted([s.dbox.moved(db.DVector(ox, oy)) for s in p.shapes(LI["m4"]).each()],
-                     key=lambda b: b.left)
-        m3 = [s.dbox.moved(db.DVector(ox, oy)) for s in p.shapes(LI["m3"]).each()][0]
-        plate = m4s[0]
+        v = db.DVector(0, oy)
+        capm, plate, m3 = capm.moved(v), plate.moved(v), m3.moved(v)
+        top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(ox, oy)))
         # top plate: metal4 up past the capacitor, 1.6 um clear of capm, via3 down to metal3
         xt = snap(plate.left + 1.0)
         yv = snap(capm.top + 1.6)
@@ -444,38 +509,13 @@ def main():
         xb = snap(m3.right - 0.4)
         paint(top, "m3", box(xb - 0.4, m3.top - 0.5, xb + 0.4, m3.top + 0.2), bnet)
         cap_pins.append((xb, m3.top, bnet))
-        x = ox + bb.right + CAP_GAP
     for x, ye, net in cap_pins:
         stubs.append((nch - 1, x, ye, SP_W, net, "m3"))
 
-    # ---- tracks: stubs and spines
-    spines = {}   # net -> x
-    multi = [n for n in set().union(*[set(c) for c in chan_tracks])
-             if sum(n in c for c in chan_tracks) > 1]
-    # obstacles for spines: metal3 of capacitor stubs (x, y range)
-    m3_obst = [(x, ye - 10, chan_y[nch - 1][net], net) for x, ye, net in cap_pins]
-    used = []
-    for net in sorted(multi):
-        chs = [c for c in range(nch) if net in chan_y[c]]
-        ytop, ybot = chan_y[chs[0]][net], chan_y[chs[-1]][net]
-        xs = sorted(s[1] for s in stubs if s[4] == net)
-        x0 = xs[len(xs) // 2]
-        best = None
-        for k in range(0, 400):
-            for sgn in (1, -1):
-                xc = snap(x0 + sgn * k * SP_P / 2)
-                ok = all(abs(xc - ux) >= SP_P for ux in used)
-                ok = ok and all(abs(xc - ox_) >= SP_P or yb > ytop + 0.6 or yt < ybot - 0.6
-                                for ox_, yb, yt, n2 in m3_obst if n2 != net)
-                # no metal1 stub of another net under a via2 landing: via2 sits on metal2 only
-                if ok:
-                    best = xc
-                    break
-            if best is not None:
-                break
-        used.append(best)
-        spines[net] = best
-        paint(top, "m3", box(best - SP_W / 2, ybot - SP_W / 2, best + SP_W / 2, ytop + SP_W / 2), net)
+    for net, (sx, c0, c1) in spines.items():
+        ytop, ybot = chan_y[c0][net], chan_y[c1][net]
+        paint(top, "m3", box(sx - SP_W / 2, ybot - SP_W / 2, sx + SP_W / 2, ytop + SP_W / 2), net)
+    spines = {n: v[0] for n, v in spines.items()}
 
     extent = {}   # (channel, net) -> [xmin, xmax]
     vias = {}     # (channel, net, via) -> [x]
@@ -499,7 +539,7 @@ def main():
         xs = sorted(xs)
         clusters = [[xs[0]]]
         for x in xs[1:]:
-            if x - clusters[-1][-1] < 0.6:
+            if x - clusters[-1][-1] < (0.6 if v == 1 else SP_W + 0.35):
                 clusters[-1].append(x)
             else:
                 clusters.append([x])
@@ -537,22 +577,30 @@ def main():
     if missing:
         sys.exit(f"ports without a track: {missing}")
 
-    # n-well bridges: none needed (pfet rings 1.4 um apart)
-    # ---- own check: different nets on one metal closer than its spacing
+    # ---- own check of the wires drawn here (the devices' insides are the generators'):
+    # different nets touching on one metal, and spacing on each metal's merged shapes
     space = {"m1": 0.14, "m2": 0.14, "m3": 0.30, "m4": 0.30}
     errs = 0
-    for layer in space:
-        items = [(b, n) for l_, b, n in shapes_log if l_ == layer]
-        items.sort(key=lambda t: t[0].left)
-        for i, (b, n) in enumerate(items):
-            for b2, n2 in items[i + 1:]:
-                if b2.left > b.right + space[layer]:
-                    break
-                if n2 != n and b.enlarged(space[layer] - 0.001, space[layer] - 0.001).overlaps(b2):
+    for layer, sp in space.items():
+        per_net = {}
+        for l_, b_, n in shapes_log:
+            if l_ == layer:
+                per_net.setdefault(n, db.Region()).insert(db.Box.from_dbox(b_ * (1 / ly.dbu)))
+        nets = sorted(per_net)
+        allr = db.Region()
+        for n in nets:
+            per_net[n].merge()
+            allr += per_net[n]
+        for i, n in enumerate(nets):
+            for n2 in nets[i + 1:]:
+                hit = per_net[n].sized(1) & per_net[n2]
+                if not hit.is_empty():
                     errs += 1
-                    if errs <= 30:
-                        print(f"conflict {layer} {n} {b} / {n2} {b2}")
-    # also metal1 stubs against the devices' own metal1 of other nets is left to DRC/LVS
+                    print(f"short on {layer}: {n} / {n2} at {hit.bbox().to_dtype(ly.dbu)}")
+        for ep in allr.merged().space_check(int(round(sp / ly.dbu))).each():
+            errs += 1
+            if errs <= 30:
+                print(f"spacing on {layer} at {ep.bbox().to_dtype(ly.dbu)}")
 
     ly.delete_cell(lib.cell_index())
     bb = top.dbbox()
