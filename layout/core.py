@@ -9,10 +9,15 @@ the klayout module. Devices with shared diffusion carry several schematic transi
 tables below give each strip's and each gate's net, and the schematic device it belongs to.
 
 Wiring, all straight: transistor rows alternate pfet (gates up, diffusion strips down) and nfet
-(gates down, strips up). Between two rows lies a channel of horizontal metal2 tracks, one per
-net; each strip, gate and guard ring drops a metal1 stub to its net's track (via1). A net in
+(gates down, strips up). Between two rows lies a channel of horizontal metal2 tracks; each strip,
+gate and guard ring drops a metal1 stub to its net's track (via1). Tracks of nets that do not
+overlap share a line; a stub from above always ends above another net's stub from below. A net in
 more than one channel gets one vertical metal3 line (via2 at each track). MIM plates reach the
-bottom channel in metal3. Every port is labelled on its metal2 track in the top cell.
+bottom channel in metal3 (the top plate through metal4 and via3).
+Two blocks are drawn first as cells of their own, with the same rows and channels: the switch
+network (core_switches) and one comparator (core_comp), placed twice, A in mirror image, so both
+comparators are wired alike and their input pairs meet on vt. The top cell holds the OTA rows,
+the blocks and the capacitors, and labels every port on its metal2 track.
 """
 import os
 import subprocess
@@ -90,16 +95,6 @@ def comp_devices(p, inp, vt, out):
     return prow, nrow
 
 
-def mirrored(devs):
-    """The same devices in mirror image: row order and each device's strips and gates reversed."""
-    out = []
-    for d in reversed(devs):
-        m = Dev(d.name, d.typ, d.w, d.l, d.nf, d.strips[::-1], d.gates[::-1], d.ring, d.dummies,
-                [(d.nf - 1 - f, d.nf - s_) for f, s_ in d.links], d.note)
-        out.append(m)
-    return out
-
-
 # ---- integrator rows
 OTA_P = [
     Dev("tl", "p", 4, 2, 3, ["tl", "vdd", "tl", "vdd"], ["vbp"] * 3, "vdd", note="Xtl m=3"),
@@ -149,9 +144,8 @@ SW_N = [
     Dev("rna", "n", 0.5, 0.15, 3, ["vt", "x", "rp", "x"], ["runb", "sa", "sb"], "vss",
         note="Xpsn | Xr2n | Xr3n"),
 ]
-# comparator A in mirror image beside B: the two input pairs meet in the middle, on vt
-CA_P, CA_N = (mirrored(r) for r in comp_devices("a_", "va", "vt", "ca"))
-CB_P, CB_N = comp_devices("b_", "vb", "vt", "cb")
+# one comparator, drawn once as its own cell (nets in, vt, out as in kudtick_comp)
+COMP_P, COMP_N = comp_devices("", "in", "vt", "out")
 
 # ---- MIM capacitors (name, W, L, top plate net, bottom plate net), left to right
 CAPS = [("Cs", 7, 7, "rp", "lp"), ("Ci", 14, 14, "x", "o1"), ("Cx", 10, 10, "x", "vss"),
@@ -166,14 +160,6 @@ APART = {frozenset(p) for p in (("vt", "va"), ("vt", "vb"))}
 
 PORTS = "vdd vss vbp vbn vbpc vbnc vr vcm va vb sa sb p1 ch chb run ca cb".split()
 LABELS = ["vt"]   # inner nets labelled (text only) for the benches' probes
-
-ROWS = [  # top to bottom; each row's devices left to right
-    ("p", OTA_P),
-    ("n", OTA_N),
-    ("p", SW_P[::-1] + CA_P + CB_P),
-    ("n", SW_N[::-1] + CA_N + CB_N),
-]
-
 
 # ---------------------------------------------------------------- device generation (Magic)
 def gen_tcl(keys):
@@ -227,7 +213,7 @@ def make_devices(keys):
 ly = db.Layout()
 ly.dbu = 0.001
 LI = {k: ly.layer(*v) for k, v in L.items()}
-shapes_log = []   # (layer, box, net) of every wire shape drawn here, for the own spacing check
+shapes_log = []   # (cell, layer, box, net) of every wire shape drawn here, for the own check
 
 
 def box(x0, y0, x1, y1):
@@ -237,7 +223,7 @@ def box(x0, y0, x1, y1):
 def paint(top, layer, b, net):
     top.shapes(LI[layer]).insert(b)
     if layer in ("m1", "m2", "m3", "m4"):
-        shapes_log.append((layer, b, net))
+        shapes_log.append((top.name, layer, b, net))
 
 
 def via1(top, x, y, net):
@@ -273,49 +259,46 @@ def cell_pins(cell):
     return {"strips": strips, "pads": pads, "ringm1": ringm1, "ring": ring, "bbox": cell.dbbox()}
 
 
-# ---------------------------------------------------------------- build
-def main():
-    devs = [d for _, row in ROWS for d in row]
-    keys = sorted({d.key() for d in devs}) + sorted({("cap", c[1], c[2]) for c in CAPS})
-    names = make_devices(keys)
-    ly.read(DEVGDS)
-    lib = ly.cell("core_devices")
-    pins = {}
-    for k, n in names.items():
-        pins[k] = cell_pins(ly.cell(n))
-    top = ly.create_cell(TOP)
 
-    # channel pin lists: channel index c lies below row c (c = 0 above the first row)
-    # pins: (x, y_from, net, channel, width, kind)
-    stubs = []          # (channel, x, y_from, width, net)
-    placed = []         # (dev, x, y) origin of each device cell
-    # --- place rows top-down; a row's height is its tallest cell; channels sized afterwards,
-    # so first place at y = 0 and collect pins relative to the row, then shift.
-    row_geo = []
-    for ri, (typ, row) in enumerate(ROWS):
-        x = 0.0
-        items = []
-        prev_typ = None
-        for d in row:
-            p = pins[d.key()]
-            gap = ROW_GAP_P if (d.typ == "p" or prev_typ == "p") else ROW_GAP_N
-            if prev_typ is None:
-                gap = 0
-            ox = x + gap - p["bbox"].left
-            items.append((d, ox))
-            x = ox + p["bbox"].right
-            prev_typ = d.typ
-        ymin = min(pins[d.key()]["bbox"].bottom for d, _ in items)
-        ymax = max(pins[d.key()]["bbox"].top for d, _ in items)
-        row_geo.append((items, ymin, ymax))
 
-    # nets per channel: channel ri is above row ri; channel ri+1 below it
+# ---------------------------------------------------------------- rows, channels and blocks
+class Block:
+    """A built cell placed as one item of a row; mirror: placed in mirror image (x -> -x)."""
+    typ = "b"
+
+    def __init__(self, built, netmap=None, mirror=False):
+        self.built, self.netmap, self.mirror = built, netmap or {}, mirror
+        self.name = built.cell.name
+
+    def bbox(self):
+        b = self.built.bbox
+        return db.DBox(-b.right, b.bottom, -b.left, b.top) if self.mirror else b
+
+
+class Built:
+    def __init__(self, cell, bbox, pins, m3x):
+        self.cell, self.bbox, self.pins, self.m3x = cell, bbox, pins, m3x
+
+
+def build(name, rows, pins, names, caps=(), exports=None, labels=False):
+    """Draws one cell: rows of devices and blocks, the channels between them, the capacitors
+    below. exports: net -> "top" or "bot", the nets handed to the level above at that edge.
+    Returns its Built: pins (side, x, y at the edge, width, net) for the level above."""
+    exports = exports or {}
+    top = ly.create_cell(name)
+
+    def item_bbox(it):
+        return it.bbox() if isinstance(it, Block) else pins[it.key()]["bbox"]
+
     def dev_pins(d, ox, oy):
-        """(side, x, y_edge, width, net) of every stub of device d placed at (ox, oy)."""
+        """(side, x, y_edge, width, net) of every stub of item d placed at (ox, oy)."""
+        if isinstance(d, Block):
+            sg = -1 if d.mirror else 1
+            return [(sd, ox + sg * x, oy + y, w, d.netmap.get(n, n)) for sd, x, y, w, n in d.built.pins]
         p = pins[d.key()]
         out = []
         sd_side = "bot" if d.gside == "top" else "top"
-        for i, (b, net) in enumerate(zip(p["strips"], d.strips)):
+        for b, net in zip(p["strips"], d.strips):
             y = b.bottom if sd_side == "bot" else b.top
             out.append((sd_side, ox + b.center().x, oy + y, b.width(), net))
         # gates: runs of equal nets on adjacent fingers are joined by a bar; one stub per run
@@ -343,6 +326,8 @@ def main():
 
     def dev_local(d, ox, oy):
         """Bars joining gate pads of a run, dummy and diode links: metal1 inside the device."""
+        if isinstance(d, Block):
+            return
         p = pins[d.key()]
         fingers = list(range(d.nf))
         inner = fingers[1:-1] if d.dummies else fingers
@@ -353,9 +338,9 @@ def main():
         links = list(d.links)
         if d.dummies:
             links += [(0, 0), (d.nf - 1, d.nf)]
-        for f, s in links:
-            pa, sb = p["pads"][f], p["strips"][s]
-            net = d.strips[s]
+        for f, s_ in links:
+            pa, sb = p["pads"][f], p["strips"][s_]
+            net = d.strips[s_]
             if d.gside == "top":
                 paint(top, "m1", box(ox + sb.left, oy + sb.top - 0.01, ox + sb.right, oy + pa.top), net)
             else:
@@ -363,12 +348,26 @@ def main():
             paint(top, "m1", box(ox + min(sb.left, pa.left), oy + pa.bottom,
                                  ox + max(sb.right, pa.right), oy + pa.top), net)
 
-    nch = len(ROWS) + 1
+    # ---- x placement of each row, left to right
+    row_geo = []
+    for typ, row in rows:
+        x, items, prev = 0.0, [], None
+        for d in row:
+            bb = item_bbox(d)
+            gap = 0 if prev is None else (ROW_GAP_N if d.typ == "n" and prev == "n" else ROW_GAP_P)
+            ox = snap(x + gap - bb.left)
+            items.append((d, ox))
+            x = ox + bb.right
+            prev = d.typ
+        ymin = min(item_bbox(d).bottom for d, _ in items)
+        ymax = max(item_bbox(d).top for d, _ in items)
+        row_geo.append((items, ymin, ymax))
+    nch = len(rows) + 1
 
-    # capacitors: x placement now, y once the channels are sized
-    cap_geo = []      # (cell, ox, capm, m4 plate, m3 plate, top net, bottom net) relative to y = 0
+    # ---- capacitors: x placement now, y once the channels are sized
+    cap_geo = []
     x = 0.0
-    for name, w, l, tnet, bnet in CAPS:
+    for cname, w, l, tnet, bnet in caps:
         c = ly.cell(names[("cap", w, l)])
         bb = c.dbbox()
         ox = snap(x - bb.left)
@@ -381,24 +380,47 @@ def main():
     # cap stubs: top plate at 1 um in from the plate's left edge, bottom plate at the right
     cap_x = []
     for c, ox, bb, capm, plate, m3, tnet, bnet in cap_geo:
-        cap_x.append((snap(plate.left + 1.0), tnet, "top"))
-        cap_x.append((snap(m3.right - 0.4), bnet, "bot"))
+        cap_x.append((snap(plate.left + 1.0), tnet))
+        cap_x.append((snap(m3.right - 0.4), bnet))
 
-    # stubs entering each channel: (x, net, from) with from "above" or "below"
+    # ---- stubs entering each channel: (x, net, from) with from "above" or "below"
     chan_stubs = [[] for _ in range(nch)]
     for ri, (items, ymin, ymax) in enumerate(row_geo):
         for d, ox in items:
-            for side, x, y, w, net in dev_pins(d, snap(ox), 0):
+            for side, x, y, w, net in dev_pins(d, ox, 0):
                 if side == "top":
                     chan_stubs[ri].append((snap(x), net, "below"))
                 else:
                     chan_stubs[ri + 1].append((snap(x), net, "above"))
-    for x, net, _ in cap_x:
+    for x, net in cap_x:
         chan_stubs[nch - 1].append((x, net, "below"))
+    # exported nets leave at the top edge (from channel 0) or the bottom edge (last channel),
+    # at the middle of their pins there; apart from each other
+    exp_x = {}
+    taken = []
+    for net, side in sorted(exports.items()):
+        ch = 0 if side == "top" else nch - 1
+        xs = sorted(x for x, n, _ in chan_stubs[ch] if n == net) or \
+            sorted(x for st in chan_stubs for x, n, _ in st if n == net)
+        x0 = xs[len(xs) // 2]
+        for k in range(200):
+            xc = snap(x0 + (k // 2 + k % 2) * 0.6 * (1 if k % 2 else -1))
+            others = [x for x, n, _ in chan_stubs[ch] if n != net]
+            if all(abs(xc - t) >= 0.6 for t in taken) and all(abs(xc - o) >= 0.45 for o in others):
+                break
+        taken.append(xc)
+        exp_x[net] = (xc, ch)
+        chan_stubs[ch].append((xc, net, "above" if side == "top" else "below"))
     chan_nets = [sorted({n for _, n, _ in st}) for st in chan_stubs]
 
-    # metal3 lines for nets in more than one channel: near the middle of their pins, apart from
-    # each other and, where they reach the last channel, from the capacitors' metal3
+    # ---- metal3 lines for nets in more than one channel: near the middle of their pins, apart
+    # from each other, from the capacitors' metal3 and from the metal3 inside blocks they cross
+    blk_m3 = []   # (row, x)
+    for ri, (items, ymin, ymax) in enumerate(row_geo):
+        for d, ox in items:
+            if isinstance(d, Block):
+                sg = -1 if d.mirror else 1
+                blk_m3 += [(ri, ox + sg * x) for x in d.built.m3x]
     spines = {}
     used = []
     multi = sorted({n for c in chan_nets for n in c if sum(n in c2 for c2 in chan_nets) > 1})
@@ -406,7 +428,8 @@ def main():
         chs = [c for c in range(nch) if net in chan_nets[c]]
         xs = sorted(x for c in chs for x, n, _ in chan_stubs[c] if n == net)
         x0 = SPINE_AT.get(net, lambda v: v[len(v) // 2])(xs)
-        obst = [x for x, n, _ in cap_x if n != net] if chs[-1] == nch - 1 else []
+        obst = [x for x, n in cap_x if n != net] if chs[-1] == nch - 1 else []
+        obst += [x for ri, x in blk_m3 if chs[0] <= ri < chs[-1]]
         best = None
         for k in range(0, 1000):
             for sgn in (1, -1):
@@ -419,9 +442,9 @@ def main():
         used.append(best)
         spines[net] = (best, chs[0], chs[-1])
 
-    # tracks: one interval per net and channel, packed into rows (left edge first); a stub from
-    # above must end above any other net's stub from below at the same x
-    chan_rows = []    # channel -> list of rows, each a list of nets
+    # ---- tracks: one interval per net and channel, packed into rows (left edge first); a stub
+    # from above ends above any other net's stub from below at the same x
+    chan_rows = []
     for ch in range(nch):
         nets = chan_nets[ch]
         iv = {}
@@ -440,60 +463,67 @@ def main():
             for xb, nb, sb in st:
                 if sa == "above" and sb == "below" and na != nb and abs(xa - xb) < 0.45:
                     above[na].add(nb)
-        rows, left = [], set(nets)
+        trows, left = [], set(nets)
         while left:
             free = [n for n in left if not any(n in above[m] for m in left if m != n)]
             if not free:
                 n0 = min(left)
-                print(f"channel {ch}: crossing stubs cannot all be ordered; {n0} taken first")
+                print(f"{name} channel {ch}: crossing stubs cannot all be ordered; {n0} taken first")
                 free = [n0]
             row, end = [], -1e9
-            prev = rows[-1] if rows else []
+            prev = trows[-1] if trows else []
             for n in sorted(free, key=lambda n: iv[n][0]):
                 beside = any(frozenset((n, m)) in APART and iv[n][0] < iv[m][1] + 2
                              and iv[m][0] < iv[n][1] + 2 for m in prev)
                 if iv[n][0] - end >= 0.5 + 0.3 and not beside:
                     row.append(n)
                     end = iv[n][1]
-            rows.append(row)      # a row left empty parts two nets kept apart
+            trows.append(row)      # a row left empty parts two nets kept apart
             left -= set(row)
-        chan_rows.append((rows, iv))
-
+        chan_rows.append((trows, iv))
     if os.environ.get("CORE_TRACKS"):
-        for ch, (rows, iv) in enumerate(chan_rows):
-            for i, r in enumerate(rows):
-                print(ch, i, " ".join(f"{n}[{iv[n][0]:.1f},{iv[n][1]:.1f}]" for n in r))
-    # vertical positions, top-down
+        for ch, (trows, iv) in enumerate(chan_rows):
+            for i, r in enumerate(trows):
+                print(name, ch, i, " ".join(f"{n}[{iv[n][0]:.1f},{iv[n][1]:.1f}]" for n in r))
+
+    # ---- vertical positions, top-down from y = 0
     y = 0.0
-    chan_y = []       # channel -> {net: y}
-    row_y = []
+    chan_y, chan_edge, row_y = [], [], []
     for ri in range(nch):
-        rows, iv = chan_rows[ri]
-        h = 2 * CH_MARGIN + max(0, len(rows) - 1) * TRK_P
+        trows, iv = chan_rows[ri]
+        h = 2 * CH_MARGIN + max(0, len(trows) - 1) * TRK_P
         ytop = y
-        chan_y.append({n: snap(ytop - CH_MARGIN - i * TRK_P) for i, r in enumerate(rows) for n in r})
-        y = ytop - h
-        if ri < len(ROWS):
+        chan_y.append({n: snap(ytop - CH_MARGIN - i * TRK_P) for i, r in enumerate(trows) for n in r})
+        y = snap(ytop - h)
+        chan_edge.append((ytop, y))
+        if ri < len(rows):
             items, ymin, ymax = row_geo[ri]
             oy = snap(y - ymax)
             row_y.append(oy)
             y = oy + ymin
     cap_top = y
 
-    # place devices and draw stubs
+    # ---- place devices and blocks; their stubs
+    stubs = []
     for ri, (items, ymin, ymax) in enumerate(row_geo):
         oy = row_y[ri]
         for d, ox in items:
-            ox = snap(ox)
-            top.insert(db.DCellInstArray(ly.cell(names[d.key()]).cell_index(), db.DTrans(ox, oy)))
-            placed.append((d, ox, oy))
+            if isinstance(d, Block):
+                t = db.DTrans(db.DTrans.M90 if d.mirror else db.DTrans.R0, db.DVector(ox, oy))
+                top.insert(db.DCellInstArray(d.built.cell.cell_index(), t))
+            else:
+                top.insert(db.DCellInstArray(ly.cell(names[d.key()]).cell_index(), db.DTrans(ox, oy)))
             dev_local(d, ox, oy)
             for side, x, ye, w, net in dev_pins(d, ox, oy):
                 ch = ri if side == "top" else ri + 1
                 stubs.append((ch, snap(x), ye, w, net, "m1"))
+    out_pins = []
+    for net, (x, ch) in exp_x.items():
+        ye = chan_edge[ch][0] if ch == 0 else chan_edge[ch][1]
+        stubs.append((ch, x, ye, 0.26, net, "m1"))
+        out_pins.append(("top" if ch == 0 else "bot", x, ye, 0.26, net))
 
-    # capacitors below the last channel, top edges aligned
-    cap_pins = []
+    # ---- capacitors below the last channel, top edges aligned
     for c, ox, bb, capm, plate, m3, tnet, bnet in cap_geo:
         oy = snap(cap_top - 1.0 - bb.top)
         v = db.DVector(0, oy)
@@ -504,21 +534,18 @@ def main():
         yv = snap(capm.top + 1.6)
         paint(top, "m4", box(xt - 0.5, plate.top - 0.5, xt + 0.5, yv + 0.2), tnet)
         via3(top, xt, yv, tnet)
-        cap_pins.append((xt, yv, tnet))
+        stubs.append((nch - 1, xt, yv, SP_W, tnet, "m3"))
         # bottom plate: its metal3 straight up at the right-hand side
         xb = snap(m3.right - 0.4)
         paint(top, "m3", box(xb - 0.4, m3.top - 0.5, xb + 0.4, m3.top + 0.2), bnet)
-        cap_pins.append((xb, m3.top, bnet))
-    for x, ye, net in cap_pins:
-        stubs.append((nch - 1, x, ye, SP_W, net, "m3"))
+        stubs.append((nch - 1, xb, m3.top, SP_W, bnet, "m3"))
 
     for net, (sx, c0, c1) in spines.items():
         ytop, ybot = chan_y[c0][net], chan_y[c1][net]
         paint(top, "m3", box(sx - SP_W / 2, ybot - SP_W / 2, sx + SP_W / 2, ytop + SP_W / 2), net)
-    spines = {n: v[0] for n, v in spines.items()}
 
-    extent = {}   # (channel, net) -> [xmin, xmax]
-    vias = {}     # (channel, net, via) -> [x]
+    # ---- stubs, vias (one per cluster of landings closer than a via pitch), tracks
+    vias = {}
     for ch, x, ye, w, net, lay in stubs:
         yt = chan_y[ch][net]
         if lay == "m1":
@@ -527,13 +554,10 @@ def main():
         else:
             paint(top, "m3", box(x - SP_W / 2, ye, x + SP_W / 2, yt), net)
             vias.setdefault((ch, net, 2), []).append(x)
-        e = extent.setdefault((ch, net), [x, x])
-        e[0], e[1] = min(e[0], x), max(e[1], x)
-    for net, x in spines.items():
-        for ch in range(nch):
+    for net, (sx, c0, c1) in spines.items():
+        for ch in range(c0, c1 + 1):
             if net in chan_y[ch]:
-                vias.setdefault((ch, net, 2), []).append(x)
-    # one via per cluster of landings closer than a via pitch; a bar joins the cluster
+                vias.setdefault((ch, net, 2), []).append(sx)
     for (ch, net, v), xs in vias.items():
         yt = chan_y[ch][net]
         xs = sorted(xs)
@@ -554,62 +578,91 @@ def main():
                 if len(c) > 1:
                     paint(top, "m3", box(c[0] - SP_W / 2, yt - SP_W / 2,
                                          c[-1] + SP_W / 2, yt + SP_W / 2), net)
-    for net, x in spines.items():
-        for ch in range(nch):
-            if net in chan_y[ch]:
-                e = extent.setdefault((ch, net), [x, x])
-                e[0], e[1] = min(e[0], x), max(e[1], x)
     labelled = set()
-    for (ch, net), (x0, x1) in sorted(extent.items()):
-        yt = chan_y[ch][net]
-        if x1 - x0 < 1.0:
-            x1 = x0 + 1.0
-        paint(top, "m2", box(x0 - 0.25, yt - TRK_W / 2, x1 + 0.25, yt + TRK_W / 2), net)
-        if net in PORTS and net not in labelled:
-            b = box(x0 - 0.25, yt - TRK_W / 2, x0 + 0.35, yt + TRK_W / 2)
-            top.shapes(LI["m2pin"]).insert(b)
-            top.shapes(LI["m2pin"]).insert(db.DText(net, db.DTrans(b.center().x, b.center().y)))
-            labelled.add(net)
-        if net in LABELS and net not in labelled:
-            top.shapes(LI["m2txt"]).insert(db.DText(net, db.DTrans(x0, yt)))
-            labelled.add(net)
-    missing = [p for p in PORTS if p not in labelled]
-    if missing:
-        sys.exit(f"ports without a track: {missing}")
+    for ch in range(nch):
+        trows, iv = chan_rows[ch]
+        for net in sorted(chan_y[ch]):
+            x0, x1 = iv[net]
+            yt = chan_y[ch][net]
+            paint(top, "m2", box(x0 - 0.25, yt - TRK_W / 2, x1 + 0.25, yt + TRK_W / 2), net)
+            if labels and net in PORTS and net not in labelled:
+                b = box(x0 - 0.25, yt - TRK_W / 2, x0 + 0.35, yt + TRK_W / 2)
+                top.shapes(LI["m2pin"]).insert(b)
+                top.shapes(LI["m2pin"]).insert(db.DText(net, db.DTrans(b.center().x, b.center().y)))
+                labelled.add(net)
+            if labels and net in LABELS and net not in labelled:
+                top.shapes(LI["m2txt"]).insert(db.DText(net, db.DTrans(x0, yt)))
+                labelled.add(net)
+    if labels:
+        missing = [p for p in PORTS if p not in labelled]
+        if missing:
+            sys.exit(f"ports without a track: {missing}")
+    bb = top.dbbox()
+    bb = db.DBox(bb.left, min(bb.bottom, chan_edge[-1][1]), bb.right, max(bb.top, 0.0))
+    return Built(top, bb, out_pins, [v[0] for v in spines.values()])
 
-    # ---- own check of the wires drawn here (the devices' insides are the generators'):
-    # different nets touching on one metal, and spacing on each metal's merged shapes
+
+def own_check():
+    """The wires drawn here (the devices' insides are the generators'): different nets touching
+    on one metal, and the spacing of each metal's merged shapes, cell by cell."""
     space = {"m1": 0.14, "m2": 0.14, "m3": 0.30, "m4": 0.30}
     errs = 0
-    for layer, sp in space.items():
-        per_net = {}
-        for l_, b_, n in shapes_log:
-            if l_ == layer:
-                per_net.setdefault(n, db.Region()).insert(db.Box.from_dbox(b_ * (1 / ly.dbu)))
-        nets = sorted(per_net)
-        allr = db.Region()
-        for n in nets:
-            per_net[n].merge()
-            allr += per_net[n]
-        for i, n in enumerate(nets):
-            for n2 in nets[i + 1:]:
-                hit = per_net[n].sized(1) & per_net[n2]
-                if not hit.is_empty():
-                    errs += 1
-                    print(f"short on {layer}: {n} / {n2} at {hit.bbox().to_dtype(ly.dbu)}")
-        for ep in allr.merged().space_check(int(round(sp / ly.dbu))).each():
-            errs += 1
-            if errs <= 30:
-                print(f"spacing on {layer} at {ep.bbox().to_dtype(ly.dbu)}")
+    for cell in sorted({c for c, _, _, _ in shapes_log}):
+        for layer, sp in space.items():
+            per_net = {}
+            for c, l_, b_, n in shapes_log:
+                if c == cell and l_ == layer:
+                    per_net.setdefault(n, db.Region()).insert(db.Box.from_dbox(b_ * (1 / ly.dbu)))
+            nets = sorted(per_net)
+            allr = db.Region()
+            for n in nets:
+                per_net[n].merge()
+                allr += per_net[n]
+            for i, n in enumerate(nets):
+                for n2 in nets[i + 1:]:
+                    hit = per_net[n].sized(1) & per_net[n2]
+                    if not hit.is_empty():
+                        errs += 1
+                        print(f"{cell}: short on {layer}: {n} / {n2} at {hit.bbox().to_dtype(ly.dbu)}")
+            for ep in allr.merged().space_check(int(round(sp / ly.dbu))).each():
+                errs += 1
+                if errs <= 30:
+                    print(f"{cell}: spacing on {layer} at {ep.bbox().to_dtype(ly.dbu)}")
+    return errs
 
+
+def main():
+    devs = OTA_P + OTA_N + SW_P + SW_N + COMP_P + COMP_N
+    keys = sorted({d.key() for d in devs}) + sorted({("cap", c[1], c[2]) for c in CAPS})
+    names = make_devices(keys)
+    ly.read(DEVGDS)
+    lib = ly.cell("core_devices")
+    pins = {k: cell_pins(ly.cell(n)) for k, n in names.items()}
+
+    # the switch network: transmission gates of the sampling capacitor, the preset gate and the
+    # complements of their clocks; the X switches at the left, beside the chopper and Ci, Cx
+    sw = build("core_switches", [("p", SW_P[::-1]), ("n", SW_N[::-1])], pins, names,
+               exports={"vdd": "top", "p1": "top", "sa": "top", "sb": "top", "run": "top",
+                        "vss": "bot", "vr": "bot", "va": "bot", "vb": "bot", "vcm": "bot",
+                        "x": "bot", "rp": "bot", "lp": "bot", "vt": "bot"})
+    # one comparator; A is placed in mirror image beside B, so the input pairs meet on vt
+    cmp = build("core_comp", [("p", COMP_P), ("n", COMP_N)], pins, names,
+                exports={"vdd": "top", "vbp": "top", "in": "top", "vt": "top", "run": "top",
+                         "vss": "bot", "out": "bot"})
+    rows = [("p", OTA_P), ("n", OTA_N),
+            ("b", [Block(sw), Block(cmp, {"in": "va", "out": "ca"}, mirror=True),
+                   Block(cmp, {"in": "vb", "out": "cb"})])]
+    core = build(TOP, rows, pins, names, caps=CAPS, labels=True)
+    errs = own_check()
+
+    top = core.cell
     ly.delete_cell(lib.cell_index())
     bb = top.dbbox()
     top.transform(db.DTrans(-bb.left, -bb.bottom))
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     ly.write(OUT)
     bb = top.dbbox()
-    print(f"{TOP}: {bb.width():.2f} x {bb.height():.2f} um, {len(placed)} device cells, "
-          f"{len(CAPS)} MIM, {len(spines)} metal3 lines, own conflicts {errs}")
+    print(f"{TOP}: {bb.width():.2f} x {bb.height():.2f} um, own conflicts {errs}")
     return 1 if errs else 0
 
 

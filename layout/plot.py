@@ -16,17 +16,17 @@ PNG = os.path.join(ROOT, "docs", "plots", "core_layout.png")
 
 # (layer, datatype, fill colour, dither pattern, name) drawn bottom first
 LAYERS = [
-    (64, 20, 0xc8c8a0, 1, "nwell"),
+    (64, 20, 0xd8d8b0, 0, "nwell"),
     (65, 20, 0x40a040, 0, "diff"),
     (65, 44, 0x70c070, 0, "tap"),
     (66, 20, 0xd03030, 0, "poly"),
-    (67, 20, 0xa060d0, 1, "li1"),
-    (68, 20, 0x3060e0, 1, "met1"),
-    (69, 20, 0xe08020, 1, "met2"),
-    (70, 20, 0x20a0a0, 1, "met3"),
-    (89, 44, 0x806040, 1, "capm"),
-    (71, 20, 0xb0b0b0, 1, "met4"),
-    (69, 16, 0xffffff, 0, "met2 pin"),
+    (67, 20, 0xa060d0, 5, "li1"),
+    (68, 20, 0x3060e0, 0, "met1"),
+    (69, 20, 0xe08020, 0, "met2"),
+    (70, 20, 0x20a0a0, 0, "met3"),
+    (89, 44, 0x806040, 9, "capm"),
+    (71, 20, 0x909090, 2, "met4"),
+    (69, 16, 0x000000, 1, "met2 pin (port labels)"),
 ]
 
 
@@ -51,8 +51,11 @@ def main():
         view.insert_layer(view.end_layers(), p)
     view.max_hier()
     view.zoom_fit()
+    bb = view.active_cellview().cell.dbbox()
+    width = 1000
+    height = int(width * bb.height() / bb.width()) + 20
     os.makedirs(os.path.dirname(PNG), exist_ok=True)
-    view.save_image(PNG, 900, 1000)
+    view.save_image(PNG, width, height)
     print(f"wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
 
 
