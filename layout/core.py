@@ -39,13 +39,13 @@ L = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li
 # ---- wiring rules used here (um): widths and pitches with margin over the kit's minima
 GRID = 0.005
 TRK_W = 0.30      # metal2 track: via1 (0.15) and via2 (0.20) land inside with their enclosures
-TRK_P = 0.60      # track pitch
+TRK_P = 0.50      # track pitch
 V1_M1 = (0.26, 0.32)   # metal1 landing around a via1 (x, y)
 SP_W = 0.40       # metal3 vertical line
 SP_P = 0.80       # metal3 pitch
 ROW_GAP_P = 1.40  # between pfet guard rings (n-well spacing 1.27)
 ROW_GAP_N = 0.60  # between nfet guard rings
-CH_MARGIN = 0.80  # channel edge to its first and last track centre
+CH_MARGIN = 0.60  # channel edge to its first and last track centre
 
 
 def snap(v):
@@ -150,13 +150,15 @@ COMP_P, COMP_N = comp_devices("", "in", "vt", "out")
 # ---- MIM capacitors (name, W, L, top plate net, bottom plate net), left to right
 CAPS = [("Cs", 7, 7, "rp", "lp"), ("Ci", 14, 14, "x", "o1"), ("Cx", 10, 10, "x", "vss"),
         ("Cv", 5, 5, "vt", "vss"), ("Cc", 10, 10, "o1", "vss"), ("Ccm", 22, 22, "vcm", "vss")]
-CAP_GAP = 2.0
+CAP_GAP = 1.2
 
 # where a net's metal3 line stands: by default at the middle of its pins; va's at the switches,
 # so that its metal2 in the channel between the switch rows does not run beside vt's
 SPINE_AT = {"va": min}
-# nets whose metal2 tracks never run side by side in a channel: vt and the ramps it is compared with
-APART = {frozenset(p) for p in (("vt", "va"), ("vt", "vb"))}
+# nets whose metal2 tracks never run side by side in a channel: vt and the ramps it is compared
+# with; the integrator's summing node x and the ramps and clocks (their edges would put charge on it)
+APART = {frozenset(p) for p in [("vt", "va"), ("vt", "vb")] +
+         [("x", n) for n in "va vb sa sb p1 run ch chb p1b sab sbb runb".split()]}
 
 PORTS = "vdd vss vbp vbn vbpc vbnc vr vcm va vb sa sb p1 ch chb run ca cb".split()
 LABELS = ["vt"]   # inner nets labelled (text only) for the benches' probes
