@@ -155,9 +155,10 @@ CAP_GAP = 1.2
 # where a net's metal3 line stands: by default at the middle of its pins; va's at the switches,
 # so that its metal2 in the channel between the switch rows does not run beside vt's
 SPINE_AT = {"va": min}
-# nets whose metal2 tracks never run side by side in a channel: vt and the ramps it is compared
-# with; the integrator's summing node x and the ramps and clocks (their edges would put charge on it)
-APART = {frozenset(p) for p in [("vt", "va"), ("vt", "vb")] +
+# nets whose metal2 tracks never run side by side in a channel: the ramps and the levels they are
+# compared or sampled against (vt, vr, vcm); the integrator's summing node x and the ramps and
+# clocks (their edges would put charge on it)
+APART = {frozenset(p) for p in [(a, b) for a in ("vt", "vr", "vcm") for b in ("va", "vb")] +
          [("x", n) for n in "va vb sa sb p1 run ch chb p1b sab sbb runb".split()]}
 
 PORTS = "vdd vss vbp vbn vbpc vbnc vr vcm va vb sa sb p1 ch chb run ca cb".split()
@@ -432,11 +433,15 @@ def build(name, rows, pins, names, caps=(), exports=None, labels=False):
         x0 = SPINE_AT.get(net, lambda v: v[len(v) // 2])(xs)
         obst = [x for x, n in cap_x if n != net] if chs[-1] == nch - 1 else []
         obst += [x for ri, x in blk_m3 if chs[0] <= ri < chs[-1]]
+        # metal3 of a net to be kept apart: 3 um away where the two lines run side by side
+        far = [sx for m, (sx, c0, c1) in spines.items()
+               if frozenset((net, m)) in APART and c0 < chs[-1] and chs[0] < c1]
         best = None
         for k in range(0, 1000):
             for sgn in (1, -1):
                 xc = snap(x0 + sgn * k * 0.1)
-                if all(abs(xc - u) >= SP_P for u in used) and all(abs(xc - o) >= SP_P for o in obst):
+                if all(abs(xc - u) >= SP_P for u in used) and all(abs(xc - o) >= SP_P for o in obst) \
+                        and all(abs(xc - f) >= 3.0 for f in far):
                     best = xc
                     break
             if best is not None:
