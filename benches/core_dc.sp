@@ -27,18 +27,19 @@ rvr vrs vr 21k
 vvcm vcms 0 0.264
 rvcm vcms vcm 3.4k
 
-* ramps: 3 pF banks through 100 Ohm; va from 0.15 to 0.45 V over 1.2 us (0.25 mV/ns) from
-* 2.0 us, then back to 0; vb likewise from 3.6 us
-vra ras 0 pwl(0 0 1.9u 0 1.95u 0.15 2.0u 0.15 3.2u 0.45 3.25u 0.45 3.3u 0)
+* ramps: 3 pF banks through 100 Ohm; va from 0.2 to 0.35 V over 0.6 us (0.25 mV/ns) from
+* 1.8 us (vt has settled from the preset's release by then), then back to 0; vb likewise from
+* 2.6 us
+vra ras 0 pwl(0 0 1.75u 0 1.8u 0.2 2.4u 0.35 2.45u 0.35 2.5u 0)
 rra ras va 100
 cba va 0 3p
-vrb rbs 0 pwl(0 0 3.5u 0 3.55u 0.15 3.6u 0.15 4.8u 0.45 4.85u 0.45 4.9u 0)
+vrb rbs 0 pwl(0 0 2.55u 0 2.6u 0.2 3.2u 0.35 3.25u 0.35 3.3u 0)
 rrb rbs vb 100
 cbb vb 0 3p
 
-* logic: run low (preset) until 1.5 us; p1 high, no sample; chopper in one phase
+* logic: run low (preset) until 1.0 us; p1 high, no sample; chopper in one phase
 vhi hi 0 {vdd}
-vrun runs 0 pwl(0 0 1.5u 0 1.5001u {vdd})
+vrun runs 0 pwl(0 0 1.0u 0 1.0001u {vdd})
 rrun runs run 100
 rp1 hi p1 100
 rsa sa 0 100
@@ -57,14 +58,14 @@ cwb cb 0 8f
 .control
 set num_threads=1
 save v(vdd) v(va) v(vb) v(ca) v(cb) v(vcm) v(xdut.vt) i(vsup)
-tran 1n 5u
-meas tran vddv find v(vdd) at=1.4u
+tran 2n 3.3u
+meas tran vddv find v(vdd) at=0.9u
 let vh = vddv/2
-meas tran vtp avg v(xdut.vt) from=1.3u to=1.5u
-meas tran vcmp avg v(vcm) from=1.3u to=1.5u
-meas tran iddh avg i(vsup) from=1.6u to=1.9u
-meas tran tca when v(ca)=$&vh rise=1 td=1.9u
-meas tran tcb when v(cb)=$&vh rise=1 td=3.5u
+meas tran vtp avg v(xdut.vt) from=0.8u to=1.0u
+meas tran vcmp avg v(vcm) from=0.8u to=1.0u
+meas tran iddh avg i(vsup) from=1.5u to=1.75u
+meas tran tca when v(ca)=$&vh rise=1 td=1.75u
+meas tran tcb when v(cb)=$&vh rise=1 td=2.55u
 meas tran vatrip find v(va) at=$&tca
 * vt just before each crossing: at the decision itself the comparator's own kick moves vt
 let ta0 = tca - 150n

@@ -67,11 +67,12 @@ and for the pm bench, which instantiates kudtick_integ and kudtick_comp by thems
   match (netgen: 93 devices a side with the dummies, "Circuits match uniquely"). Extraction: 534.5
   fF of wiring capacitance (C only).
 - core_dc (the row `trip`, the worse comparator's trip point against the preset vt on a 0.25
-  mV/ns ramp, bound +-20 mV): 9.48 / 9.22 mV (A / B) at tt, 10.91 / 10.65 at slow, 9.38 / 9.03 at
+  mV/ns ramp, bound +-20 mV): 9.48 / 9.14 mV (A / B) at tt, 10.84 / 10.38 at slow, 9.38 / 8.95 at
   fast; the schematic gives 5.5 mV at tt (both). The difference is delay: the output crosses
-  vdd/2 39 ns (A) and 38 ns (B) after the ramp crosses vt on the extracted core at tt.
-- vt in preset: vcm within 0.05 mV at every corner (preset_mv); between the two trips vt holds
-  within 0.2 mV (0.2634 to 0.2632 V at tt, 2.3 to 4.5 us).
+  vdd/2 39 ns (A) and 38 ns (B) after the ramp crosses vt on the extracted core at tt. The deck
+  runs 3.3 us, 3.6 s of ngspice a corner; the whole `signoff run -j 2` takes 13 s.
+- vt in preset: vcm within 0.05 mV at every corner (preset_mv); between the two decisions vt held
+  within 0.2 mV (0.2634 to 0.2632 V at tt, in a 5 us version of the deck).
 - Wiring on the nets that matter (extracted, total to all nets): vt 28 fF (11 fF to vss; the
   schematic had estimated 3.2 fF), x 52 fF (of which 18.7 fF to o1, across Ci's plate edges, see
   below; 3.8 fF to vt, the preset gate's other side), o1 56 fF, comparator (A / B) n1 6.2 / 5.8
@@ -89,7 +90,7 @@ and for the pm bench, which instantiates kudtick_integ and kudtick_comp by thems
    against 20). Fixed in the device table.
 4. With the comparators wired through shared channels their loads differed (n1 12.2 / 10.8 fF,
    n2 11.9 / 16.1 fF), their delays too (44 / 51 ns at fast) and their trip points 1.0-1.7 mV
-   apart. Fix: one comparator cell placed twice, A mirrored: now 0.26-0.35 mV apart.
+   apart. Fix: one comparator cell placed twice, A mirrored: now 0.3-0.5 mV apart.
 5. vt's track ran beside va's for 35 um (4.0 fF; estimated, not simulated: the A ramp at 5.3
    mV/ns would push vt by about 0.9 mV through the follower's 1/gm), later vcm's beside vb's (4.4
    fF) and va's metal3 beside vcm's (2.8 fF). Fix: nets kept apart on neighbouring tracks and on
