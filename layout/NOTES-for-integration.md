@@ -58,8 +58,16 @@ parasitics = "c"
 
 With this, `signoff sim signoff/kudtick.toml osc --corner tt` builds its deck with the extracted
 kudtick_core in cells.spice and drops the core that kudtick.spice includes (seen in run.sp:
-`xcore ... kudtick_core` and no schematic copy). See the end of this file for that run's result
-and for the pm bench, which instantiates kudtick_integ and kudtick_comp by themselves.
+`xcore ... kudtick_core` and no schematic copy). The result is under "Whole oscillator with the
+drawn core" below.
+
+Stale benches seen on the way (not the layout's doing, same with the schematic core):
+- `benches/osc.sp` reads the timing resistor's current as `@r.xdut.xtim.xr.rbody[i]`, but
+  kudtick_timing now has XRT and XRB: iravg reads 0, and err_pct, r_kohm (and the rows f_err,
+  current, function_tt, function) get no value: "Error: argument out of range for divide".
+- `benches/pm.sp` instantiates kudtick_integ without vcm and kudtick_comp without run: ngspice
+  "Too few parameters for subcircuit type kudtick_integ". `benches/blocks/comp_delay.sp` and
+  `benches/blocks/integ_dc.sp` have the same old port lists (read, not run).
 
 ## Figures (signoff run signoff/core.toml, SIGNOFF PASS)
 
@@ -77,6 +85,37 @@ and for the pm bench, which instantiates kudtick_integ and kudtick_comp by thems
   schematic had estimated 3.2 fF), x 52 fF (of which 18.7 fF to o1, across Ci's plate edges, see
   below; 3.8 fF to vt, the preset gate's other side), o1 56 fF, comparator (A / B) n1 6.2 / 5.8
   fF, n2 10.7 / 9.8 fF, d1 4.9 / 4.7 fF.
+
+## Whole oscillator with the drawn core (osc at tt, scratch copy, not signed off)
+
+Run on an earlier build of the same layout (commit fff53ba: the same devices and blocks; the ramps
+not yet kept off vcm's metal3). f_mhz is averaged over the whole periods after 3.5 us.
+
+| core in the deck | f_mhz | vt_v | duty_pct | idd_ua |
+|---|---|---|---|---|
+| schematic (9 us) | 7.978 | 0.268 | 49.9 | 50.5 |
+| extracted (9 us) | 7.817 | 0.236 | 50.6 | 52.5 |
+| extracted (7 us) | 7.814 | 0.236 | 50.6 | |
+| extracted, no wiring capacitance at all (7 us) | 7.966 | 0.268 | 49.9 | 50.2 |
+| extracted, without the capacitances on va, vb | 7.864 | 0.236 | 50.6 | |
+| extracted, without those on the comparators' inner nets, ca, cb | 7.824 | 0.272 | 50.1 | |
+| extracted, without those on the integrator's nets (xint_*, vt, vr, vcm) | 7.949 | 0.233 | 50.2 | |
+| extracted, without those on lp and rp | 7.901 | 0.233 | 50.6 | |
+| extracted, without those on x, o1, vt, gpa, gpb | 7.847 | 0.237 | 50.2 | |
+| extracted, without the two MIM edge terms (lp-rp, x-o1) | 7.812 | 0.236 | 50.6 | |
+
+So the drawn core runs 2.0 % slow at the same R and C. The devices as drawn account for 0.15 %;
+the rest is wiring capacitance on the integrator's side: about 0.6 % is the ramps' extra load
+(va 16, vb 18 fF of core wiring on 2.92 pF banks, beside the 4 fF each that kudtick.spice already
+estimates), about 1.1 % goes with the capacitance on the sampling capacitor's plate nets lp and
+rp (lp 16 fF: 3.9 to vss, 1.6 each to va and vb, 1.4 to vr; rp 13 fF: 2.4 to vss, 2.0 to vcm, 1.5
+to x), and 0.4 % with x and o1. The parts overlap (lp to va is in two of them). The comparators'
+wiring moves the locked vt by 30-36 mV (their longer delay) but not the frequency, as the loop
+intends; the MIM edge terms move nothing. The mechanism on lp and rp is not isolated: a lock error
+needs a charge per sample that does not vanish at va = vr, such as the switches' channel charge,
+whose split between rp and x (the design's cancellation of the vcm and x gates) depends on rp's
+capacitance. Against f_err's 0.7 % this needs the designer: smaller lp and rp nets (Cs beside
+its switches), or the switch sizes balanced for the drawn capacitances. Not tried here.
 
 ## Design failures met, cause and fix
 
@@ -113,6 +152,6 @@ and for the pm bench, which instantiates kudtick_integ and kudtick_comp by thems
   This is the kit's Magic extraction, not a drawn wire; whether the MIM model already counts its
   perimeter is not checked here.
 - Not run: antenna rules, density (both noted by signoff), mismatch on the extracted core, the
-  whole-circuit rows with the extracted core (see below). No LEF (an analog block, not needed).
+  whole-circuit rows at slow and fast with the extracted core. No LEF (an analog block).
 - Area: under the smaller MIMs about 800 um2 of the MIM row is empty; stacking Cs, Cv and Cx, Cc
   would save it, with their plates reached past the upper capacitor.
