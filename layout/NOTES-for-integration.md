@@ -108,7 +108,7 @@ So the drawn core runs 2.0 % slow at the same R and C. The devices as drawn acco
 the rest is wiring capacitance on the integrator's side: about 0.6 % is the ramps' extra load
 (va 16, vb 18 fF of core wiring on 2.92 pF banks, beside the 4 fF each that kudtick.spice already
 estimates), about 1.1 % goes with the capacitance on the sampling capacitor's plate nets lp and
-rp (lp 16 fF: 3.9 to vss, 1.6 each to va and vb, 1.4 to vr; rp 13 fF: 2.4 to vss, 2.0 to vcm, 1.5
+rp (in the final build: lp 16 fF, 3.9 to vss, 1.6 each to va and vb, 1.4 to vr; rp 13 fF, 2.4 to vss, 2.0 to vcm, 1.5
 to x), and 0.4 % with x and o1. The parts overlap (lp to va is in two of them). The comparators'
 wiring moves the locked vt by 30-36 mV (their longer delay) but not the frequency, as the loop
 intends; the MIM edge terms move nothing. The mechanism on lp and rp is not isolated: a lock error
