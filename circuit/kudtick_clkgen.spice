@@ -339,16 +339,16 @@ Xdl_e2rn d4b te2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.121
 Xdl_e2ip d4 d4b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdl_e2in d4 d4b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Stage F: d4 -> d5, the guard (>= 1 ns at fast), k=1 with MIM W=1 L=2 (parasitics
-* alone gave 0.84 ns at fast; W=1 L=1 gave 2.0 ns, but an armed minimum half-period of
-* 24.7 ns at fast, under the 25 ns that CLK's shortest pulse must hold when both
-* comparators stick high): armed = (d5 has followed phi), used through d5/d5b
+* Stage F: d4 -> d5, the guard (>= 1 ns at fast), k=1 with MIM W=1.5 L=2 (parasitics
+* alone gave 0.84 ns at fast; W=1 L=1 gave 2.0 ns and W=1 L=2 more, but a shortest CLK
+* pulse of 24.1 and 24.9 ns at fast when both comparators stick high and the armed
+* minimum sets the half-period, under the 25 ns that CLK must hold): armed = (d5 has followed phi), used through d5/d5b
 * in the request gates.
 Xdl_fps dl_f_p vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 Xdl_fpw tf d4 dl_f_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdl_fnw tf d4 dl_f_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdl_fns dl_f_n vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-Xdl_fc tf vss sky130_fd_pr__cap_mim_m3_1 W=1 L=2
+Xdl_fc tf vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=2
 Xdl_frp d5 tf vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdl_frn d5 tf vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdl_fip d5b d5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
