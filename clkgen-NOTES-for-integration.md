@@ -99,3 +99,14 @@ CLK driver into the flop pin and 50 fF 0.88 (load), chopper clocks into 2 x 20 f
 buffers 0.36, run logic and latch 0.27, counter 0.0006 (stopped), parks 0; total 5.61 uA.
 About 1.9 uA is load at the ports (CLK, ch/chb, 5 fF phases), which leaves about 1.1 uA for
 everything inside under a 3 uA row.
+
+## At slow the delay line sets the half-period (follows from the two misses above)
+
+Symptom: blk_clkgen at slow, final netlist: half_lo_ns 77.1 and f_mhz 7.11 against 60.6 ns
+and 8.23 MHz at tt; the armed minimum tmin is 63.5 ns at slow (37.2 at tt, about 26.5 at fast).
+Cause: the line's slow/fast spread (previous notes); the longer guard stage F, taken for
+the 25 ns shortest CLK pulse at fast, adds about 5 ns of it at slow (guard 11.0 ns there).
+Fix: none yet; the line's corner spread is the cause. With stage F back at W=1 L=1 the
+half-period at slow still read 67.0 ns (tmin 57.9 ns), and CLK's shortest pulse at fast
+24.1 ns. In the whole circuit at slow R*C is longer (res and cap high), but at the DR-4
+crossing (ss, -20 C, 1.62 V with low R and C, about 46 ns) the line would set the frequency.
