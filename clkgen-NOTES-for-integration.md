@@ -103,7 +103,7 @@ everything inside under a 3 uA row.
 ## At slow the delay line sets the half-period (follows from the two misses above)
 
 Symptom: blk_clkgen at slow, final netlist: half_lo_ns 77.1 and f_mhz 7.11 against 60.6 ns
-and 8.23 MHz at tt; the armed minimum tmin is 63.5 ns at slow (37.2 at tt, about 26.5 at fast).
+and 8.23 MHz at tt; the armed minimum tmin is 63.5 ns at slow (37.2 at tt, 27.2 at fast).
 Cause: the line's slow/fast spread (previous notes); the longer guard stage F, taken for
 the 25 ns shortest CLK pulse at fast, adds about 5 ns of it at slow (guard 11.0 ns there).
 Fix: none yet; the line's corner spread is the cause. With stage F back at W=1 L=1 the
