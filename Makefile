@@ -36,7 +36,7 @@ test: pytest signoff
 pytest: pydeps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@mkdir -p build/logs; status=0; \
 	for c in $(CONFIGS); do \
 	  log=build/logs/$$(basename $$c .toml).log; \
