@@ -162,6 +162,93 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     (vt = vcm + offset, 0.815*vr) starts the loop within a few mV of lock. Bias block alone:
     bias_ok at 1.01 / 1.69 / 0.69 us after EN at tt / slow / fast.
 
+## Clock generator, second cut (kudtick_clkgen)
+
+30. **Chopper clocks overlapped on one edge (FC-4).** Symptom: chb rose about 100 ps before ch fell
+    once per period. Cause: ch and chb came from tap d3 through three and two inverters, so one was
+    always one inverter later: a gap on one edge, an overlap on the other. Fix: each clock's
+    predriver is a NOR2 of the tap and the other clock's own output, then two inverters; the pfet
+    on the fed-back input is L=0.5 so the gap holds at fast. Run: blk_clkgen chop_gap_ns (both
+    below 0.3 V) 0.26 / 0.51 / 0.15 ns at tt / slow / fast (row chop_break).
+31. **Ramp nodes floated in power-down (FC-5).** Cause: the starve devices are the only path to
+    either rail of the nine ramp nodes; vbp = vdd and vbn = vss turn both off. Fix: one minimum
+    switch per ramp node on bias_en, parking each at its run = 0 level. The comparator's n1 and n2
+    are parked on run (kudtick_comp). Run: blk_clkgen idd_off_na 5.7 nA at tt, 403 nA at fast
+    (leakage of about 330 devices at 85 C, the same before the first enable); whole circuit, start
+    bench at tt: 5.6 nA after a supply ramp with EN low, 19.7 nA 2 us after EN falls.
+32. **A count of 8 half-periods did not mask the start-up burst (FC-1).** Symptom: with 8, the
+    first CLK pulses after release were 12.8 ns at tt and 6.8-13.2 ns at fast in the block bench
+    (its comparator stand-in trips 6 ns into each ramp for 100 ns after run). Cause: just after
+    bias_ok the bias overshot and the delay line ran several times fast. Fix: CLK released at the
+    first phi fall after 16 whole half-periods (four ripple flops and a release flop, static CMOS,
+    cleared while run is low, stopped once released), and bias_ok now waits about 1 us for the bias
+    to settle (note 29). Run: blk_clkgen clk_min_pulse_ns 36.5 / 62.9 / 26.4 ns; whole circuit,
+    start bench at tt: min_pulse_ns 62.5 ns from EN and from a supply ramp with EN tied high.
+33. **Armed minimum half-period under 25 ns at fast.** Cause: guard stage F gave 2.0 ns at fast.
+    Fix: its MIM from 1 x 1 to 1.5 x 2 um (tmin 27.2 ns at fast); price: about 3.5 ns more timing
+    sum at tt and 12 ns at slow.
+34. **Delay stages 1.6-2.1 times their tt delay at slow (not fixed).** t_w 19.0 ns and the timing
+    sum 70.1 ns at slow. Cause, from scratch decks of one stage pair on kudtick_bias: (1) when a
+    stage's switch turns on, its ramp shares charge with the starve device's drain node and jumps
+    0.53 V at tt but only 0.38 V at slow; (2) the L=0.5 restoring inverter has a dead band at ss,
+    -20 C, 1.62 V, so a pair spans 125 % of vdd there against 111 % at tt; (3) the real I0 is
+    0.736 uA at slow and the small MIM reads +31 % at its cap-high corner. Tried (rise/fall delay
+    tt / slow / fast): as drawn 6.8 / 12.2 / 4.7 ns; feedback around the restore, no gain; restore
+    at L=0.15, 2.0 / 5.2 / 1.2 ns (the jump then dominates); starve devices on the ramp side, 55 ns
+    (their gate charge dumps into the ramp). None adopted. With MIM ramps tracking C*vdd/I0 the
+    slow/fast ratio is about 1.8 at best, so t_s 5-8 ns and t_r 8-12 ns cannot both hold at every
+    corner; a ramp loaded by an nfet gate capacitor might track at about 1.15 (hand estimate, not
+    simulated). At slow the line now sets the half-period in the block bench (77 ns).
+35. **Supply current 5.7 uA at tt against 3 uA (not fixed).** Breakdown (scratch deck, a supply per
+    group, tt): decode gates with the phase port loads 1.14 uA, starve ramp charge 1.01, CLK
+    driver into the flop and 50 fF 0.88, chopper clocks 0.83 (0.59 of it their 40 fF load),
+    restoring inverters' crowbar 0.69, the line's inverters 0.42, phi buffers 0.36, run logic and
+    latch 0.27, counter and parks about 0.
+36. **Bench: phases first read during the bias overshoot.** t_w read 3.3 ns at fast. Fix: phases
+    and current from 150 ns after the release, at least 450 ns after run.
+
+## Block benches on the bias block (FC-7)
+
+37. **The block benches biased themselves with an ideal PTAT current.** It had no resistor corner
+    and missed the real I0 by 10-15 % at slow and fast (real 0.73 uA at slow, 1.30 uA at fast).
+    Fix: every block bench and pm take their bias from kudtick_bias, enabled by an edge through
+    1 kOhm, with the other blocks' gates and the core's wires on its lines; vr and vcm come from a
+    real kudtick_timing. Run: each bench at the three corners (blocks configuration).
+38. **Bench: a measure that found nothing passed.** ngspice leaves the vector undefined and exits
+    0. Fix: every block deck presets each measured vector to -1e30 and quits with an error if one
+    is left. Run: a copy of blk_comp whose probe node had moved stopped with "found nothing".
+39. **blk_integ: banks far from vr at the sample** (-131 and -94 mV where the bench sets +-10 mV).
+    Cause: precharge through 1 MOhm (2.9 us) from a vr that now rises only after the bias starts.
+    Fix: 10 kOhm until 2.5 us, then 1 MOhm. Now +-10.00 mV at every corner.
+40. **bank_codes: c12_pf 0.5 % high when the sequence started earlier.** Cause: 16*I0 read while
+    the bias still settled. Fix: read it over the code-12 ramp itself. 2.966 pF at tt.
+41. **pm: the operating point seemed off the settled bias at fast.** Cause: vdd, not the bias: in
+    the transient run was high with vt near the comparators' grounded inputs, and their outputs
+    drew 57 uA through the bench's 50 Ohm. Fix: run low in the transient (preset, comparators
+    parked, as on the chip while the bias starts); the check compares vdd - vbp.
+
+## Core layout (layout/core.py)
+
+42. **Gate contacts on alternate sides.** The kit's generator puts the gate contacts of a
+    multi-finger device below L = 0.26 um on alternate sides, so no drain strip could leave it.
+    Fix: all contacts on one side (finger pitch 0.63 um instead of 0.48).
+43. **Merged vias.** Two vias of one net on one track closer than a via pitch merged into one
+    oblong via (KLayout via.1a_b, Magic via.2). Fix: one via per cluster, a metal bar across.
+44. **OTA pair fingers half as wide** (LVS: W=10 against 20). Fixed in the device table.
+45. **The two comparators loaded unequally** when wired through shared channels (n2 11.9 / 16.1 fF,
+    trip points 1.0-1.7 mV apart). Fix: one comparator cell placed twice, A mirrored: 0.3-0.5 mV.
+46. **vt beside the ramps** (vt-va 4.0 fF over 35 um). Fix: nets kept apart on neighbouring
+    tracks and on metal3; vt-va and vt-vb now 0.9 / 0.7 fF, mostly the pairs' own gate bars.
+47. **The drawn core runs the oscillator 2.0 % slow (not fixed).** Whole circuit with the extracted
+    core at tt (scratch osc run, earlier build of the same layout): 7.817 MHz against 7.978 on the
+    schematic core. Removing groups of extracted capacitance and rerunning: the devices as drawn
+    0.15 %; the ramps' extra core wiring (va 16, vb 18 fF) about 0.6 %; the sampling capacitor's
+    plate nets lp and rp (16 and 13 fF) about 1.1 %; x and o1 about 0.4 % (the parts overlap). The
+    mechanism on lp and rp is not isolated (a charge per sample that does not vanish at va = vr,
+    such as the switches' channel charge, whose split between rp and x depends on rp's
+    capacitance). Next: Cs beside its switches, or the switch sizes balanced for the drawn
+    capacitances; until then kudtick.toml simulates the schematic core (pending).
+
 ## Limits still missed
 
 ### ringing (step.ring_pct <= 10 %)
@@ -201,8 +288,13 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
 
 ### Block budgets (signoff/blocks.toml)
 
-- comp_delay: 11.4 ns at slow against 8 ns, after the L=0.5 change of note 26 (attempt 1).
-- sample_delay and timing_rule: the clock generator's starved stages run 1.6-1.7 times slower at
-  slow than at tt (t_w 16.0 ns, sum 54.6 ns) (attempt 1, as handed over; the suspected cause is
-  the L=0.5 restoring inverters, not yet changed).
-- clkgen_current: 5.4 uA at tt against 3 uA (attempt 1).
+- comp_delay: 11.4 ns at slow against 8 ns after the L=0.5 change of note 26 (attempt 1); with the
+  bias from kudtick_bias 10.6 / 12.6 / 9.8 ns at tt / slow / fast; the park switches of note 31 add
+  about 0.3 ns.
+- sample_delay and timing_rule: attempt 1 as handed over (16.0 and 54.6 ns at slow); attempt 2 is
+  note 34 (three stage variants, none adopted): 19.0 and 70.1 ns at slow, 41.7 ns sum at tt.
+- clkgen_current: 5.4 uA at tt against 3 uA (attempt 1); 5.7 uA, broken down in note 35.
+- bias_current: 5.6 uA at tt against 5 uA since the switching blocks got their own bias line
+  (note 28, attempt 1).
+- ramp_parasitic: 0.57 / 0.51 / 0.68 % at tt / slow / fast against 0.45 % (blk_rampcap, first
+  run; not yet broken down).
