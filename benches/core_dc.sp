@@ -19,12 +19,13 @@ cdec vdd 0 100p
 * enable high from the start through 1 kOhm
 ven ens 0 {vdd}
 ren ens en 1k
-xbias vdd 0 en vbp vbn vbpc vbnc bias_ok kudtick_bias
+* vbps (the timing sources' line) is loaded by nothing here
+xbias vdd 0 en vbp vbn vbpc vbnc bias_ok vbps kudtick_bias
 
-* vr: 0.33 V behind the timing resistor's ~21 kOhm; vcm: its 0.8 tap behind ~3.4 kOhm
+* vr: 0.33 V behind the timing resistor's ~21 kOhm; vcm: its 0.815 tap behind ~3.4 kOhm
 vvr vrs 0 0.33
 rvr vrs vr 21k
-vvcm vcms 0 0.264
+vvcm vcms 0 0.269
 rvcm vcms vcm 3.4k
 
 * ramps: 3 pF banks through 100 Ohm; va from 0.2 to 0.35 V over 0.6 us (0.25 mV/ns) from

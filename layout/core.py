@@ -156,10 +156,11 @@ CAP_GAP = 1.2
 # so that its metal2 in the channel between the switch rows does not run beside vt's
 SPINE_AT = {"va": min}
 # nets whose metal2 tracks never run side by side in a channel: the ramps and the levels they are
-# compared or sampled against (vt, vr, vcm); the integrator's summing node x and the ramps and
-# clocks (their edges would put charge on it)
+# compared or sampled against (vt, vr, vcm); the integrator's summing node x, and the sampling
+# capacitor's right plate rp, and the ramps and clocks (their edges would put charge on them: with
+# rp beside the clock tracks, p1-rp was 0.25 fF and the oscillator ran 0.3 % slower, design notes)
 APART = {frozenset(p) for p in [(a, b) for a in ("vt", "vr", "vcm") for b in ("va", "vb")] +
-         [("x", n) for n in "va vb sa sb p1 run ch chb p1b sab sbb runb".split()]}
+         [(a, n) for a in ("x", "rp") for n in "va vb sa sb p1 run ch chb p1b sab sbb runb".split()]}
 
 PORTS = "vdd vss vbp vbn vbpc vbnc vr vcm va vb sa sb p1 ch chb run ca cb".split()
 LABELS = ["vt"]   # inner nets labelled (text only) for the benches' probes

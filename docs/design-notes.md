@@ -239,15 +239,57 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     trip points 1.0-1.7 mV apart). Fix: one comparator cell placed twice, A mirrored: 0.3-0.5 mV.
 46. **vt beside the ramps** (vt-va 4.0 fF over 35 um). Fix: nets kept apart on neighbouring
     tracks and on metal3; vt-va and vt-vb now 0.9 / 0.7 fF, mostly the pairs' own gate bars.
-47. **The drawn core runs the oscillator 2.0 % slow (not fixed).** Whole circuit with the extracted
-    core at tt (scratch osc run, earlier build of the same layout): 7.817 MHz against 7.978 on the
-    schematic core. Removing groups of extracted capacitance and rerunning: the devices as drawn
-    0.15 %; the ramps' extra core wiring (va 16, vb 18 fF) about 0.6 %; the sampling capacitor's
-    plate nets lp and rp (16 and 13 fF) about 1.1 %; x and o1 about 0.4 % (the parts overlap). The
-    mechanism on lp and rp is not isolated (a charge per sample that does not vanish at va = vr,
-    such as the switches' channel charge, whose split between rp and x depends on rp's
-    capacitance). Next: Cs beside its switches, or the switch sizes balanced for the drawn
-    capacitances; until then kudtick.toml simulates the schematic core (pending).
+47. **The drawn core runs the oscillator 1.6-1.9 % slow (not fixed).** Runs: the whole circuit at
+    tt with the extracted core (`signoff extract signoff/core.toml`, the netlist copied over
+    circuit/kudtick_core.spice in a scratch copy, then `signoff sim signoff/kudtick.toml osc
+    --corner tt --samples 0`); the schematic core gives err_pct -0.14 % there. Breakdown, by
+    removing groups of the extracted capacitors and rerunning (layout of commit bb1f8b8):
+
+    | extracted core | err_pct |
+    |---|---|
+    | as extracted (436 capacitors) | -1.899 % |
+    | devices only (no capacitor) | -0.184 % |
+    | without the capacitors on va and vb | -1.327 % |
+    | without those on x, rp, lp and the OTA's gates (not va, vb) | -0.660 % |
+    | without rp's seven to the clocks (p1 0.25, sa 0.07, sb 0.06, runb 0.05, p1b 0.02 fF, ...) | -1.044 % |
+    | without those on x (30) | -1.773 % |
+    | without those on the OTA's gates (29) | -1.828 % |
+    | without those on lp (14) | -1.826 % |
+
+    So the ramps' core wiring (va 14.5, vb 16.5 fF: about 0.5 % of a 3 pF bank) costs 0.57 %,
+    and less than 0.5 fF from the clocks to the sampling capacitor's right plate costs 0.86 %.
+    Mechanism: rp floats between p1 falling and sa (or sb) rising, so the part of p1's edge below
+    the switch's threshold (about 0.8 V) lands on rp and is moved to X in the sample; the sample
+    switches' own edges give back the like with the other sign. The schematic balances these by
+    equal switch sizes; the drawn p1-rp coupling (0.25 fF) is over three times sa-rp's, and at
+    Cs = 0.1 pF and vr = 0.33 V one femtocoulomb is 3 % of the frequency. Attempts:
+    (1) as drawn: -1.90 %. (2) rp's metal2 tracks kept apart from every clock track (the layout
+    script's APART list): p1-rp 0.18 fF, err_pct -1.60 %; adopted (DRC and LVS clean, core_dc
+    met at tt). (3) with (2), Cs and Cint doubled (10 x 10 and 20 x 20 um, the same ratio): -1.50 %,
+    and the osc window no longer settled (drift 0.058 %): not adopted. The loop with the drawn core
+    misses f_err (+-0.7 %) and function_tt (7.88 MHz: 7.873 MHz with (2)), so kudtick.toml still
+    simulates the schematic core (pending). Next: the ramps' wiring shortened (the lp switch of
+    bank B sits at the far side from vb's comparator) and the three rp switches drawn as one
+    matched array, so that p1-rp equals sa-rp and sb-rp.
+
+48. **blk_clkgen timed out.** Symptom: at every corner ngspice had not finished after signoff's 30
+    minutes (make test on a fresh clone, 2026-12-23). Cause: `tran 20p 4300n` leaves the largest
+    internal step at its default, the print step, so the 4.3 us timeline took at least 215,000
+    steps; the timeline had grown by 1 us when bias_ok began to wait for the bias to settle. Fix:
+    largest step 100 ps. A/B at tt (scratch copies of the run's deck): 100 ps took 6.5 min, 200 ps
+    6.1 min; against each other tw_ns 11.188 / 11.170, tsum_ns 41.089 / 41.045, tmin_ns
+    36.822 / 36.756, clk_min_pulse_ns 36.274 / 36.193, idd_ua 5.635 / 5.638; KLU moved the
+    power-down current (idd_off_na 5.69 to 7.27) and is not used here. The 20 ps reference (the
+    deck as it was, 24.5 CPU minutes): tw_ns 11.188, tsum_ns 41.098, nonoverlap_ns 0.663, tmin_ns
+    36.799, clk_min_pulse_ns 36.256, clk_high_ns 60.588, idd_ua 5.666, idd_off_na 5.689,
+    reset_in_sample_v 0.60 mV; 100 ps gave 11.188, 41.089, 0.660, 36.822, 36.274, 60.574, 5.635,
+    5.688, 0.58 mV: every row's figure within a tenth of its margin. The reference also showed a
+    bench slip: f_mhz (not a row) read 10.98 against 8.23 MHz, since the meas that counts four clk
+    rises from tss counted the rise at tss itself at 20 ps and not at 100 ps (the supply current
+    was over three periods there, then four). Fix: the count starts 1 ns after tss.
+49. **core_dc: no figure.** ngspice: too few parameters for kudtick_bias: the bias block had gained
+    its vbps port and the core's bench had not. Fixed (vbps left unloaded), and vcm set to the
+    design's 0.815 tap of vr. core_dc at tt: trip_mv 10.99 mV (limit 20).
 
 ## Limits still missed
 
