@@ -1,9 +1,10 @@
-# Kudtick datasheet (first cut)
+# Kudtick datasheet
 
 8 MHz self-calibrating RC clock for SKY130 (sky130A kit), transistor level. Every figure here is
 marked **schematic** (the whole circuit on transistors with estimated wire loads), **extracted**
-(a drawn layout re-simulated) or **model** (the Verilog-A model). This first cut has schematic
-figures only: no block is drawn and the model is not built yet.
+(a drawn layout re-simulated) or **model** (the Verilog-A model). The core (both comparators and the
+integrator) is drawn; the sign-off's whole-circuit rows still run its schematic (see "Not run or
+not built"). The model is not built yet.
 
 ## Pins
 
@@ -24,38 +25,31 @@ flip-flop and 50 fF. ngspice 45, gear integration, reltol=1e-4, one thread.
 
 ## Rows
 
-All figures **schematic**, from `make test` (signoff run on signoff/kudtick.toml) on 2026-12-23 at commit 5222808.
-Figures in brackets are printed at corners where the row does not apply.
+Source: RUN_NAME. Figures in brackets are printed at corners where the row does not apply.
 
-| Row (figure) | Limit | tt | slow | fast | Met |
-|---|---|---|---|---|---|
-| f_err (osc.err_pct) | within +-0.7 % | -0.14 % | +0.12 % | -0.21 % | yes, schematic (the row asks for the extracted core, not drawn yet) |
-| function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 7.993 MHz | (6.267) | (10.493) | yes |
-| function (osc.err_pct) | within +-2 % | -0.14 % | +0.12 % | -0.21 % | yes |
-| mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | mean -0.23 %, sigma 0.40 %: -1.42 to +0.95 % | | | yes |
-| current (osc.idd_ua) | <= 80 uA at tt | 51.5 uA | (37.9) | (76.6) | yes |
-| supply (supply.dvdd_pct) | within +-0.4 % | +0.17 % | +0.04 % | +0.12 % | yes |
-| startup (startup.settle_pct) | within +-1 % at slow | | -0.006 % | | yes |
-| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 61.7-65.6 | 63.0-67.2 | 59.7-63.6 | yes |
-| ringing (step.ring_pct, down and up steps) | <= 10 % | 30.6, 20.3 % | 19.2, 19.8 % | no figure: the floor before the 2nd step is over 1 % of its E1 | no (signoff/pending) |
-| bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.35, 0.29, 0, 0 | 1.25, 0.54, 0, 0 | 0.10, 0.17, 0, 0 | yes |
-| model, trim_up, trim_down, trim_step, selftest, logic_*, flow_*, drift | | | | | not built yet (signoff/pending) |
+RESULTS_TABLE
 
 ## Curves
 
 ![The ramps, vr, vt and CLK at tt](plots/osc_tt.png)
 
 The two bank ramps va and vb take turns; vr is the timing resistor's voltage and vt the
-integrator's threshold. Schematic, tt, 5.0-5.5 us after the start: tools/wave.py on the osc deck
-of the make test run of 2026-12-23 (`python3 tools/wave.py --runs build/signoff/kudtick/spec/osc
---out docs/plots/osc_tt.png`); `make sim` draws the same plot in build/sim/.
+integrator's threshold. **Schematic**, tt, 5.0-5.5 us after the start, drawn by tools/wave.py from
+the osc run at tt of PLOT_RUN (`python3 tools/wave.py --runs build/signoff/kudtick/spec/osc --out
+docs/plots/osc_tt.png`); `make sim` draws the same plot from its own run in build/sim/.
+
+![The drawn core](plots/core_layout.png)
+
+The drawn core, 85.2 x 68.9 um (layout/core.py; layout/plot.py draws the PNG from the GDS).
 
 ## Not run or not built
 
-- Extracted figures: the core (two comparators and the integrator) is not drawn.
+- Extracted whole-circuit figures: with the extracted core the oscillator ran 1.60 % slow at tt
+  (**extracted**, one scratch osc run, design notes note 47): outside f_err and function_tt, so the
+  sign-off still simulates the schematic core.
 - Model figures (model, trim, self-test, drift rows): the Verilog-A model is not built.
 - The self-test logic and its flow.
 - Period jitter: no .noise estimate has been run.
-- Crossings other than ff/85 C/1.62 V on the blocks, and the whole circuit at any crossing.
-- Recovery from forced states, brown-out and slow ramps on the whole circuit (the bias block alone
-  was run on a 1 ms ramp and a dip to 1.0 V).
+- Recovery from forced states and brown-out on the whole circuit, EN lowered in each clock phase,
+  the forced 2 % / 10 mV mismatch deck, start-up at slow on ten seeds (signoff/pending).
+- Standby current at fast is 817 nA (leakage at 85 C), over the design's 100 nA (signoff/pending).

@@ -291,6 +291,36 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     its vbps port and the core's bench had not. Fixed (vbps left unloaded), and vcm set to the
     design's 0.815 tap of vr. core_dc at tt: trip_mv 10.99 mV (limit 20).
 
+## Sign-off runs
+
+50. **Whole-circuit decks ran out of time.** Symptom: `signoff run signoff/kudtick.toml` on a fresh
+    clone at bb1f8b8 (2026-12-23, 6579 s for its spec check) gave no figure for supply (all three
+    corners), start (tt, slow) and step (tt, fast): "ngspice had not finished after 30 minutes".
+    Cause: eight runs at once on this machine take about three times as long each as one alone
+    (osc at tt: 3.5 minutes alone, 10-12 minutes among eight; during that run's first 40 minutes
+    up to eight scratch runs of the design shared the machine too), and supply (two 6.7-9 us
+    transients), start (two instances, 8.5 us), step (14 us) and startup (16 us, slow) need more
+    than 30 minutes then. A copy of the supply deck at tt, run alone beside that load, finished
+    with dvdd_pct +0.188 %, drift_pct +0.009 and -0.004 %. Fix: patience = 2 and room of 45-60
+    minutes for those benches; no window or tolerance changed. The CI time stays over its aim
+    (README, Time; pending ci-time).
+51. **Standby current at fast (not fixed).** A 2.05 us copy of the start deck at each corner (EN low
+    through the supply ramp): 5.6 nA at tt, 0.48 nA at slow, 817 nA at fast (ff, 1.98 V, 85 C),
+    against the design's 100 nA. Every node is parked (note 31); what is left is the leakage of
+    the whole circuit at 85 C (the clock generator alone 403 nA). Next: a header switch on vdd
+    for the power-down.
+
+52. **blk_clkgen at slow: no figure.** Symptom: "measurements found no crossing" (tc5, the fourth clk
+    rise of the steady window) at slow in the fresh-clone run of 2026-12-23 (blocks run of .ci/run
+    at commit 86ae5b1), so every clock-generator row lacked its slow value and the planted fault's
+    row failed without the fault too. Cause: bias_ok comes at about 1.6 us at slow, CLK is
+    released about 3.0 us and the steady window starts at 3.29 us, after the forced ca = cb = 1
+    stretch that the timeline started at 3.25 us. A first shift of 500 ns was not enough: at slow
+    the four steady periods end at 3.85 us and the forced half-periods are 64-77 ns, so the
+    second forced fall came after a 300 ns stretch (`signoff sim signoff/blocks.toml blk_clkgen`,
+    scratch copy). Fix: the forced stretch from 4.05 to 4.5 us, the arm at 4.6 us, every later
+    time after them (tran to 5.3 us, 23 % longer than before).
+
 ## Limits still missed
 
 ### ringing (step.ring_pct <= 10 %)
