@@ -31,10 +31,28 @@ nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, one block a file under `circ
 Whole circuit on transistors at the specification's corners: tt (tt, 1.8 V, 27 C), slow (ss,
 1.62 V, -20 C, R and C high), fast (ff, 1.98 V, 85 C, R and C low). Every figure is **schematic**
 (the core as its SPICE subcircuits, with estimated wire loads between the blocks) unless marked
-**extracted**; none is from a model. Source: RUN_NAME. Figures in brackets are printed at corners
+**extracted**; none is from a model. Source: `signoff run signoff/kudtick.toml` on a fresh clone at commit bb1f8b8 on 2026-12-23 (the circuit and the whole-circuit decks are the same at this commit; only the time-outs have grown since), except where a cell says otherwise. Figures in brackets are printed at corners
 where the row does not apply.
 
-RESULTS_TABLE
+| Row (figure) | Limit | tt | slow | fast | Met |
+|---|---|---|---|---|---|
+| f_err (osc.err_pct) | within +-0.7 % | -0.13 % | -0.17 % | -0.11 % | yes, on the schematic core (the row asks for the extracted core: -1.60 % at tt, **extracted**, scratch osc run) |
+| function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 7.991 MHz |  |  | yes |
+| function (osc.err_pct) | within +-2 % | -0.13 % | -0.17 % | -0.11 % | yes |
+| mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.4996 to +0.985 % |  |  | yes, with no margin (FC-4) |
+| current (osc.idd_ua) | <= 80 uA at tt | 51.9 uA |  |  | yes |
+| supply (supply.dvdd_pct) | within +-0.4 % | +0.188 % (a copy of the run's deck, alone) | | | not judged in that run: its supply runs ran past the 30 minutes then allowed |
+| startup (startup.settle_pct) | within +-1 % at slow |  | -0.0014 % |  | yes |
+| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 | 64.2-68.3 | 57.2-60.9 | yes |
+| ringing (step.ring_pct, down and up steps) | <= 10 % | (about 20 %, scratch run, design notes) | no figure: the second step's noise floor, 3 sigma 0.023 %, is over 1 % of its E1 (2.30 %) | | no (signoff/pending); tt and fast ran past the 30 minutes then allowed |
+| bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.38, 0.33, 0.00 | 1.33, 0.60, 0.00, 0.59 | 0.13, 0.19, 0.00 | yes |
+| start_pulse (start.min_pulse_ns, design row) | >= 25 ns | (62.5 ns, an earlier start run, design notes note 32) | | | not judged in that run: start ran past 30 minutes |
+| standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 5.6 nA | 0.48 nA | 817 nA | no at fast (signoff/pending); 2.05 us copies of the start deck |
+| standby_stop (start.idd_stop_na, design row) | <= 100 nA | (19.7 nA, an earlier start run, note 31) | | | not judged in that run; at fast listed in signoff/pending |
+| osc_window (osc.drift_pct, design row) | within +-0.02 % | +0.0006 % | +0.0099 % | +0.0049 % | yes |
+| supply_window (supply.drift_pct, design row) | within +-0.02 % | +0.0087, -0.0036 % (the same copy) | | | not judged in that run |
+| model, trim_up, trim_down, trim_step, selftest, logic_*, flow_*, drift |  |  |  |  | not built yet (signoff/pending) |
+
 
 For the record, osc also prints vt_v (0.269 / 0.224 / 0.324 V), margin_ns (27.5 and 33.1 / 21.1
 and 28.2 / 21.1 and 26.3 ns), va_start_mv (0.027 / 0.003 / 0.067 mV), duty_pct (50.1 / 50.0 /
@@ -83,7 +101,22 @@ signoff/*.toml):
 
 ## Time
 
-TIME_SECTION
+Measured on this machine (8 cores) on 2026-12-23; the aim is .ci/run within 30 minutes and make
+test within 150 core-minutes (user plus system time of all it starts). Neither is met (pending
+ci-time):
+
+- .ci/run on a clean clone at commit d305fe4 with an empty HOME: signoff/blocks.toml took 662 s
+  for its spec check and 714 s for its planted fault, signoff/core.toml about 30 s (DRC 8 s, LVS
+  2 s, core_dc 8 s). Its whole-circuit part (signoff/kudtick.toml) was still running when this section was written.
+- signoff/kudtick.toml on a fresh clone at bb1f8b8: 6579 s for its spec check, with eight runs at
+  once (and up to eight scratch runs beside them for its first 40 minutes); supply, start and step
+  ran past the 30 minutes then allowed. One osc run takes about 3.5 minutes alone and 10-12
+  minutes among eight; the spec check makes 33 of them (three corners and 30 mismatch samples),
+  two supply transients a corner, one 16 us startup run, three 14 us step runs and three start
+  runs of two instances each.
+- blk_clkgen: 6.5 minutes a corner (a 5.3 us transient at a 100 ps largest step).
+
+.ci/run prints make test's wall, user and system time and its own wall time at the end.
 
 ## Layout of the repository
 

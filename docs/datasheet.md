@@ -25,9 +25,27 @@ flip-flop and 50 fF. ngspice 45, gear integration, reltol=1e-4, one thread.
 
 ## Rows
 
-Source: RUN_NAME. Figures in brackets are printed at corners where the row does not apply.
+Source: `signoff run signoff/kudtick.toml` on a fresh clone at commit bb1f8b8 on 2026-12-23 (the circuit and the whole-circuit decks are the same at this commit; only the time-outs have grown since), except where a cell says otherwise. Figures in brackets are printed at corners where the row does not apply.
 
-RESULTS_TABLE
+| Row (figure) | Limit | tt | slow | fast | Met |
+|---|---|---|---|---|---|
+| f_err (osc.err_pct) | within +-0.7 % | -0.13 % | -0.17 % | -0.11 % | yes, on the schematic core (the row asks for the extracted core: -1.60 % at tt, **extracted**, scratch osc run) |
+| function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 7.991 MHz |  |  | yes |
+| function (osc.err_pct) | within +-2 % | -0.13 % | -0.17 % | -0.11 % | yes |
+| mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.4996 to +0.985 % |  |  | yes, with no margin (FC-4) |
+| current (osc.idd_ua) | <= 80 uA at tt | 51.9 uA |  |  | yes |
+| supply (supply.dvdd_pct) | within +-0.4 % | +0.188 % (a copy of the run's deck, alone) | | | not judged in that run: its supply runs ran past the 30 minutes then allowed |
+| startup (startup.settle_pct) | within +-1 % at slow |  | -0.0014 % |  | yes |
+| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 | 64.2-68.3 | 57.2-60.9 | yes |
+| ringing (step.ring_pct, down and up steps) | <= 10 % | (about 20 %, scratch run, design notes) | no figure: the second step's noise floor, 3 sigma 0.023 %, is over 1 % of its E1 (2.30 %) | | no (signoff/pending); tt and fast ran past the 30 minutes then allowed |
+| bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.38, 0.33, 0.00 | 1.33, 0.60, 0.00, 0.59 | 0.13, 0.19, 0.00 | yes |
+| start_pulse (start.min_pulse_ns, design row) | >= 25 ns | (62.5 ns, an earlier start run, design notes note 32) | | | not judged in that run: start ran past 30 minutes |
+| standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 5.6 nA | 0.48 nA | 817 nA | no at fast (signoff/pending); 2.05 us copies of the start deck |
+| standby_stop (start.idd_stop_na, design row) | <= 100 nA | (19.7 nA, an earlier start run, note 31) | | | not judged in that run; at fast listed in signoff/pending |
+| osc_window (osc.drift_pct, design row) | within +-0.02 % | +0.0006 % | +0.0099 % | +0.0049 % | yes |
+| supply_window (supply.drift_pct, design row) | within +-0.02 % | +0.0087, -0.0036 % (the same copy) | | | not judged in that run |
+| model, trim_up, trim_down, trim_step, selftest, logic_*, flow_*, drift |  |  |  |  | not built yet (signoff/pending) |
+
 
 ## Curves
 
@@ -35,7 +53,7 @@ RESULTS_TABLE
 
 The two bank ramps va and vb take turns; vr is the timing resistor's voltage and vt the
 integrator's threshold. **Schematic**, tt, 5.0-5.5 us after the start, drawn by tools/wave.py from
-the osc run at tt of PLOT_RUN (`python3 tools/wave.py --runs build/signoff/kudtick/spec/osc --out
+the osc run at tt of that same run (`python3 tools/wave.py --runs build/signoff/kudtick/spec/osc --out
 docs/plots/osc_tt.png`); `make sim` draws the same plot from its own run in build/sim/.
 
 ![The drawn core](plots/core_layout.png)
