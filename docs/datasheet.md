@@ -34,7 +34,7 @@ Source: `signoff run signoff/kudtick.toml` on a fresh clone at commit bb1f8b8 on
 | function (osc.err_pct) | within +-2 % | -0.13 % | -0.17 % | -0.11 % | yes |
 | mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.4996 to +0.985 % |  |  | yes, with no margin (FC-4) |
 | current (osc.idd_ua) | <= 80 uA at tt | 51.9 uA |  |  | yes |
-| supply (supply.dvdd_pct) | within +-0.4 % | +0.188 % (a copy of the run's deck, alone) | | | not judged in that run: its supply runs ran past the 30 minutes then allowed |
+| supply (supply.dvdd_pct) | within +-0.4 % | +0.187 % | +0.224 % | +0.179 % | yes (from the supply runs of .ci/run at d305fe4; the bb1f8b8 run's ran past 30 minutes) |
 | startup (startup.settle_pct) | within +-1 % at slow |  | -0.0014 % |  | yes |
 | pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 | 64.2-68.3 | 57.2-60.9 | yes |
 | ringing (step.ring_pct, down and up steps) | <= 10 % | (about 20 %, scratch run, design notes) | no figure: the second step's noise floor, 3 sigma 0.023 %, is over 1 % of its E1 (2.30 %) | | no (signoff/pending); tt and fast ran past the 30 minutes then allowed |
@@ -43,7 +43,7 @@ Source: `signoff run signoff/kudtick.toml` on a fresh clone at commit bb1f8b8 on
 | standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 5.6 nA | 0.48 nA | 817 nA | no at fast (signoff/pending); 2.05 us copies of the start deck |
 | standby_stop (start.idd_stop_na, design row) | <= 100 nA | (19.7 nA, an earlier start run, note 31) | | | not judged in that run; at fast listed in signoff/pending |
 | osc_window (osc.drift_pct, design row) | within +-0.02 % | +0.0006 % | +0.0099 % | +0.0049 % | yes |
-| supply_window (supply.drift_pct, design row) | within +-0.02 % | +0.0087, -0.0036 % (the same copy) | | | not judged in that run |
+| supply_window (supply.drift_pct, design row) | within +-0.02 % | +0.0071, -0.0071 % | +0.0099, -0.0019 % | +0.0010, +0.0049 % | yes (the same supply runs; 1.62 V then 1.98 V) |
 | model, trim_up, trim_down, trim_step, selftest, logic_*, flow_*, drift |  |  |  |  | not built yet (signoff/pending) |
 
 

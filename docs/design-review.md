@@ -38,7 +38,7 @@ Runs named below:
 | S-3 runt clock when EN falls while CLK is high | blk_clkgen clk_high_ns (row no_runt); start bench lowers EN once at 6 us | 60.6 ns at tt (blk_clkgen run after note 48); start bench: see FC-1 | fixed in the design; a run lowering EN in each clock phase is not built (pending review-en-phases) |
 | S-4 ringing figure hid ringing under 3 sigma | ring_pct = 100*E2/E1 with nothing subtracted; a run whose 3 sigma floor exceeds 1 % of E1 fails | see DR-13 | fixed in the measurement |
 | FC-1 burst at boot | start bench (row start_pulse, 25 ns): the narrowest whole CLK pulse from EN, and from a supply ramp with EN tied high; CLK released after 16 whole half-periods | 62.5 ns at tt from EN and from a supply ramp with EN tied high (an earlier start run, design notes note 32); in the kudtick run start ran past the 30 minutes then allowed at tt and slow, so no corner figure yet | fixed in the design; the figure at the three corners is not yet in a completed sign-off run |
-| FC-2 slow tail moves the locked frequency | mechanism by runs in design notes, note 28 (vt lagging a settling current); osc and supply print drift_pct, their last 16 periods against their first 16 (rows osc_window, supply_window, +-0.02 %) | osc drift 0.001 / 0.010 / 0.005 % at tt / slow / fast; supply +0.009 and -0.004 % at tt (a copy of the supply deck, alone; the kudtick run's supply runs ran past 30 minutes) | osc met at the three corners; supply shown at tt only |
+| FC-2 slow tail moves the locked frequency | mechanism by runs in design notes, note 28 (vt lagging a settling current); osc and supply print drift_pct, their last 16 periods against their first 16 (rows osc_window, supply_window, +-0.02 %) | osc drift 0.001 / 0.010 / 0.005 % at tt / slow / fast; supply +0.007 and -0.007 % (tt), +0.010 and -0.002 % (slow), +0.001 and +0.005 % (fast), at 1.62 and 1.98 V (supply runs of .ci/run on a clean clone at d305fe4) | met at the three corners |
 | FC-3 late lock at slow under mismatch; miscounted periods | osc counts 32 whole periods edge by edge and fails a run with fewer; vt preset to 0.815 vr before run | all 33 osc runs found their 33 crossings (kudtick run); startup at slow with ten seeds as a make target is not built | part built (pending review-startup-seeds) |
 | FC-4 mismatch has no margin | chopper clocks break before make (row chop_break); mismatch row | chop_gap_ns 0.264 ns at tt (blk_clkgen run after note 48); mean - 3 sigma -1.500 % against the +-1.0 % aim and the locked +-1.5 % (kudtick run) | the break is fixed; the aim is missed and the sigma breakdown by block is not built (pending review-sigma-breakdown) |
 | FC-5 power-down leaves nodes floating | start bench: supply current with EN low after a supply ramp, and 2 us after EN falls (rows standby_ramp, standby_stop, 100 nA); blk_clkgen idd_off_na | EN low after the supply ramp: 5.6 nA at tt, 0.48 nA at slow, 817 nA at fast (2.05 us copies of the start deck, design notes note 51); blk_clkgen 5.7 nA at tt | nodes parked; the 100 nA row is missed at fast by leakage (pending) |
