@@ -114,7 +114,9 @@ ci-time):
   minutes among eight; the spec check makes 33 of them (three corners and 30 mismatch samples),
   two supply transients a corner, one 16 us startup run, three 14 us step runs and three start
   runs of two instances each.
-- blk_clkgen: 6.5 minutes a corner (a 5.3 us transient at a 100 ps largest step).
+- blk_clkgen: 6.1-6.5 minutes at tt for its earlier 4.3 us timeline at a 100-200 ps largest step
+  (A/B runs beside other load, design notes note 48); the present 5.3 us timeline was not timed
+  alone.
 
 .ci/run prints make test's wall, user and system time and its own wall time at the end.
 
