@@ -88,10 +88,11 @@ Xib2 cb1 0 0 vdb vdb cb sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save phi sa sb ra rb p1 clk en run ch chb vdd i(vsup)
-* print step 20 ps, largest internal step 100 ps: with the largest step left at its default (the
-* print step) one corner took over 30 minutes; at tt 100 ps moved no figure by more than a tenth
-* of its margin against 20 ps (design notes)
-tran 20p 5300n 0 100p
+* print step 20 ps, largest internal step 1 ns (the edges set their own steps): with the largest
+* step left at its default (the print step) one corner took over 30 minutes; at tt 100 ps and then
+* 1 ns moved no figure by more than a tenth of its margin against the finer step, and 1 ns runs
+* in 70 % of the time of 100 ps (design notes)
+tran 20p 5300n 0 1n
 let vh = v(vdd)[0]/2
 * the chopper gates are nfets on nodes near 0.25 V: a clock below 0.3 V is off
 let vlo = 0.3
@@ -156,7 +157,7 @@ meas tran tchrb when v(ch)=$&vlo rise=1 td=$&tpb
 * supply current over four clk periods of the running loop
 let tc5 = -1
 * tss is itself a clk rise; the count starts 1 ns after it, since a meas from tss itself counted
-* that rise at a 20 ps step and not at 100 ps (f_mhz 10.98 against 8.23 MHz, design notes)
+* that rise at a 20 ps largest step and not at 100 ps (f_mhz 10.98 against 8.23 MHz, design notes)
 let tc1 = tss
 let tss1 = tss + 1n
 meas tran tc5 when v(clk)=$&vh rise=4 td=$&tss1
