@@ -89,6 +89,10 @@ Cdea2 xi.fa 0 1e-18
 
 .control
 set num_threads=1
+* no device bypass here (the configuration sets bypass=1 for the whole-circuit transients): with
+* it the operating point below kept the bias core in its zero-current state (vdd - vbp 0.84 V off
+* the transient's); this bench is small, so bypass saved nothing anyway
+option bypass=0
 save xi.x vt vdd vbp vcm xi.tl xi.fa xi.fb
 tran 1n 3u
 let vddm = -1e30

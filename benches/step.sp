@@ -34,6 +34,10 @@ cwclk clk 0 50f
 
 .control
 set num_threads=1
+* no device bypass here (the configuration sets bypass=1 for the whole-circuit transients): with it
+* the per-period scatter before the first step rose to 3 sigma = 0.019-0.037 %, over 1 % of E1 at
+* every corner, so ring.py refused every run (.ci/run of 2026-12-24; design notes)
+option bypass=0
 save v(clk)
 tran 1n 14u
 wrdata step_clk.txt v(clk)

@@ -297,7 +297,8 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     clone at bb1f8b8 (2026-12-23, 6579 s for its spec check) gave no figure for supply (all three
     corners), start (tt, slow) and step (tt, fast): "ngspice had not finished after 30 minutes".
     Cause: eight runs at once on this machine take about three times as long each as one alone
-    (osc at tt: 3.5 minutes alone, 10-12 minutes among eight; during that run's first 40 minutes
+    (osc at tt: 608 s alone, measured again on 2026-12-24, where this note first said 3.5 minutes,
+    which no run supports; 850-1100 s among eight; during that run's first 40 minutes
     up to eight scratch runs of the design shared the machine too), and supply (two 6.7-9 us
     transients), start (two instances, 8.5 us), step (14 us) and startup (16 us, slow) need more
     than 30 minutes then. A copy of the supply deck at tt, run alone beside that load, finished
@@ -320,6 +321,57 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     second forced fall came after a 300 ns stretch (`signoff sim signoff/blocks.toml blk_clkgen`,
     scratch copy). Fix: the forced stretch from 4.05 to 4.5 us, the arm at 4.6 us, every later
     time after them (tran to 5.3 us, 23 % longer than before).
+
+53. **make test far over its time.** Symptom: .ci/run at commit 79a9a78 did not finish within the
+    CI's 7200 s; make test at bb1f8b8 needed over 100 minutes for the whole-circuit part alone on
+    8 cores. Cause, by runs (`signoff sim ... osc --corner tt`, then copies of its run.sp in
+    scratch folders, ngspice `rusage all`): one osc run at tt takes 608 s alone (6.7 us,
+    37,570 accepted and about 53,000 tried time points, 4.5 Newton iterations each, 75 % of the
+    time in device evaluation); eight at once take 1.4-1.8 times as long each. The 33 osc runs
+    alone are about 330 core-minutes. Tried, each A/B against that osc run (err_pct -0.1321 %,
+    drift_pct +0.0006 %):
+    - reltol 1e-3: 2.2 times faster, err_pct -0.889 %, drift_pct +0.243 %: the loop's
+      equilibrium moves with the charge error; rejected (and with a 2 ns print step -3.54 %).
+    - bypass=1 (a device whose terminal voltages have not moved is not evaluated again): 467 s,
+      err_pct -0.1095 %, drift_pct -0.0016 %; supply at tt (1042 against 1571 s, both among
+      about ten runs): dvdd_pct +0.1759 against +0.1867 %, drift_pct +0.0095 and -0.0043
+      against +0.0071 and -0.0071 %. Adopted in signoff/kudtick.toml. err_pct moved by 0.023 %:
+      over 0.02 %, under a tenth of f_err's margin (0.057 %); the mismatch row, which had no
+      margin, is judged again in the next full run.
+    - bypass with trtol=14: 446 s, err_pct -0.1207 %, but the supply window at 1.98 V read
+      drift_pct -0.0345 % (row +-0.02 %); rejected. The trapezoidal rule with bypass: 19 % fewer
+      iterations, err_pct -0.1376 %, supply drift_pct -0.0200 % (missed); rejected.
+    - abstol 1e-10, vntol 1e-5, gear order 3, reltol 2e-4 (each with bypass): iteration counts
+      within 13 % of bypass alone, err_pct -0.104 to -0.115 %; not adopted. A 2 ns or 4 ns
+      largest step: no fewer iterations (the edges set the step, not the 1 ns print step).
+    - The start bench held two instances in one circuit, so each time step served both and the
+      edges of both set it: 2336 s at tt among about ten runs. As two runs of one instance in
+      turn (alterparam and reset, as supply does): 710 s; start_pulse 62.418 against 62.477 ns,
+      standby_ramp 5.84 against 5.59 nA, standby_stop 19.97 against 19.61 nA (that A/B run had
+      trtol=14 as well).
+    - blk_clkgen at a 1 ns largest step against 100 ps (tt, two runs side by side): 541 against
+      770 s; sample_delay 11.137 / 11.199 ns, timing_rule 40.715 / 41.124 ns (missed either
+      way), nonoverlap 0.659 / 0.659, no_runt 60.576 / 60.568, clkgen_current 5.668 / 5.635 uA,
+      chop_break 0.264 / 0.264, clk_min_pulse 35.725 / 35.926 ns, off current 5.686 / 5.688 nA,
+      reset_after_sample 0.564 / 0.576 mV: each within a tenth of its margin. Adopted. At the
+      other corners (the .ci/run of 2026-12-24 against that of 2026-12-23, both on a clean
+      clone): clk_min_pulse at fast 25.833 against 25.971 ns, a move of 0.14 ns, more than a
+      tenth of its 0.97 ns margin there; sample_delay at slow 18.79 against 19.11 ns and
+      timing_rule at slow 69.88 against 70.90 ns (both missed either way); at slow no_runt
+      63.10 against 63.61 ns and clk_min_pulse 62.79 against 63.60 ns (margins 13 and 38 ns);
+      nonoverlap at fast 0.600 against 0.593 ns; chop_break and reset_after_sample within
+      0.001 ns and 0.02 mV.
+    - Bench order: the long single runs (step 14 us, startup 16 us, start) run after the 33 osc
+      runs and so alone at the end. Putting their benches first in signoff/kudtick.toml changed
+      nothing: signoff starts the runs in the order of the rows that use them, the locked rows
+      first (seen in the .ci/run of 2026-12-24). Shorter step and startup runs are what would
+      shorten that tail.
+    Not reachable with this circuit: the 150 core-minutes of the aim. The 30 mismatch runs alone
+    take about 230 core-minutes at 467 s each, and a shorter osc window is not open: the loop
+    dithers with a cycle of about seven periods (per-period frequency 7.964-8.000 MHz at tt), so
+    16-period halves are the shortest that agree within the window row's 0.02 %. The way down
+    is a cheaper run of the circuit itself: fewer devices in the clock generator (326 of the
+    circuit's 540), and a bias that settles in less than the 1 us that bias_ok waits now.
 
 ## Limits still missed
 
