@@ -31,32 +31,32 @@ nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, one block a file under `circ
 Whole circuit on transistors at the specification's corners: tt (tt, 1.8 V, 27 C), slow (ss,
 1.62 V, -20 C, R and C high), fast (ff, 1.98 V, 85 C, R and C low). Every figure is **schematic**
 (the core as its SPICE subcircuits, with estimated wire loads between the blocks) unless marked
-**extracted**; none is from a model. Source: `signoff run signoff/kudtick.toml` on a fresh clone at commit bb1f8b8 on 2026-12-23 (the circuit and the whole-circuit decks are the same at this commit; only the time-outs have grown since), except where a cell says otherwise. Figures in brackets are printed at corners
-where the row does not apply.
+**extracted**; none is from a model. Source: `.ci/run` on a clean clone at commit 09df231 on 2026-12-24 (its `signoff run signoff/kudtick.toml`, device bypass on), except where a cell says otherwise. Figures in brackets are printed at corners where the row does not apply.
 
 | Row (figure) | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| f_err (osc.err_pct) | within +-0.7 % | -0.13 % | -0.17 % | -0.11 % | yes, on the schematic core (the row asks for the extracted core: -1.60 % at tt, **extracted**, scratch osc run) |
-| function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 7.991 MHz |  |  | yes |
-| function (osc.err_pct) | within +-2 % | -0.13 % | -0.17 % | -0.11 % | yes |
-| mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.4996 to +0.985 % |  |  | yes, with no margin (FC-4) |
-| current (osc.idd_ua) | <= 80 uA at tt | 51.9 uA |  |  | yes |
-| supply (supply.dvdd_pct) | within +-0.4 % | +0.187 % | +0.224 % | +0.179 % | yes (from the supply runs of .ci/run at d305fe4; the bb1f8b8 run's ran past 30 minutes) |
-| startup (startup.settle_pct) | within +-1 % at slow |  | -0.0014 % |  | yes |
-| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 | 64.2-68.3 | 57.2-60.9 | yes |
-| ringing (step.ring_pct, down and up steps) | <= 10 % | (about 20 %, scratch run, design notes) | no figure: the second step's noise floor, 3 sigma 0.023 %, is over 1 % of its E1 (2.30 %) | | no (signoff/pending); tt and fast ran past the 30 minutes then allowed |
+| f_err (osc.err_pct) | within +-0.7 % | -0.11 % | -0.15 % | -0.08 % | yes, on the schematic core (the row asks for the extracted core: -1.60 % at tt, **extracted**, scratch osc run) |
+| function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 7.992 MHz |  |  | yes |
+| function (osc.err_pct) | within +-2 % | -0.11 % | -0.15 % | -0.08 % | yes |
+| mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.482 to +1.011 % (mean -0.236 %, sigma 0.415 %) |  |  | yes, 0.018 % inside; the review's aim of +-1.0 % is not met (FC-4) |
+| current (osc.idd_ua) | <= 80 uA at tt | 51.8 uA |  |  | yes |
+| supply (supply.dvdd_pct) | within +-0.4 % | +0.176 % | +0.227 % | +0.177 % | yes |
+| startup (startup.settle_pct) | within +-1 % at slow |  | +0.0074 % |  | yes |
+| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 (signoff sim at 348eac2) | 64.2-68.3 (run at bb1f8b8) | 57.2-60.9 (run at bb1f8b8) | yes; no value in the 09df231 run, whose operating point lost the bias under device bypass (fixed: the pm deck runs without it) |
+| ringing (step.ring_pct, down and up steps) | <= 10 % | 24.55 %, 17.69 % (signoff sim without bypass, 2026-12-24) | no figure in the 2026-12-23 run: the second step's noise floor, 3 sigma 0.023 %, is over 1 % of its E1 | | no (signoff/pending); the 09df231 run gave no figure at any corner (bypass raised the noise floor; the step deck now runs without it) |
 | bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.38, 0.33, 0.00 | 1.33, 0.60, 0.00, 0.59 | 0.13, 0.19, 0.00 | yes |
-| start_pulse (start.min_pulse_ns, design row) | >= 25 ns | (62.5 ns, an earlier start run, design notes note 32) | | | not judged in that run: start ran past 30 minutes |
-| standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 5.6 nA | 0.48 nA | 817 nA | no at fast (signoff/pending); 2.05 us copies of the start deck |
-| standby_stop (start.idd_stop_na, design row) | <= 100 nA | (19.7 nA, an earlier start run, note 31) | | | not judged in that run; at fast listed in signoff/pending |
-| osc_window (osc.drift_pct, design row) | within +-0.02 % | +0.0006 % | +0.0099 % | +0.0049 % | yes |
-| supply_window (supply.drift_pct, design row) | within +-0.02 % | +0.0071, -0.0071 % | +0.0099, -0.0019 % | +0.0010, +0.0049 % | yes (the same supply runs; 1.62 V then 1.98 V) |
+| start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.46, 62.47 ns | 80.03, 80.02 ns | 47.42, 47.42 ns | yes |
+| standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 5.84 nA | 0.57 nA | 808.5 nA | no at fast (signoff/pending) |
+| standby_stop (start.idd_stop_na, design row) | <= 100 nA | 19.96 nA | 15.27 nA | 822.7 nA | no at fast (signoff/pending) |
+| osc_window (osc.drift_pct, design row) | within +-0.02 % | +0.0001 % | +0.0007 % | +0.0037 % | yes |
+| supply_window (supply.drift_pct, design row) | within +-0.02 % | +0.0095, -0.0043 % | +0.0007, +0.0027 % | +0.0007, +0.0037 % | yes (1.62 V then 1.98 V) |
 | model, trim_up, trim_down, trim_step, selftest, logic_*, flow_*, drift |  |  |  |  | not built yet (signoff/pending) |
 
 
-For the record, osc also prints vt_v (0.269 / 0.224 / 0.324 V), margin_ns (27.5 and 33.1 / 21.1
-and 28.2 / 21.1 and 26.3 ns), va_start_mv (0.027 / 0.003 / 0.067 mV), duty_pct (50.1 / 50.0 /
-50.2 %), r_kohm (21.41 / 23.67 / 19.00) and c_pf (2.919 / 3.376 / 2.503), at tt / slow / fast.
+For the record, osc also prints vt_v (0.269 / 0.223 / 0.323 V), margin_ns (27.5 and 33.0 / 21.1
+and 28.1 / 21.1 and 26.2 ns), va_start_mv (0.027 / 0.005 / 0.067 mV), duty_pct (50.05 / 50.02 /
+50.17 %), r_kohm (21.41 / 23.67 / 19.00) and c_pf (2.919 / 3.376 / 2.503), at tt / slow / fast
+(the same 09df231 run).
 
 The core is drawn (85.2 x 68.9 um, docs/plots/core_layout.png) and `signoff run signoff/core.toml`
 holds it to DRC (the kit's KLayout deck and Magic's full rules), LVS and one row of its own (the
@@ -101,22 +101,22 @@ signoff/*.toml):
 
 ## Time
 
-Measured on this machine (8 cores) on 2026-12-23; the aim is .ci/run within 30 minutes and make
-test within 150 core-minutes (user plus system time of all it starts). Neither is met (pending
-ci-time):
+The aim is .ci/run within 30 minutes on this machine (8 cores) and make test within 150
+core-minutes (user plus system time of all it starts). Neither is met (pending ci-time; design
+notes note 53):
 
-- .ci/run on a clean clone at commit d305fe4 with an empty HOME: signoff/blocks.toml took 662 s
-  for its spec check and 714 s for its planted fault, signoff/core.toml about 30 s (DRC 8 s, LVS
-  2 s, core_dc 8 s). Its whole-circuit part (signoff/kudtick.toml) was still running when this section was written.
-- signoff/kudtick.toml on a fresh clone at bb1f8b8: 6579 s for its spec check, with eight runs at
-  once (and up to eight scratch runs beside them for its first 40 minutes); supply, start and step
-  ran past the 30 minutes then allowed. One osc run takes about 3.5 minutes alone and 10-12
-  minutes among eight; the spec check makes 33 of them (three corners and 30 mismatch samples),
-  two supply transients a corner, one 16 us startup run, three 14 us step runs and three start
-  runs of two instances each.
-- blk_clkgen: 6.1-6.5 minutes at tt for its earlier 4.3 us timeline at a 100-200 ps largest step
-  (A/B runs beside other load, design notes note 48); the present 5.3 us timeline was not timed
-  alone.
+- .ci/run on a clean clone at commit 09df231 with an empty HOME, 2026-12-24: make test 5892 s
+  wall, 37261 s user and 102 s system (623 core-minutes). signoff/blocks.toml took 447 s for its
+  spec check and 350 s for its planted fault, signoff/core.toml about 20 s, and
+  signoff/kudtick.toml 5080 s for its spec check. That run failed on one row (pm: its operating
+  point lost the bias under device bypass); commit 348eac2 runs pm and step without bypass, so the
+  step runs, which ended last, are expected to take about 30 % longer (bypass saved 23 % of an osc
+  run); that commit's .ci/run was not finished when this section was written.
+- One osc run at tt takes 467 s alone (608 s without device bypass) and 650-700 s among eight;
+  the spec check makes 33 of them (three corners and 30 mismatch samples), and they come first,
+  since signoff starts runs in the order of the rows. The step (14 us, three corners), startup
+  (16 us, slow) and start runs come after them; step at fast ran its last 25 minutes alone.
+- blk_clkgen: 541 s at tt at a 1 ns largest step (770 s at 100 ps), with other runs beside it.
 
 .ci/run prints make test's wall, user and system time and its own wall time at the end.
 

@@ -21,29 +21,31 @@ not built"). The model is not built yet.
 Corners of the specification: tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res_high_po and MIM
 high), fast (ff, 1.98 V, 85 C, res and MIM low). Benches feed vdd through 1 Ohm, raise EN at 100 ns
 with a 200 ps edge through 1 kOhm, set the trim code through 1 kOhm, and load CLK with a kit
-flip-flop and 50 fF. ngspice 45, gear integration, reltol=1e-4, one thread.
+flip-flop and 50 fF. ngspice 45, gear integration, reltol=1e-4, one thread; the whole-circuit
+transients run with device bypass (a device whose terminal voltages have not moved is not evaluated
+again), except the pm and step benches (design notes note 53).
 
 ## Rows
 
-Source: `signoff run signoff/kudtick.toml` on a fresh clone at commit bb1f8b8 on 2026-12-23 (the circuit and the whole-circuit decks are the same at this commit; only the time-outs have grown since), except where a cell says otherwise. Figures in brackets are printed at corners where the row does not apply.
+Source: `.ci/run` on a clean clone at commit 09df231 on 2026-12-24 (its `signoff run signoff/kudtick.toml`, device bypass on), except where a cell says otherwise. Figures in brackets are printed at corners where the row does not apply.
 
 | Row (figure) | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| f_err (osc.err_pct) | within +-0.7 % | -0.13 % | -0.17 % | -0.11 % | yes, on the schematic core (the row asks for the extracted core: -1.60 % at tt, **extracted**, scratch osc run) |
-| function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 7.991 MHz |  |  | yes |
-| function (osc.err_pct) | within +-2 % | -0.13 % | -0.17 % | -0.11 % | yes |
-| mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.4996 to +0.985 % |  |  | yes, with no margin (FC-4) |
-| current (osc.idd_ua) | <= 80 uA at tt | 51.9 uA |  |  | yes |
-| supply (supply.dvdd_pct) | within +-0.4 % | +0.187 % | +0.224 % | +0.179 % | yes (from the supply runs of .ci/run at d305fe4; the bb1f8b8 run's ran past 30 minutes) |
-| startup (startup.settle_pct) | within +-1 % at slow |  | -0.0014 % |  | yes |
-| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 | 64.2-68.3 | 57.2-60.9 | yes |
-| ringing (step.ring_pct, down and up steps) | <= 10 % | (about 20 %, scratch run, design notes) | no figure: the second step's noise floor, 3 sigma 0.023 %, is over 1 % of its E1 (2.30 %) | | no (signoff/pending); tt and fast ran past the 30 minutes then allowed |
+| f_err (osc.err_pct) | within +-0.7 % | -0.11 % | -0.15 % | -0.08 % | yes, on the schematic core (the row asks for the extracted core: -1.60 % at tt, **extracted**, scratch osc run) |
+| function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 7.992 MHz |  |  | yes |
+| function (osc.err_pct) | within +-2 % | -0.11 % | -0.15 % | -0.08 % | yes |
+| mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.482 to +1.011 % (mean -0.236 %, sigma 0.415 %) |  |  | yes, 0.018 % inside; the review's aim of +-1.0 % is not met (FC-4) |
+| current (osc.idd_ua) | <= 80 uA at tt | 51.8 uA |  |  | yes |
+| supply (supply.dvdd_pct) | within +-0.4 % | +0.176 % | +0.227 % | +0.177 % | yes |
+| startup (startup.settle_pct) | within +-1 % at slow |  | +0.0074 % |  | yes |
+| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 (signoff sim at 348eac2) | 64.2-68.3 (run at bb1f8b8) | 57.2-60.9 (run at bb1f8b8) | yes; no value in the 09df231 run, whose operating point lost the bias under device bypass (fixed: the pm deck runs without it) |
+| ringing (step.ring_pct, down and up steps) | <= 10 % | 24.55 %, 17.69 % (signoff sim without bypass, 2026-12-24) | no figure in the 2026-12-23 run: the second step's noise floor, 3 sigma 0.023 %, is over 1 % of its E1 | | no (signoff/pending); the 09df231 run gave no figure at any corner (bypass raised the noise floor; the step deck now runs without it) |
 | bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.38, 0.33, 0.00 | 1.33, 0.60, 0.00, 0.59 | 0.13, 0.19, 0.00 | yes |
-| start_pulse (start.min_pulse_ns, design row) | >= 25 ns | (62.5 ns, an earlier start run, design notes note 32) | | | not judged in that run: start ran past 30 minutes |
-| standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 5.6 nA | 0.48 nA | 817 nA | no at fast (signoff/pending); 2.05 us copies of the start deck |
-| standby_stop (start.idd_stop_na, design row) | <= 100 nA | (19.7 nA, an earlier start run, note 31) | | | not judged in that run; at fast listed in signoff/pending |
-| osc_window (osc.drift_pct, design row) | within +-0.02 % | +0.0006 % | +0.0099 % | +0.0049 % | yes |
-| supply_window (supply.drift_pct, design row) | within +-0.02 % | +0.0071, -0.0071 % | +0.0099, -0.0019 % | +0.0010, +0.0049 % | yes (the same supply runs; 1.62 V then 1.98 V) |
+| start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.46, 62.47 ns | 80.03, 80.02 ns | 47.42, 47.42 ns | yes |
+| standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 5.84 nA | 0.57 nA | 808.5 nA | no at fast (signoff/pending) |
+| standby_stop (start.idd_stop_na, design row) | <= 100 nA | 19.96 nA | 15.27 nA | 822.7 nA | no at fast (signoff/pending) |
+| osc_window (osc.drift_pct, design row) | within +-0.02 % | +0.0001 % | +0.0007 % | +0.0037 % | yes |
+| supply_window (supply.drift_pct, design row) | within +-0.02 % | +0.0095, -0.0043 % | +0.0007, +0.0027 % | +0.0007, +0.0037 % | yes (1.62 V then 1.98 V) |
 | model, trim_up, trim_down, trim_step, selftest, logic_*, flow_*, drift |  |  |  |  | not built yet (signoff/pending) |
 
 

@@ -338,6 +338,14 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
       against +0.0071 and -0.0071 %. Adopted in signoff/kudtick.toml. err_pct moved by 0.023 %:
       over 0.02 %, under a tenth of f_err's margin (0.057 %); the mismatch row, which had no
       margin, is judged again in the next full run.
+    - Bypass in the whole configuration, first full run (.ci/run at 09df231): pm gave no value
+      at any corner, since its operating point (after the bias transient) settled with the bias
+      core off, 841.6 mV from the transient's vdd - vbp; and the step bench gave no ringing
+      figure at any corner, its per-period scatter before the first step 3 sigma = 0.019-0.037 %,
+      over 1 % of E1 (without bypass at tt, the same day: 24.55 % and 17.69 %). Fix: pm and step
+      set `option bypass=0` in their .control; pm at tt then gave 60.48-64.46 deg, as before.
+      Every mismatch sample moved by +0.017 to +0.028 % with bypass (mean -0.236 against
+      -0.257 %, sigma 0.415 against 0.414 %, mean - 3 sigma -1.482 against -1.4996 %).
     - bypass with trtol=14: 446 s, err_pct -0.1207 %, but the supply window at 1.98 V read
       drift_pct -0.0345 % (row +-0.02 %); rejected. The trapezoidal rule with bypass: 19 % fewer
       iterations, err_pct -0.1376 %, supply drift_pct -0.0200 % (missed); rejected.

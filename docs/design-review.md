@@ -7,26 +7,25 @@ drawn and passes DRC and LVS, but the whole-circuit benches do not simulate it y
 layout-core-in-loop).
 
 Runs named below:
-- "kudtick run": `signoff run signoff/kudtick.toml` on a fresh clone at commit bb1f8b8, 2026-12-23
-  (the circuit and whole-circuit benches are the same at the commit that adds this table).
-- "blocks run": `signoff run signoff/blocks.toml` on the same clone (every block bench but
-  blk_clkgen, which ran out of time there); blk_clkgen figures from `signoff sim
-  signoff/blocks.toml blk_clkgen --corner tt` after its step fix (design notes, note 48), and at
-  slow and fast from the configuration's earlier runs (design notes, notes 33-35).
+- "kudtick run": the `signoff run signoff/kudtick.toml` of .ci/run on a clean clone at commit
+  09df231, 2026-12-24 (device bypass on; its pm runs gave no value, so pm figures are from the
+  earlier run at bb1f8b8, 2026-12-23, and, at tt, from `signoff sim` at 348eac2, which equal it).
+- "blocks run": the `signoff run signoff/blocks.toml` of that same .ci/run (every block bench,
+  blk_clkgen at a 1 ns largest step).
 - "scratch osc": `signoff sim signoff/kudtick.toml osc --corner tt --samples 0` in a scratch copy
   whose circuit/kudtick_core.spice was the extracted core (design notes, note 47).
 
 | Finding | Test or run | Last figure, and the run that made it | State |
 |---|---|---|---|
 | DR-1 headroom at 1.62 V | blk_bias vr_est_v, blk_comp cm_room_mv, blk_integ vcm_margin_mv (rows vr_window, comp_room, integ_room); osc prints vt_v | vr 0.330 / 0.277 / 0.396 V; comparator room 484 / 145 / 855 mV; OTA room 367 / 132 / 607 mV at tt / slow / fast (blocks run); vt_v 0.269 / 0.224 / 0.324 V (kudtick run) | met at the three corners; the review's other crossings not run here |
-| DR-2 stray charge | osc prints va_start_mv and err_pct at every corner; blk_timing va_start_mv (row reset_residue) | va_start_mv 0.027 / 0.003 / 0.067 mV, err_pct -0.13 / -0.17 / -0.11 % (kudtick run); blk_timing 0.030 / 0.008 / 0.069 mV (blocks run) | met; the planted fault "bottom-plate switch opened last" is not built |
+| DR-2 stray charge | osc prints va_start_mv and err_pct at every corner; blk_timing va_start_mv (row reset_residue) | va_start_mv 0.027 / 0.005 / 0.067 mV, err_pct -0.11 / -0.15 / -0.08 % (kudtick run); blk_timing 0.030 / 0.008 / 0.069 mV (blocks run) | met; the planted fault "bottom-plate switch opened last" is not built |
 | DR-3 threshold range and integrator gain | blk_integ gain_db at vt 0.15 / 0.30 / 0.45 V (row integ_gain); osc vt_v | 78.1-80.2 dB (tt), 78.5-79.7 (slow), 76.2-79.8 (fast) (blocks run) | met |
-| DR-4 sequencing at the shortest half-period | osc margin_ns (both banks); blk_clkgen rows sample_delay, timing_rule, nonoverlap | margin_ns 27.5 and 33.1 (tt), 21.1 and 28.2 (slow), 21.1 and 26.3 ns (fast) (kudtick run); blk_clkgen t_w 11.2 ns, timing sum 41.1 ns, non-overlap 0.66 ns at tt (blk_clkgen run after note 48) | the clock generator misses its own t_w and timing-sum budgets at slow (pending); the count of periods with both latch outputs high is not built |
+| DR-4 sequencing at the shortest half-period | osc margin_ns (both banks); blk_clkgen rows sample_delay, timing_rule, nonoverlap | margin_ns 27.5 and 33.0 (tt), 21.1 and 28.1 (slow), 21.1 and 26.2 ns (fast) (kudtick run); blk_clkgen t_w 11.1 ns, timing sum 40.7 ns, non-overlap 0.66 ns at tt (blocks run) | the clock generator misses its own t_w and timing-sum budgets at slow (pending); the count of periods with both latch outputs high is not built |
 | DR-5 dead-lock and release | the whole-circuit recovery deck | not built yet (pending review-recovery) | not built yet |
 | DR-6 ramp-node parasitic | blk_rampcap cp_pct (row ramp_parasitic) | 0.57 / 0.51 / 0.68 % at tt / slow / fast (blocks run), over the 0.45 % budget; with the drawn core its wiring adds about 0.57 % more (scratch osc, note 47) | missed (pending blocks:spec:ramp_parasitic) |
-| DR-7 mismatch of the timing current and OTA offset | osc with 30 samples (row mismatch); forced-mismatch deck | 30 seeds at tt: mean -0.257 %, sigma 0.414 %, mean - 3 sigma -1.500 %, mean + 3 sigma +0.985 %, worst sample -1.206 % (kudtick run) | met with no margin (see FC-4); the forced 2 % / 10 mV deck is not built (pending review-forced-mismatch) |
+| DR-7 mismatch of the timing current and OTA offset | osc with 30 samples (row mismatch); forced-mismatch deck | 30 seeds at tt: mean -0.236 %, sigma 0.415 %, mean - 3 sigma -1.482 %, mean + 3 sigma +1.011 %, worst sample -1.185 % (kudtick run) | met, 0.018 % inside (see FC-4); the forced 2 % / 10 mV deck is not built (pending review-forced-mismatch) |
 | DR-8 steering break and compliance | blk_timing drain_margin_v (row drain_compliance) | drain peak 0.393 / 0.353 / 0.461 V, margin 0.91 / 0.77 / 1.02 V (blocks run) | met; the planted fault (extra buffer on the reset) is not built |
-| DR-9 phase margin in every state | pm bench, twelve states | 60.5-64.5 (tt), 64.2-68.3 (slow), 57.2-60.9 deg (fast) (kudtick run) | met |
+| DR-9 phase margin in every state | pm bench, twelve states | 60.5-64.5 (tt), 64.2-68.3 (slow), 57.2-60.9 deg (fast) (bb1f8b8 run; tt again at 348eac2) | met |
 | DR-10 reference R and C | osc reads R from the timing resistor's own voltage and current, C from the banks' own capacitors; prints r_kohm, c_pf | r_kohm 21.41 / 23.67 / 19.00, c_pf 2.919 / 3.376 / 2.503 (kudtick run) | the off switches' gate overlap (under 1 fF each) is not counted, said in the bench |
 | DR-11 trim rows and unit size | blk_bank (rows bank_reach_up, bank_reach_down) | C(0)/C(12) 0.785, C(1)/C(12) 0.803, C(31)/C(12) 1.340 at tt; 0.785 / 1.342 slow, 0.786 / 1.339 fast (blocks run) | met on the block; the trim rows need the model (pending) |
 | DR-12 CI time | README, section Time | see FC-8 | recorded, over its aim |
@@ -35,13 +34,13 @@ Runs named below:
 | DR-15 self-test logic hang and wrap | Icarus cases | not built yet (pending kudtick:spec:logic_bench) | not built yet |
 | S-1 latch racing with vt low and both banks high | blk_clkgen tmin_ns with ca = cb = 1 held | tmin 36.8 ns at tt (blk_clkgen run after note 48) | fixed in the clock generator; the whole-circuit forced-state run is not built (pending review-recovery) |
 | S-2 bias start-up on a slow supply ramp | bias bench cases 1 ms ramp and dip | see DR-14 | met |
-| S-3 runt clock when EN falls while CLK is high | blk_clkgen clk_high_ns (row no_runt); start bench lowers EN once at 6 us | 60.6 ns at tt (blk_clkgen run after note 48); start bench: see FC-1 | fixed in the design; a run lowering EN in each clock phase is not built (pending review-en-phases) |
+| S-3 runt clock when EN falls while CLK is high | blk_clkgen clk_high_ns (row no_runt); start bench lowers EN once at 6 us | 60.6 / 63.1 / 60.5 ns at tt / slow / fast (blocks run); start bench: see FC-1 | fixed in the design; a run lowering EN in each clock phase is not built (pending review-en-phases) |
 | S-4 ringing figure hid ringing under 3 sigma | ring_pct = 100*E2/E1 with nothing subtracted; a run whose 3 sigma floor exceeds 1 % of E1 fails | see DR-13 | fixed in the measurement |
-| FC-1 burst at boot | start bench (row start_pulse, 25 ns): the narrowest whole CLK pulse from EN, and from a supply ramp with EN tied high; CLK released after 16 whole half-periods | 62.5 ns at tt from EN and from a supply ramp with EN tied high (an earlier start run, design notes note 32); in the kudtick run start ran past the 30 minutes then allowed at tt and slow, so no corner figure yet | fixed in the design; the figure at the three corners is not yet in a completed sign-off run |
-| FC-2 slow tail moves the locked frequency | mechanism by runs in design notes, note 28 (vt lagging a settling current); osc and supply print drift_pct, their last 16 periods against their first 16 (rows osc_window, supply_window, +-0.02 %) | osc drift 0.001 / 0.010 / 0.005 % at tt / slow / fast; supply +0.007 and -0.007 % (tt), +0.010 and -0.002 % (slow), +0.001 and +0.005 % (fast), at 1.62 and 1.98 V (supply runs of .ci/run on a clean clone at d305fe4) | met at the three corners |
+| FC-1 burst at boot | start bench (row start_pulse, 25 ns): the narrowest whole CLK pulse from EN, and from a supply ramp with EN tied high; CLK released after 16 whole half-periods | 62.46 / 80.03 / 47.42 ns from the EN edge and 62.47 / 80.02 / 47.42 ns from a supply ramp with EN tied high, at tt / slow / fast (kudtick run) | fixed |
+| FC-2 slow tail moves the locked frequency | mechanism by runs in design notes, note 28 (vt lagging a settling current); osc and supply print drift_pct, their last 16 periods against their first 16 (rows osc_window, supply_window, +-0.02 %) | osc drift +0.0001 / +0.0007 / +0.0037 % at tt / slow / fast; supply +0.0095 and -0.0043 % (tt), +0.0007 and +0.0027 % (slow), +0.0007 and +0.0037 % (fast), at 1.62 and 1.98 V (kudtick run) | met at the three corners |
 | FC-3 late lock at slow under mismatch; miscounted periods | osc counts 32 whole periods edge by edge and fails a run with fewer; vt preset to 0.815 vr before run | all 33 osc runs found their 33 crossings (kudtick run); startup at slow with ten seeds as a make target is not built | part built (pending review-startup-seeds) |
-| FC-4 mismatch has no margin | chopper clocks break before make (row chop_break); mismatch row | chop_gap_ns 0.264 ns at tt (blk_clkgen run after note 48); mean - 3 sigma -1.500 % against the +-1.0 % aim and the locked +-1.5 % (kudtick run) | the break is fixed; the aim is missed and the sigma breakdown by block is not built (pending review-sigma-breakdown) |
-| FC-5 power-down leaves nodes floating | start bench: supply current with EN low after a supply ramp, and 2 us after EN falls (rows standby_ramp, standby_stop, 100 nA); blk_clkgen idd_off_na | EN low after the supply ramp: 5.6 nA at tt, 0.48 nA at slow, 817 nA at fast (2.05 us copies of the start deck, design notes note 51); blk_clkgen 5.7 nA at tt | nodes parked; the 100 nA row is missed at fast by leakage (pending) |
+| FC-4 mismatch has no margin | chopper clocks break before make (row chop_break); mismatch row | chop_break 0.264 / 0.508 / 0.155 ns at tt / slow / fast (blocks run); mean - 3 sigma -1.482 % against the +-1.0 % aim and the locked +-1.5 % (kudtick run) | the break is fixed; the aim is missed and the sigma breakdown by block is not built (pending review-sigma-breakdown) |
+| FC-5 power-down leaves nodes floating | start bench: supply current with EN low after a supply ramp, and 2 us after EN falls (rows standby_ramp, standby_stop, 100 nA); blk_clkgen idd_off_na | EN low after the supply ramp: 5.84 / 0.57 / 808.5 nA, 2 us after EN falls: 19.96 / 15.27 / 822.7 nA, at tt / slow / fast (kudtick run); blk_clkgen 5.7 nA at tt (blocks run) | nodes parked; the 100 nA row is missed at fast by leakage (pending) |
 | FC-6 the load flip-flop's D floats | every whole-circuit deck drives D from Q through a kit inverter | no "singular matrix" in any log of the kudtick run | fixed |
 | FC-7 block benches on an ideal bias | every block bench and pm take their bias from kudtick_bias | I0 0.987 / 0.712 / 1.381 uA at tt / slow / fast (blocks run) | fixed |
-| FC-8 CI time | README, section Time | see the README, section Time: make test runs well over 30 minutes and 150 core-minutes on this machine | missed (pending ci-time) |
+| FC-8 CI time | README, section Time | make test 5892 s wall and 623 core-minutes on a clean clone at 09df231 (README, section Time; design notes note 53) | missed (pending ci-time) |
