@@ -36,14 +36,21 @@ test: pytest signoff
 pytest: pydeps
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each with its own log, printed in turn when all have
+# ended: signoff/kudtick.toml alone leaves cores idle for its last half hour (its longest runs come
+# last in its order), so the block benches and the core fit within its time rather than before it
 signoff: gds
-	@mkdir -p build/logs; status=0; \
+	@mkdir -p build/logs; \
+	for c in $(CONFIGS); do \
+	  log=build/logs/$$(basename $$c .toml).log; rm -f $$log.rc; \
+	  ( signoff run $$c > $$log 2>&1; echo $$? > $$log.rc ) & \
+	done; \
+	wait; status=0; \
 	for c in $(CONFIGS); do \
 	  log=build/logs/$$(basename $$c .toml).log; \
-	  echo "== signoff run $$c"; \
-	  signoff run $$c > $$log 2>&1; rc=$$?; \
-	  cat $$log; \
-	  if [ $$rc -ne 0 ] || tail -n 1 $$log | grep -q '^SIGNOFF FAIL\|^SIGNOFF ERROR'; then status=1; fi; \
+	  echo "== signoff run $$c"; cat $$log; \
+	  rc=$$(cat $$log.rc 2>/dev/null || echo none); \
+	  if [ "$$rc" != 0 ] || tail -n 1 $$log | grep -q '^SIGNOFF FAIL\|^SIGNOFF ERROR'; then status=1; fi; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -34,10 +34,11 @@ cwclk clk 0 50f
 
 .control
 set num_threads=1
-* no device bypass here (the configuration sets bypass=1 for the whole-circuit transients): with it
-* the per-period scatter before the first step rose to 3 sigma = 0.019-0.037 %, over 1 % of E1 at
-* every corner, so ring.py refused every run (.ci/run of 2026-12-24; design notes)
-option bypass=0
+* the configuration's device bypass applies here too, and with it this bench gives no ringing
+* figure: the per-period scatter before the first step is 3 sigma = 0.019-0.037 %, over 1 % of E1
+* at every corner, so ring.py refuses every run (.ci/run of 2026-12-24). Without bypass at tt:
+* 24.55 % and 17.69 % (signoff sim, same day). Bypass stays for CI time: without it the three
+* step runs, which come last, add about ten minutes to make test (design notes, note 53)
 save v(clk)
 tran 1n 14u
 wrdata step_clk.txt v(clk)

@@ -43,7 +43,7 @@ Whole circuit on transistors at the specification's corners: tt (tt, 1.8 V, 27 C
 | supply (supply.dvdd_pct) | within +-0.4 % | +0.176 % | +0.227 % | +0.177 % | yes |
 | startup (startup.settle_pct) | within +-1 % at slow |  | +0.0074 % |  | yes |
 | pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 (signoff sim at 348eac2) | 64.2-68.3 (run at bb1f8b8) | 57.2-60.9 (run at bb1f8b8) | yes; no value in the 09df231 run, whose operating point lost the bias under device bypass (fixed: the pm deck runs without it) |
-| ringing (step.ring_pct, down and up steps) | <= 10 % | 24.55 %, 17.69 % (signoff sim without bypass, 2026-12-24) | no figure in the 2026-12-23 run: the second step's noise floor, 3 sigma 0.023 %, is over 1 % of its E1 | | no (signoff/pending); the 09df231 run gave no figure at any corner (bypass raised the noise floor; the step deck now runs without it) |
+| ringing (step.ring_pct, down and up steps) | <= 10 % | 24.55 %, 17.69 % (signoff sim without bypass, 2026-12-24) | no figure in the 2026-12-23 run: the second step's noise floor, 3 sigma 0.023 %, is over 1 % of its E1 | | no (signoff/pending); the 09df231 run gave no figure at any corner: device bypass raises the noise floor over 1 % of E1, and CI keeps it for time |
 | bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.38, 0.33, 0.00 | 1.33, 0.60, 0.00, 0.59 | 0.13, 0.19, 0.00 | yes |
 | start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.46, 62.47 ns | 80.03, 80.02 ns | 47.42, 47.42 ns | yes |
 | standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 5.84 nA | 0.57 nA | 808.5 nA | no at fast (signoff/pending) |
@@ -109,9 +109,11 @@ notes note 53):
   wall, 37261 s user and 102 s system (623 core-minutes). signoff/blocks.toml took 447 s for its
   spec check and 350 s for its planted fault, signoff/core.toml about 20 s, and
   signoff/kudtick.toml 5080 s for its spec check. That run failed on one row (pm: its operating
-  point lost the bias under device bypass); commit 348eac2 runs pm and step without bypass, so the
-  step runs, which ended last, are expected to take about 30 % longer (bypass saved 23 % of an osc
-  run); that commit's .ci/run was not finished when this section was written.
+  point lost the bias under device bypass); pm now runs without bypass. The .ci/run at 348eac2,
+  where step also ran without bypass, was stopped unfinished: its block benches took 616 s and
+  524 s (38 % slower than the run before) and its first osc runs about 8 % longer, which put make
+  test near 120 minutes. Since then step keeps bypass (no ringing figure in CI, pending) and make
+  test runs the three configurations side by side; no complete .ci/run of that commit was made.
 - One osc run at tt takes 467 s alone (608 s without device bypass) and 650-700 s among eight;
   the spec check makes 33 of them (three corners and 30 mismatch samples), and they come first,
   since signoff starts runs in the order of the rows. The step (14 us, three corners), startup

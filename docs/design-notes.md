@@ -342,8 +342,13 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
       at any corner, since its operating point (after the bias transient) settled with the bias
       core off, 841.6 mV from the transient's vdd - vbp; and the step bench gave no ringing
       figure at any corner, its per-period scatter before the first step 3 sigma = 0.019-0.037 %,
-      over 1 % of E1 (without bypass at tt, the same day: 24.55 % and 17.69 %). Fix: pm and step
-      set `option bypass=0` in their .control; pm at tt then gave 60.48-64.46 deg, as before.
+      over 1 % of E1 (without bypass at tt, the same day: 24.55 % and 17.69 %). Fix for pm:
+      `option bypass=0` in its .control; pm at tt then gave 60.48-64.46 deg, as before. The step
+      bench had the same line for a while, but the .ci/run at that commit (348eac2) ran its
+      block benches 38 % slower than the run before and its whole-circuit runs about 8 % slower,
+      which put make test near 120 minutes; step keeps bypass, and so gives no ringing figure in
+      CI (pending kudtick:spec:ringing) until its deck is shortened. The configurations also run
+      side by side now (Makefile), so the block benches fit within the whole-circuit run.
       Every mismatch sample moved by +0.017 to +0.028 % with bypass (mean -0.236 against
       -0.257 %, sigma 0.415 against 0.414 %, mean - 3 sigma -1.482 against -1.4996 %).
     - bypass with trtol=14: 446 s, err_pct -0.1207 %, but the supply window at 1.98 V read
