@@ -350,7 +350,7 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
       CI (pending kudtick:spec:ringing) until its deck is shortened. The configurations also run
       side by side now (Makefile). In the .ci/run at ec7ab01 the block benches then took 1069 s
       and 814 s (447 and 350 s alone before the whole-circuit runs at 09df231), and 43 minutes in,
-      the whole-circuit run had started 18 osc runs against about 28 at that point of the 09df231
+      the whole-circuit run had started 18 osc runs against about 29 at that point of the 09df231
       run: side by side saves little, since the whole-circuit runs keep all eight cores busy for
       their first 55 minutes. That run had not ended when this note was written.
       Every mismatch sample moved by +0.017 to +0.028 % with bypass (mean -0.236 against
