@@ -37,8 +37,8 @@ pytest: pydeps
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each with its own log, printed in turn when all have
-# ended: signoff/kudtick.toml alone leaves cores idle for its last half hour (its longest runs come
-# last in its order), so the block benches and the core fit within its time rather than before it
+# ended. signoff/kudtick.toml alone leaves cores idle for its last half hour (its longest runs come
+# last in its order); side by side saved little in the one run seen (design notes note 53)
 signoff: gds
 	@mkdir -p build/logs; \
 	for c in $(CONFIGS); do \

@@ -4,9 +4,10 @@
 *      after a supply ramp with EN low), EN up at 2 us, down at 6 us (idd_stop_na: over 8-8.5 us,
 *      2 us after EN falls);
 *   B (mode = 0): EN tied to the instance's supply, so the clock starts from the supply ramp alone;
-*      5.5 us, which holds at least eight whole periods after the release at the slow corner.
+*      5.5 us, which held 8 whole high and 8 whole low pulses at the slow corner (.ci/run of 2026-12-24).
 * The two runs are sequential (alterparam and reset, as in the supply deck), since two instances in
-* one circuit share every time step of both and cost about twice as much as the two runs in turn.
+* one circuit share every time step of both: 2336 s at tt against 710 s for the two runs in turn
+* (each among about ten runs, design notes note 53).
 * tools/pulses.py then prints, for A from the EN edge and for B over the whole run, the narrowest whole
 * CLK high and low pulse (min_pulse_ns); CLK must leave its low state only once the loop runs in
 * order, so no pulse is shorter than a half-period in use. A clock that never ran fails the run.

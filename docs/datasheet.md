@@ -23,7 +23,7 @@ high), fast (ff, 1.98 V, 85 C, res and MIM low). Benches feed vdd through 1 Ohm,
 with a 200 ps edge through 1 kOhm, set the trim code through 1 kOhm, and load CLK with a kit
 flip-flop and 50 fF. ngspice 45, gear integration, reltol=1e-4, one thread; the whole-circuit
 transients run with device bypass (a device whose terminal voltages have not moved is not evaluated
-again), except the pm and step benches (design notes note 53).
+again), except the pm bench (design notes note 53).
 
 ## Rows
 
