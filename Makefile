@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 export PDK_ROOT
 
-.PHONY: sim test pytest signoff pydeps plotdeps pending clean gds
+.PHONY: sim test pytest signoff pydeps plotdeps pending clean gds startup-seeds
 
 # The core's layout: the kit's Magic device generators and the klayout module draw
 # build/gds/kudtick_core.gds (signoff/core.toml judges it)
@@ -54,6 +54,13 @@ signoff: gds
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# A design-review run, not part of make test: start-up at slow under ten fixed mismatch seeds
+# (review/startup_seeds.toml; 11 runs of the 16 us startup deck, about 20 minutes each: 58 minutes
+# with -j 4 on 2026-12-24).
+# Its figures land in build/review/startup_seeds/spec/table.md
+startup-seeds:
+	signoff sim review/startup_seeds.toml startup --out build/review/startup_seeds
 
 pending:
 	@cat signoff/pending

@@ -1,18 +1,32 @@
-* step: the whole oscillator through two 100 mV supply steps (10 ns edges); row ringing
-* The supply starts at the corner's vdd, steps 100 mV toward 1.8 V at 6 us and back at 10 us, so
-* both directions are run at every corner (at tt: 1.8 -> 1.7 -> 1.8 V). The loop is locked and
-* settled within 0.01 % by about 3.5 us at tt (bias_ok ~1 us after EN, vt preset near lock), so the
-* 2 us noise window before the first step holds scatter, not settling; each step gets 4 us, the
-* last 1 us of which gives the final value. The deck writes CLK; tools/ring.py prints
+* step: the whole oscillator through 100 mV supply steps (10 ns edges); row ringing
+* The supply starts at the corner's vdd and steps 100 mV toward 1.8 V; at tt it steps 1.8 -> 1.7 V
+* and back, so both directions are run there (the architecture's bench table: toward 1.8 V, both
+* ways at tt). Step times by corner (per-period frequency of scratch runs, design notes note 54):
+*   tt    steps at 4 and 7 us, end 10 us: settled within 0.001 % from about 2.9 us, and within
+*         0.003 % of its final value 2 us after a step
+*   fast  one step at 4 us, end 6.5 us: settled by about 2 us, and within 0.002 % of its final
+*         value 1.2 us after a step
+*   slow  one step at 6 us, end 10 us: the bias settles later at 1.62 V, -20 C; within 0.01 %
+*         of its final value about 2.5 us after a step
+* Each step has a 2 us noise window before it; the last 1 us before the next step or the end
+* gives the final value.
+* The deck writes CLK and its step times (step_times.txt); tools/ring.py prints
 * ring_pct = 100*E2/E1 for each step, with E1 the first excursion of the per-period frequency from
 * its final value and E2 the excursion past it, and refuses a run whose noise floor (3 sigma over
 * the 2 us before the step) is above 1 % of E1.
 .include circuit/kudtick.spice
 .param dv = {vdd < 1.79 ? 0.1 : -0.1}
-* tolerances: the configuration's reltol=1e-4 with gear; ring.py refuses the run if the
-* per-period scatter is above 1 % of the first excursion
+.param tt_corner = {vdd < 1.7 ? 0 : (vdd > 1.9 ? 0 : 1)}
+.param t1 = {vdd < 1.7 ? 6u : 4u}
+* the second step only at tt; elsewhere it lies after the end of the run
+.param t2 = {tt_corner > 0.5 ? 7u : 100u}
+.param tend = {tt_corner > 0.5 ? 10u : (vdd > 1.9 ? t1 + 2.5u : t1 + 4u)}
+.csparam tt_corner = {tt_corner}
+.csparam t1 = {t1}
+.csparam t2 = {t2}
+.csparam tend = {tend}
 
-vsup sup 0 pwl(0 {vdd} 6u {vdd} 6.01u {vdd+dv} 10u {vdd+dv} 10.01u {vdd})
+vsup sup 0 pwl(0 {vdd} {t1} {vdd} {t1+10n} {vdd+dv} {t2} {vdd+dv} {t2+10n} {vdd})
 rsup sup vdda 1
 * EN and the trim pins come from the processor's own supply, which does not step
 ven en_src 0 pulse(0 {vdd} 100n 200p 200p 1 2)
@@ -34,13 +48,19 @@ cwclk clk 0 50f
 
 .control
 set num_threads=1
-* the configuration's device bypass applies here too, and with it this bench gives no ringing
-* figure: the per-period scatter before the first step is 3 sigma = 0.019-0.037 %, over 1 % of E1
-* at every corner, so ring.py refuses every run (.ci/run of 2026-12-24). Without bypass at tt:
-* 24.55 % and 17.69 % (signoff sim, same day). Bypass stays for CI time: without it the three
-* step runs, which come last, add about ten minutes to make test (design notes, note 53)
+* tolerances for this bench (the configuration sets reltol=1e-4 and bypass=1): reltol 1e-5 without
+* device bypass, the tolerance the review asks of this bench. The per-period scatter before a
+* step is then 3 sigma = 0.003-0.004 % at slow against 0.011-0.023 % at reltol 1e-4 or 5e-5,
+* where ring.py refused a step at slow and at fast (design notes note 54)
+option reltol=1e-5
+option bypass=0
 save v(clk)
-tran 1n 14u
+tran 1n $&tend
 wrdata step_clk.txt v(clk)
+if tt_corner > 0.5
+  echo "steps $&t1 $&t2 end $&tend" > step_times.txt
+else
+  echo "steps $&t1 end $&tend" > step_times.txt
+end
 .endc
 .end

@@ -141,3 +141,37 @@ def test_too_few_periods_fails(tmp_path):
     t, v = square_wave([F0] * 6)
     with pytest.raises(ring.MeasureError):
         ring.measure(write(tmp_path, t, v), [4e-6], 8e-6, 2e-6, 1e-6)
+
+
+def test_times_file_gives_the_same_figures(tmp_path):
+    t, v = square_wave(law([(4e-6, 0.01, OVERSHOOT_30, 0.0), (7e-6, -0.01, MONOTONE, 0.0)],
+                           random.Random(6), 1e-8, 10e-6))
+    w = write(tmp_path, t, v)
+    times = tmp_path / "times.txt"
+    times.write_text("steps 4E-06 7E-06 end 1E-05\n")
+    a = run_cli(w, "--times", str(times))
+    b = run_cli(w, "--steps", "4e-6,7e-6", "--end", "10e-6")
+    assert a.returncode == 0 and b.returncode == 0, a.stderr + b.stderr
+    assert a.stdout == b.stdout
+    rings = [float(x.split("=")[1]) for x in a.stdout.splitlines() if x.startswith("ring_pct")]
+    assert rings == [pytest.approx(30, abs=0.1), pytest.approx(0, abs=0.1)]
+
+
+@pytest.mark.parametrize("text", [None, "", "steps 4e-6 end\n", "steps abc end 8e-6\n",
+                                  "end 8e-6\n", "steps 9e-6 end 8e-6\n",
+                                  "steps 5e-6 4e-6 end 8e-6\n", "steps 4e-6 end 8e-6 end 9e-6\n"])
+def test_missing_or_garbled_times_file_fails(tmp_path, text):
+    t, v = square_wave(law([(4e-6, 0.01, OVERSHOOT_30, 0.0)], random.Random(7), 1e-8, 8e-6))
+    times = tmp_path / "times.txt"
+    if text is not None:
+        times.write_text(text)
+    q = run_cli(write(tmp_path, t, v), "--times", str(times))
+    assert q.returncode == 1 and "ring_pct" not in q.stdout
+
+
+def test_times_and_steps_together_fail(tmp_path):
+    t, v = square_wave(law([(4e-6, 0.01, OVERSHOOT_30, 0.0)], random.Random(8), 1e-8, 8e-6))
+    times = tmp_path / "times.txt"
+    times.write_text("steps 4e-6 end 8e-6\n")
+    q = run_cli(write(tmp_path, t, v), "--times", str(times), "--steps", "4e-6", "--end", "8e-6")
+    assert q.returncode == 1 and "ring_pct" not in q.stdout

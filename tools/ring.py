@@ -13,7 +13,9 @@ For each supply step at time t_k the bench gives, from the CLK waveform that the
 The noise floor sigma is the standard deviation of f_i over `pre` seconds before the step. A run
 whose floor could hide a tenth of the limit fails: 3*sigma must be at most 1 % of E1, otherwise the
 script exits 1 and prints no figure for that step (tighten the simulator's tolerances instead).
-Every failure to read or measure exits 1.
+Every failure to read or measure exits 1. The step times and the end of the last window come
+from --steps and --end, or from the one-line file the deck writes (--times), when they differ by
+corner.
 """
 import argparse
 import math
@@ -113,20 +115,50 @@ def measure(path, steps, end, pre, tail):
     return [ring(per, bounds[k], bounds[k + 1], pre, tail) for k in range(len(steps))]
 
 
+def read_times(path):
+    """Step times and the end of the last window from the line the deck writes:
+    'steps T1 [T2 ...] end TEND' (seconds). The deck sets them per corner."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no step-times file {path}")
+    words = open(path).read().split()
+    if len(words) < 4 or words[0] != "steps" or words[-2] != "end" or "end" in words[1:-2]:
+        raise MeasureError(f"{path}: expected 'steps T1 [T2 ...] end TEND', got {' '.join(words)!r}")
+    try:
+        steps = [float(x) for x in words[1:-2]]
+        end = float(words[-1])
+    except ValueError:
+        raise MeasureError(f"{path}: not a number in {' '.join(words)!r}") from None
+    bounds = steps + [end]
+    if any(b <= a for a, b in zip(bounds, bounds[1:])) or steps[0] <= 0:
+        raise MeasureError(f"{path}: step times and end must increase from above 0")
+    return steps, end
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("wave", help="wrdata file of CLK (relative paths are read in $SIGNOFF_DIR)")
-    ap.add_argument("--steps", required=True, help="step times in s, comma separated")
-    ap.add_argument("--end", type=float, required=True, help="end of the last window, s")
+    ap.add_argument("--steps", help="step times in s, comma separated (with --end)")
+    ap.add_argument("--end", type=float, help="end of the last window, s")
+    ap.add_argument("--times", help="file the deck wrote: 'steps T1 [T2 ...] end TEND' (in place of "
+                                    "--steps and --end; relative paths are read in $SIGNOFF_DIR)")
     ap.add_argument("--pre", type=float, default=2e-6, help="noise window before each step, s")
     ap.add_argument("--tail", type=float, default=1e-6, help="final-value window, s")
     a = ap.parse_args(argv)
-    path = a.wave
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    if (a.times is None) == (a.steps is None) or (a.steps is None) != (a.end is None):
+        print("ring.py: give either --times, or --steps with --end", file=sys.stderr)
+        return 1
+
+    def here(path):
+        if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+            return os.path.join(os.environ["SIGNOFF_DIR"], path)
+        return path
+
     try:
-        steps = [float(x) for x in a.steps.split(",")]
-        results = measure(path, steps, a.end, a.pre, a.tail)
+        if a.times is not None:
+            steps, end = read_times(here(a.times))
+        else:
+            steps, end = [float(x) for x in a.steps.split(",")], a.end
+        results = measure(here(a.wave), steps, end, a.pre, a.tail)
     except (MeasureError, ValueError) as e:
         print(f"ring.py: {e}", file=sys.stderr)
         return 1

@@ -42,6 +42,7 @@ Whole circuit on transistors at the specification's corners: tt (tt, 1.8 V, 27 C
 | current (osc.idd_ua) | <= 80 uA at tt | 51.8 uA |  |  | yes |
 | supply (supply.dvdd_pct) | within +-0.4 % | +0.176 % | +0.227 % | +0.177 % | yes |
 | startup (startup.settle_pct) | within +-1 % at slow |  | +0.0074 % |  | yes |
+| startup under mismatch (startup.settle_pct, ten fixed seeds at slow; a review run, not in make test) | within +-1 % |  | -0.072 to +0.013 % (final frequency 6.198-6.283 MHz) |  | yes (`make startup-seeds`, run on 2026-12-24 with the circuit as at 9ac45bd) |
 | pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 (signoff sim at 348eac2) | 64.2-68.3 (run at bb1f8b8) | 57.2-60.9 (run at bb1f8b8) | yes; no value in the 09df231 run, whose operating point lost the bias under device bypass (fixed: the pm deck runs without it) |
 | ringing (step.ring_pct, down and up steps) | <= 10 % | 24.55 %, 17.69 % (signoff sim without bypass, 2026-12-24) | no figure in the 2026-12-23 run: the second step's noise floor, 3 sigma 0.023 %, is over 1 % of its E1 | | no (signoff/pending); the 09df231 run gave no figure at any corner: device bypass raises the noise floor over 1 % of E1, and CI keeps it for time |
 | bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.38, 0.33, 0.00 | 1.33, 0.60, 0.00, 0.59 | 0.13, 0.19, 0.00 | yes |
@@ -80,7 +81,9 @@ kit under `$PDK_ROOT` (default /opt/pdk) and `signoff` on the PATH:
 
 Each target installs the Python packages it uses (pytest; matplotlib and numpy for the plot).
 `.ci/run` installs the rest (make, patch, time) and calls `make test`. `make gds` draws the core
-alone (make test runs it before signoff).
+alone (make test runs it before signoff). `make startup-seeds` is a design-review run outside
+make test: the startup deck at slow with ten fixed mismatch seeds (review/startup_seeds.toml, 11
+runs of 16 us, about 60 minutes on four cores).
 
 ## Sign-off
 

@@ -390,6 +390,31 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     is a cheaper run of the circuit itself: fewer devices in the clock generator (326 of the
     circuit's 540), and a bias that settles in less than the 1 us that bias_ok waits now.
 
+54. **The step bench gave no ringing figure at slow and fast.** Symptom: under the configuration's
+    reltol 1e-4 with device bypass, ring.py refused every run (note 53); without bypass
+    (`signoff sim ... step`, each corner, 2026-12-24) it gave 24.55 % and 17.69 % at tt, but
+    refused the second step at slow (3 sigma 0.0233 % against 1 % of E1 = 0.0230 %) and the first
+    at fast (0.0161 % against 0.0133 %). Cause: the simulator's scatter, as the review of the plan
+    said (DR-13 asks for reltol 1e-5 in this bench): scratch copies of the slow run gave floors of
+    0.0141 and 0.0233 % at reltol 1e-4, 0.0168 and 0.0113 % at 5e-5 (not monotone: 5e-5 is no
+    safe middle), and 0.0035 and 0.0027 % at 1e-5, with the figures of the first step 20.95,
+    20.79 and 21.03 % (the same within 0.25 point). The per-period frequency at 1e-5 is smooth
+    enough to read the settling: at slow locked within 0.005 % from about 4 us, and each step
+    settled within 0.01 % about 2.5 us after it. Cost: the slow run of 14 us took about 35
+    minutes at 1e-5 among seven to ten runs, against 21 minutes at 1e-4 without bypass and 18 minutes
+    with it (the configuration's .ci/run of 2026-12-24), and the step runs come last in
+    signoff's order. Fix: reltol 1e-5 without bypass in this bench; one step per corner toward
+    1.8 V at slow and fast and both directions at tt, as the architecture's bench table asks; step
+    times by corner (the deck writes them to step_times.txt, which ring.py reads with --times):
+    tt at 4 and 7 us (end 10 us), fast at 4 us (end 6.5 us), slow at 6 us (end 10 us). The step
+    away from 1.8 V is then not run at slow and fast; at 1e-5 in the scratch runs it read 38.83 %
+    at slow (1.72 back to 1.62 V) (the fast scratch run of both steps had not
+    ended when this was written). Runs of the deck at 1e-5 (`signoff sim ... step --corner C`, four to
+    five runs at once): slow 20.755 % (floor 0.0050 %, 24 minutes for 10 us); tt with steps at
+    4.5 and 8.5 us, end 12.5 us: 24.948 % and 17.873 % (floors 0.0019 %), 42 minutes. Applied
+    to that tt run, 3 us windows (the final value from 2 to 3 us after a step) read 24.900 % and
+    17.812 %, a move of 0.06 point, so tt got 3 us windows for CI time.
+
 ## Limits still missed
 
 ### ringing (step.ring_pct <= 10 %)
@@ -426,6 +451,29 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
   channel-length modulation of P1 and N2, whose drains follow vdd), which at 1.62 V and ss, -20 C
   has no room for an NMOS cascode under the core diode (vbps at 0.44 V there). The row stays
   pending with attempt 3's figure as its best; the whole-corner figure comes from the make test run.
+- Attempt 4 (diagnosis by runs, no circuit change): which path carries the excursion past the
+  final value. Scratch copies of the step deck at tt, run to 8 us without device bypass, one down
+  step at 6 us, saving vr, vt, vcm, o1 and the timing current; each variant changes one thing with
+  an ideal element (in the scratch copy only). Per-period E1 / E2 / ratio, from the periods'
+  frequency against the mean of 7.5-8 us:
+  - as built: -1.76 / 0.41 % / 23 %. Per period, vr and the timing current dip 4.6 % and recover
+    to -0.95 % over about 0.4 us; vt follows vcm (0.815 vr) at once, so the period after the edge
+    is only -0.10 %, but two periods later vt stands 1.3 % under its final ratio to vr (0.8016
+    against 0.8125) and the loop works that off with a decay of about 0.6 a period: that is E2.
+  - the follower's sink an ideal 0.99 uA: -0.90 / 0.45 % / 50 %. The follower's Vgs moving with
+    its bias is half of E1 and none of E2.
+  - the follower's drain on a steady 1.8 V: -1.88 / 0.32 % / 17 %.
+  - the core's vbp and vbn held (vsg and vgs frozen from 5.95 us): +1.35 / 0.035 % / 2.6 %, but
+    the frequency then settles 0.66 % lower at 1.7 V (0.04 % with the bias free): the core's bias
+    following the timing current is what keeps the locked frequency off the supply, and its
+    transient is what carries E2.
+  - vbp held for the two comparators alone: -0.70 / 0.65 % / 93 %; vbp and vbn held for the
+    integrator alone: -0.97 / 0.49 % / 51 %. Neither path alone carries E2; both together do.
+  So the excursion comes from the core's bias lines moving during the supply edge's recovery
+  (the comparators' delay and the integrator's currents, together), not from the follower or its
+  drain. A cure has to keep the core's bias ratioed to the timing current at DC while it does not
+  dip on the edge: supply rejection in the bias core itself (the cascoded mirrors of attempt 3's
+  analysis), or a slower integrator, which would lengthen every whole-circuit run. Not built.
 
 ### Block budgets (signoff/blocks.toml)
 

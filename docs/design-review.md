@@ -38,7 +38,7 @@ Runs named below:
 | S-4 ringing figure hid ringing under 3 sigma | ring_pct = 100*E2/E1 with nothing subtracted; a run whose 3 sigma floor exceeds 1 % of E1 fails | see DR-13 | fixed in the measurement |
 | FC-1 burst at boot | start bench (row start_pulse, 25 ns): the narrowest whole CLK pulse from EN, and from a supply ramp with EN tied high; CLK released after 16 whole half-periods | 62.46 / 80.03 / 47.42 ns from the EN edge and 62.47 / 80.02 / 47.42 ns from a supply ramp with EN tied high, at tt / slow / fast (kudtick run) | fixed |
 | FC-2 slow tail moves the locked frequency | mechanism by runs in design notes, note 28 (vt lagging a settling current); osc and supply print drift_pct, their last 16 periods against their first 16 (rows osc_window, supply_window, +-0.02 %) | osc drift +0.0001 / +0.0007 / +0.0037 % at tt / slow / fast; supply +0.0095 and -0.0043 % (tt), +0.0007 and +0.0027 % (slow), +0.0007 and +0.0037 % (fast), at 1.62 and 1.98 V (kudtick run) | met at the three corners |
-| FC-3 late lock at slow under mismatch; miscounted periods | osc counts 32 whole periods edge by edge and fails a run with fewer; vt preset to 0.815 vr before run | all 33 osc runs found their 33 crossings (kudtick run); startup at slow with ten seeds as a make target is not built | part built (pending review-startup-seeds) |
+| FC-3 late lock at slow under mismatch; miscounted periods | osc counts 32 whole periods edge by edge and fails a run with fewer; vt preset to 0.815 vr before run; `make startup-seeds` (review/startup_seeds.toml: the startup deck at slow, nominal and ten fixed mismatch seeds) | all 33 osc runs found their 33 crossings (kudtick run); startup at slow, ten seeds: settle_pct -0.072 to +0.013 % against +-1 %, final frequency 6.198-6.283 MHz (signoff sim of review/startup_seeds.toml on 2026-12-24, circuit as at 9ac45bd) | met |
 | FC-4 mismatch has no margin | chopper clocks break before make (row chop_break); mismatch row | chop_break 0.264 / 0.508 / 0.155 ns at tt / slow / fast (blocks run); mean - 3 sigma -1.482 % against the +-1.0 % aim and the locked +-1.5 % (kudtick run) | the break is fixed; the aim is missed and the sigma breakdown by block is not built (pending review-sigma-breakdown) |
 | FC-5 power-down leaves nodes floating | start bench: supply current with EN low after a supply ramp, and 2 us after EN falls (rows standby_ramp, standby_stop, 100 nA); blk_clkgen idd_off_na | EN low after the supply ramp: 5.84 / 0.57 / 808.5 nA, 2 us after EN falls: 19.96 / 15.27 / 822.7 nA, at tt / slow / fast (kudtick run); blk_clkgen 5.7 nA at tt (blocks run) | nodes parked; the 100 nA row is missed at fast by leakage (pending) |
 | FC-6 the load flip-flop's D floats | every whole-circuit deck drives D from Q through a kit inverter | no "singular matrix" in any log of the kudtick run | fixed |
