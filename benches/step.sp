@@ -4,8 +4,9 @@
 * ways at tt). Step times by corner (per-period frequency of scratch runs, design notes note 54):
 *   tt    steps at 4 and 7 us, end 10 us: settled within 0.001 % from about 2.9 us, and within
 *         0.003 % of its final value 2 us after a step
-*   fast  one step at 4 us, end 6.5 us: settled by about 2 us, and within 0.002 % of its final
-*         value 1.2 us after a step
+*   fast  one step at 4 us, end 6.5 us: settled within 0.001 % from about 2.7 us (its noise window
+*         from 2 us holds 0.017 % of settling: floor 0.0095 % against 1 % of E1 = 0.0145 %); the
+*         2.5 us after the step read 0.7 point higher than 4 us did (design notes, note 54)
 *   slow  one step at 6 us, end 10 us: the bias settles later at 1.62 V, -20 C; within 0.01 %
 *         of its final value about 2.5 us after a step
 * Each step has a 2 us noise window before it; the last 1 us before the next step or the end

@@ -408,12 +408,24 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     times by corner (the deck writes them to step_times.txt, which ring.py reads with --times):
     tt at 4 and 7 us (end 10 us), fast at 4 us (end 6.5 us), slow at 6 us (end 10 us). The step
     away from 1.8 V is then not run at slow and fast; at 1e-5 in the scratch runs it read 38.83 %
-    at slow (1.72 back to 1.62 V) (the fast scratch run of both steps had not
-    ended when this was written). Runs of the deck at 1e-5 (`signoff sim ... step --corner C`, four to
+    at slow (1.72 back to 1.62 V) and 22.19 % at fast (1.88 back to 1.98 V; a 14 us
+    scratch run with steps at 6 and 10 us, 65 minutes, whose step toward 1.8 V read 23.40 %). Runs of the deck at 1e-5 (`signoff sim ... step --corner C`, four to
     five runs at once): slow 20.755 % (floor 0.0050 %, 24 minutes for 10 us); tt with steps at
     4.5 and 8.5 us, end 12.5 us: 24.948 % and 17.873 % (floors 0.0019 %), 42 minutes. Applied
     to that tt run, 3 us windows (the final value from 2 to 3 us after a step) read 24.900 % and
     17.812 %, a move of 0.06 point, so tt got 3 us windows for CI time.
+    Fast with this deck's timeline (one step at 4 us, end 6.5 us; 25 minutes): 24.065 %, floor
+    0.0095 % against 1 % of E1 = 0.0145 %. That floor is mostly settling, not scatter: the
+    per-period frequency falls 0.017 % from 2.0 to 2.7 us and is flat within 0.001 % after it, so
+    the deck's comment that fast is settled by about 2 us is wrong (it is from 2.7 us); and the
+    2.5 us after the step read 0.7 point higher than the 4 us of the 14 us run (23.40 %): its final
+    window still moves 0.004 %. Neither changes the verdict (the row is missed by more than
+    twice); a first step at 4.5 us and a 4 us window at fast are the fix when CI time allows.
+    The .ci/run at b740682 (make test 5814 s, 670 core-minutes): slow 20.755 %, fast 24.065 %,
+    and no figure at tt: the second step's noise window (5-7 us) still holds the first step's
+    settling, 3 sigma 0.0278 % against 1 % of E1 = 0.0181 %. The check of the 3 us windows above
+    looked at the final windows only, not at the next step's noise window. Next: 4 us windows at
+    tt (steps at 4 and 8 us, end 12 us).
 
 ## Limits still missed
 
