@@ -3,7 +3,9 @@
 * and back, so both directions are run there (the architecture's bench table: toward 1.8 V, both
 * ways at tt). Step times by corner (per-period frequency of scratch runs, design notes note 54):
 *   tt    steps at 4 and 7 us, end 10 us: settled within 0.001 % from about 2.9 us, and within
-*         0.003 % of its final value 2 us after a step
+*         0.003 % of its final value 2 us after a step; but the second step's noise window
+*         (5-7 us) still holds the first step's settling, and ring.py refused it in the .ci/run
+*         at b740682 (3 sigma 0.0278 % against 0.0181 %): 4 us windows are the fix
 *   fast  one step at 4 us, end 6.5 us: settled within 0.001 % from about 2.7 us (its noise window
 *         from 2 us holds 0.017 % of settling: floor 0.0095 % against 1 % of E1 = 0.0145 %); the
 *         2.5 us after the step read 0.7 point higher than 4 us did (design notes, note 54)

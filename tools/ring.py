@@ -120,7 +120,8 @@ def read_times(path):
     'steps T1 [T2 ...] end TEND' (seconds). The deck sets them per corner."""
     if not os.path.isfile(path):
         raise MeasureError(f"no step-times file {path}")
-    words = open(path).read().split()
+    with open(path) as fh:
+        words = fh.read().split()
     if len(words) < 4 or words[0] != "steps" or words[-2] != "end" or "end" in words[1:-2]:
         raise MeasureError(f"{path}: expected 'steps T1 [T2 ...] end TEND', got {' '.join(words)!r}")
     try:

@@ -44,7 +44,7 @@ Whole circuit on transistors at the specification's corners: tt (tt, 1.8 V, 27 C
 | startup (startup.settle_pct) | within +-1 % at slow |  | +0.0074 % |  | yes |
 | startup under mismatch (startup.settle_pct, ten fixed seeds at slow; a review run, not in make test) | within +-1 % |  | -0.072 to +0.013 % (final frequency 6.198-6.283 MHz) |  | yes (`make startup-seeds`, run on 2026-12-24 with the circuit as at 9ac45bd) |
 | pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 (signoff sim at 348eac2) | 64.2-68.3 (run at bb1f8b8) | 57.2-60.9 (run at bb1f8b8) | yes; no value in the 09df231 run, whose operating point lost the bias under device bypass (fixed: the pm deck runs without it) |
-| ringing (step.ring_pct, down and up steps) | <= 10 % | 24.55 %, 17.69 % (signoff sim without bypass, 2026-12-24) | no figure in the 2026-12-23 run: the second step's noise floor, 3 sigma 0.023 %, is over 1 % of its E1 | | no (signoff/pending); the 09df231 run gave no figure at any corner: device bypass raises the noise floor over 1 % of E1, and CI keeps it for time |
+| ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | no figure in the b740682 run (the second step's noise window still held the first step's settling, 3 sigma 0.0278 % against 1 % of E1 = 0.0181 %); 24.948 %, 17.873 % in a signoff sim run of the deck with 4 us windows, 2026-12-24 | 20.755 % | 24.065 % | no (signoff/pending); slow and fast from the .ci/run at b740682 |
 | bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.38, 0.33, 0.00 | 1.33, 0.60, 0.00, 0.59 | 0.13, 0.19, 0.00 | yes |
 | start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.46, 62.47 ns | 80.03, 80.02 ns | 47.42, 47.42 ns | yes |
 | standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 5.84 nA | 0.57 nA | 808.5 nA | no at fast (signoff/pending) |
@@ -108,6 +108,11 @@ The aim is .ci/run within 30 minutes on this machine (8 cores) and make test wit
 core-minutes (user plus system time of all it starts). Neither is met (pending ci-time; design
 notes note 53):
 
+- .ci/run on a clean clone at commit b740682 with an empty HOME, 2026-12-24: make test 5814 s
+  wall, 40110 s user and 114 s system (670 core-minutes); passed (core PASS, blocks and kudtick
+  OPEN). The configurations ran side by side: signoff/blocks.toml 801 s and 995 s, and
+  signoff/kudtick.toml 5807 s for its spec check, which its three step runs end (reltol 1e-5
+  without bypass: 1895, 1529 and 1682 s at tt, slow and fast; design notes note 54).
 - .ci/run on a clean clone at commit 09df231 with an empty HOME, 2026-12-24: make test 5892 s
   wall, 37261 s user and 102 s system (623 core-minutes). signoff/blocks.toml took 447 s for its
   spec check and 350 s for its planted fault, signoff/core.toml about 20 s, and
@@ -115,12 +120,13 @@ notes note 53):
   point lost the bias under device bypass); pm now runs without bypass. The .ci/run at 348eac2,
   where step also ran without bypass, was stopped unfinished: its block benches took 616 s and
   524 s (38 % slower than the run before) and its first osc runs about 8 % longer, which put make
-  test near 120 minutes. Since then step keeps bypass (no ringing figure in CI, pending) and make
-  test runs the three configurations side by side; no complete .ci/run of that commit was made.
+  test near 120 minutes. After that step kept bypass for a while (no ringing figure in CI) and make
+  test runs the three configurations side by side; since b740682 step runs at reltol 1e-5
+  without bypass.
 - One osc run at tt takes 467 s alone (608 s without device bypass) and 650-700 s among eight;
   the spec check makes 33 of them (three corners and 30 mismatch samples), and they come first,
-  since signoff starts runs in the order of the rows. The step (14 us, three corners), startup
-  (16 us, slow) and start runs come after them; step at fast ran its last 25 minutes alone.
+  since signoff starts runs in the order of the rows. The step (10, 10 and 6.5 us at tt, slow and fast),
+  startup (16 us, slow) and start runs come after them; the step runs end the spec check.
 - blk_clkgen: 541 s at tt at a 1 ns largest step (770 s at 100 ps), with other runs beside it.
 
 .ci/run prints make test's wall, user and system time and its own wall time at the end.

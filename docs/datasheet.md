@@ -39,7 +39,7 @@ Source: `.ci/run` on a clean clone at commit 09df231 on 2026-12-24 (its `signoff
 | supply (supply.dvdd_pct) | within +-0.4 % | +0.176 % | +0.227 % | +0.177 % | yes |
 | startup (startup.settle_pct) | within +-1 % at slow |  | +0.0074 % |  | yes |
 | pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 (signoff sim at 348eac2) | 64.2-68.3 (run at bb1f8b8) | 57.2-60.9 (run at bb1f8b8) | yes; no value in the 09df231 run, whose operating point lost the bias under device bypass (fixed: the pm deck runs without it) |
-| ringing (step.ring_pct, down and up steps) | <= 10 % | 24.55 %, 17.69 % (signoff sim without bypass, 2026-12-24) | no figure in the 2026-12-23 run: the second step's noise floor, 3 sigma 0.023 %, is over 1 % of its E1 | | no (signoff/pending); the 09df231 run gave no figure at any corner: device bypass raises the noise floor over 1 % of E1, and CI keeps it for time |
+| ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | no figure in the b740682 run (the second step's noise window still held the first step's settling, 3 sigma 0.0278 % against 1 % of E1 = 0.0181 %); 24.948 %, 17.873 % in a signoff sim run of the deck with 4 us windows, 2026-12-24 | 20.755 % | 24.065 % | no (signoff/pending); slow and fast from the .ci/run at b740682 |
 | bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.38, 0.33, 0.00 | 1.33, 0.60, 0.00, 0.59 | 0.13, 0.19, 0.00 | yes |
 | start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.46, 62.47 ns | 80.03, 80.02 ns | 47.42, 47.42 ns | yes |
 | standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 5.84 nA | 0.57 nA | 808.5 nA | no at fast (signoff/pending) |

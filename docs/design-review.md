@@ -29,7 +29,7 @@ Runs named below:
 | DR-10 reference R and C | osc reads R from the timing resistor's own voltage and current, C from the banks' own capacitors; prints r_kohm, c_pf | r_kohm 21.41 / 23.67 / 19.00, c_pf 2.919 / 3.376 / 2.503 (kudtick run) | the off switches' gate overlap (under 1 fF each) is not counted, said in the bench |
 | DR-11 trim rows and unit size | blk_bank (rows bank_reach_up, bank_reach_down) | C(0)/C(12) 0.785, C(1)/C(12) 0.803, C(31)/C(12) 1.340 at tt; 0.785 / 1.342 slow, 0.786 / 1.339 fast (blocks run) | met on the block; the trim rows need the model (pending) |
 | DR-12 CI time | README, section Time | see FC-8 | recorded, over its aim |
-| DR-13 ringing figure | tools/ring.py with tests/test_ring.py; step bench | see the README's results table (kudtick run); best scratch figure about 20 % (design notes, attempt 3) | missed, three attempts recorded (pending kudtick:spec:ringing) |
+| DR-13 ringing figure | tools/ring.py with tests/test_ring.py; step bench at reltol 1e-5 without device bypass, step times by corner | slow 20.755 %, fast 24.065 % (.ci/run at b740682); tt no figure in that run (noise window of the second step not settled), 24.948 % and 17.873 % in a signoff sim run with 4 us windows | missed, four attempts recorded (pending kudtick:spec:ringing) |
 | DR-14 bias start-up figure | bias bench: 1 us ramp, EN edge, 1 ms ramp with EN tied high, dip to 1.0 V, clipped at 0 | 0.38, 0.33, 0, 0 us (tt); 1.33, 0.60, 0, 0.59 (slow); 0.13, 0.19, 0, 0 (fast) (kudtick run) | met |
 | DR-15 self-test logic hang and wrap | Icarus cases | not built yet (pending kudtick:spec:logic_bench) | not built yet |
 | S-1 latch racing with vt low and both banks high | blk_clkgen tmin_ns with ca = cb = 1 held | tmin 36.8 ns at tt (blk_clkgen run after note 48) | fixed in the clock generator; the whole-circuit forced-state run is not built (pending review-recovery) |
