@@ -2,13 +2,14 @@
 * The supply starts at the corner's vdd and steps 100 mV toward 1.8 V; at tt it steps 1.8 -> 1.7 V
 * and back, so both directions are run there (the architecture's bench table: toward 1.8 V, both
 * ways at tt). Step times by corner (per-period frequency of scratch runs, design notes note 54):
-*   tt    steps at 4 and 7 us, end 10 us: settled within 0.001 % from about 2.9 us, and within
-*         0.003 % of its final value 2 us after a step; but the second step's noise window
-*         (5-7 us) still holds the first step's settling, and ring.py refused it in the .ci/run
-*         at b740682 (3 sigma 0.0278 % against 0.0181 %): 4 us windows are the fix
-*   fast  one step at 4 us, end 6.5 us: settled within 0.001 % from about 2.7 us (its noise window
-*         from 2 us holds 0.017 % of settling: floor 0.0095 % against 1 % of E1 = 0.0145 %); the
-*         2.5 us after the step read 0.7 point higher than 4 us did (design notes, note 54)
+*   tt    steps at 4 and 8 us, end 12 us: 4 us after each step. With 3 us (steps at 4 and 7 us)
+*         the second step's noise window (5-7 us) still held the first step's settling and
+*         ring.py refused it (3 sigma 0.0278 % against 1 % of E1 = 0.0181 %, .ci/run at b740682);
+*         the first step's floor from 2 us was 0.0046 % in that run
+*   fast  one step at 4.5 us, end 8.5 us: settled within 0.001 % from about 2.7 us; with the step
+*         at 4 us and 2.5 us after it, the noise window held 0.017 % of settling (floor 0.0095 %
+*         against 0.0145 %) and the figure read 0.7 point higher than with 4 us after the step
+*         (design notes, note 54)
 *   slow  one step at 6 us, end 10 us: the bias settles later at 1.62 V, -20 C; within 0.01 %
 *         of its final value about 2.5 us after a step
 * Each step has a 2 us noise window before it; the last 1 us before the next step or the end
@@ -20,10 +21,10 @@
 .include circuit/kudtick.spice
 .param dv = {vdd < 1.79 ? 0.1 : -0.1}
 .param tt_corner = {vdd < 1.7 ? 0 : (vdd > 1.9 ? 0 : 1)}
-.param t1 = {vdd < 1.7 ? 6u : 4u}
+.param t1 = {vdd < 1.7 ? 6u : (vdd > 1.9 ? 4.5u : 4u)}
 * the second step only at tt; elsewhere it lies after the end of the run
-.param t2 = {tt_corner > 0.5 ? 7u : 100u}
-.param tend = {tt_corner > 0.5 ? 10u : (vdd > 1.9 ? t1 + 2.5u : t1 + 4u)}
+.param t2 = {tt_corner > 0.5 ? 8u : 100u}
+.param tend = {tt_corner > 0.5 ? 12u : t1 + 4u}
 .csparam tt_corner = {tt_corner}
 .csparam t1 = {t1}
 .csparam t2 = {t2}
