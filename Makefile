@@ -9,7 +9,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 export PDK_ROOT
 
-.PHONY: sim test pytest signoff pydeps plotdeps pending clean gds startup-seeds
+.PHONY: sim test pytest signoff pydeps plotdeps pending clean gds startup-seeds review \
+	review-recover review-enphase
 
 # The core's layout: the kit's Magic device generators and the klayout module draw
 # build/gds/kudtick_core.gds (signoff/core.toml judges it)
@@ -61,6 +62,19 @@ signoff: gds
 # Its figures land in build/review/startup_seeds/spec/table.md
 startup-seeds:
 	signoff sim review/startup_seeds.toml startup --out build/review/startup_seeds
+
+# Design-review runs of the whole circuit, not part of make test (each one deck at the corner where
+# it is hardest; figures in build/review/NAME/spec/table.md):
+#   review-recover  forced states, a brown-out and a supply plateau at slow (DR-5, S-1; about an
+#                   hour alone)
+#   review-enphase  EN lowered in each clock phase at fast (S-3; about 31 minutes)
+review: review-recover review-enphase
+
+review-recover:
+	signoff sim review/recover.toml recover --corner slow --samples 0 --out build/review/recover
+
+review-enphase:
+	signoff sim review/enphase.toml enphase --corner fast --samples 0 --out build/review/enphase
 
 pending:
 	@cat signoff/pending

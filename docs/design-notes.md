@@ -310,6 +310,16 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     against the design's 100 nA. Every node is parked (note 31); what is left is the leakage of
     the whole circuit at 85 C (the clock generator alone 403 nA). Next: a header switch on vdd
     for the power-down.
+    Breakdown (operating point of the whole circuit at ff, 1.98 V, 85 C with EN low, scratch deck
+    with the circuit as at b740682, 2026-12-24; `show m : id`): 816 nA from the supply, of which
+    97 nA is the off PMOS (W=2) of the CLK buffer and 17 x 37.3 nA = 633 nA the off device of 17
+    minimum inverters (W=0.42 L=0.15) in the clock generator, the timing block's switch drivers,
+    the comparators, the integrator and bias_ok; the L=0.5 stages leak 7.4 nA each. Minimum
+    devices leak about 90 nA per um of width there (NMOS; PMOS about 48). So the standby current
+    is the off width of the short-channel logic, not any one branch. A header switch leaks in
+    proportion to its own width, which must carry the logic's edge currents, and would leave the
+    gated nodes drifting rather than parked (FC-5); stacked or longer-channel off devices in the
+    parked state of each gate are the other way. Not changed yet.
 
 52. **blk_clkgen at slow: no figure.** Symptom: "measurements found no crossing" (tc5, the fourth clk
     rise of the steady window) at slow in the fresh-clone run of 2026-12-23 (blocks run of .ci/run
