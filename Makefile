@@ -10,7 +10,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 export PDK_ROOT
 
 .PHONY: sim test pytest signoff pydeps plotdeps pending clean gds startup-seeds review \
-	review-recover review-enphase
+	review-recover review-enphase review-forced review-forced-sigma
 
 # The core's layout: the kit's Magic device generators and the klayout module draw
 # build/gds/kudtick_core.gds (signoff/core.toml judges it)
@@ -68,13 +68,23 @@ startup-seeds:
 #   review-recover  forced states, a brown-out and a supply plateau at slow (DR-5, S-1; about an
 #                   hour alone)
 #   review-enphase  EN lowered in each clock phase at fast (S-3; about 31 minutes)
-review: review-recover review-enphase
+#   review-forced   a forced 2 % source mismatch and a forced +-10 mV OTA offset at tt (DR-7, FC-4;
+#                   about 40 minutes)
+#   review-forced-sigma  the lock error's sigma by block from one-sigma forcings at tt (FC-4; about
+#                   63 minutes; printed for the design notes, no row)
+review: review-recover review-enphase review-forced review-forced-sigma
 
 review-recover:
 	signoff sim review/recover.toml recover --corner slow --samples 0 --out build/review/recover
 
 review-enphase:
 	signoff sim review/enphase.toml enphase --corner fast --samples 0 --out build/review/enphase
+
+review-forced:
+	signoff sim review/forced.toml forced --corner tt --samples 0 --out build/review/forced
+
+review-forced-sigma:
+	signoff sim review/forced.toml forced_sigma --corner tt --samples 0 --out build/review/forced_sigma
 
 pending:
 	@cat signoff/pending

@@ -35,7 +35,8 @@
 * 3133 s CPU, 52 min wall among other runs; per run 7.6, 10.5, 10.7, 12.4, 7.2 and 4.0 min wall,
 * the last two cheap while CLK is stopped; run 3 at 14.4 us alone, in a scratch copy of this deck
 * that also saved the integrator: 925 s wall, and at 5 us for o1 at 3.8 us; the deck as it stands,
-* run 3 at 14.4 us among the six, has not been run whole), from the release to within 1 % of the
+* run 3 at 14.4 us among the six: make review-recover at 37f487d, 93 min wall among the CI's runs,
+* the same figures as below to the last digit printed), from the release to within 1 % of the
 * final frequency:
 *   1 vt0    1.03 us (final 6.2444 MHz)
 *   2 vthi   2.85 us: after the release the clock runs at the clock generator's shortest

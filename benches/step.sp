@@ -9,7 +9,8 @@
 *   fast  one step at 4.5 us, end 8.5 us: settled within 0.001 % from about 2.7 us; with the step
 *         at 4 us and 2.5 us after it, the noise window held 0.017 % of settling (floor 0.0095 %
 *         against 0.0145 %) and the figure read 0.7 point higher than with 4 us after the step
-*         (design notes, note 54)
+*         (design notes, note 54). With the step at 4.5 us the .ci/run at 37f487d read 40.565 %
+*         against 24.065 % at 4 us: the edge's place in a ramp sets E1 (note 54)
 *   slow  one step at 6 us, end 10 us: the bias settles later at 1.62 V, -20 C; within 0.01 %
 *         of its final value about 2.5 us after a step
 * Each step has a 2 us noise window before it; the last 1 us before the next step or the end

@@ -36,16 +36,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ring import MeasureError, read_wrdata  # noqa: E402  (same wrdata reader as the ringing figure)
-
-
-def crossings(t, v, level):
-    """(time, +1 rising / -1 falling) of every crossing of level, interpolated."""
-    out = []
-    for i in range(1, len(t)):
-        a, b = v[i - 1], v[i]
-        if a < level <= b or a >= level > b:
-            out.append((t[i - 1] + (level - a) * (t[i] - t[i - 1]) / (b - a), 1 if b > a else -1))
-    return out
+from pulses import crossings, pulses  # noqa: E402  (the start bench's crossings and whole pulses)
 
 
 def _mean(xs):
@@ -85,12 +76,7 @@ def recovery(t, v, release, tail=1e-6, band=1.0, min_periods=4):
         raise MeasureError(f"not within {band:g} % of the final frequency before the final window "
                            f"({t_win:g} s)")
     # whole pulses after the release: both crossings at or after it
-    cra = [(tc, s) for (tc, s) in cr if tc >= release]
-    high, low = [], []
-    for (ta, sa), (tb, sb) in zip(cra, cra[1:]):
-        if sa == sb:
-            raise MeasureError(f"two {'rising' if sa > 0 else 'falling'} crossings in a row at {ta:g} s")
-        (high if sa > 0 else low).append(tb - ta)
+    high, low = pulses(t, v, level, release)
     if not high or not low:
         raise MeasureError(f"no whole high or low pulse after the release at {release:g} s")
     return {

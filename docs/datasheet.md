@@ -27,7 +27,7 @@ again), except the pm bench (design notes note 53).
 
 ## Rows
 
-Source: `.ci/run` on a clean clone at commit 09df231 on 2026-12-24 (its `signoff run signoff/kudtick.toml`, device bypass on), except where a cell says otherwise. Figures in brackets are printed at corners where the row does not apply.
+Source: `.ci/run` on a clean clone at commit 37f487d on 2026-12-24 (its `signoff run signoff/kudtick.toml`, device bypass on, except in pm and step), except where a cell says otherwise. That run ended SIGNOFF FAIL on one stale pending row (kudtick:spec:drift, removed since; see Time); every figure it printed equals the .ci/run at b740682, but for the ringing row, which had no figure at tt there. Figures in brackets are printed at corners where the row does not apply.
 
 | Row (figure) | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
@@ -38,8 +38,8 @@ Source: `.ci/run` on a clean clone at commit 09df231 on 2026-12-24 (its `signoff
 | current (osc.idd_ua) | <= 80 uA at tt | 51.8 uA |  |  | yes |
 | supply (supply.dvdd_pct) | within +-0.4 % | +0.176 % | +0.227 % | +0.177 % | yes |
 | startup (startup.settle_pct) | within +-1 % at slow |  | +0.0074 % |  | yes |
-| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 (signoff sim at 348eac2) | 64.2-68.3 (run at bb1f8b8) | 57.2-60.9 (run at bb1f8b8) | yes; no value in the 09df231 run, whose operating point lost the bias under device bypass (fixed: the pm deck runs without it) |
-| ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | no figure in the b740682 run (the second step's noise window still held the first step's settling, 3 sigma 0.0278 % against 1 % of E1 = 0.0181 %); 24.948 %, 17.873 % in a signoff sim run of the deck with 4 us windows, 2026-12-24 | 20.755 % | 24.065 % | no (signoff/pending); slow and fast from the .ci/run at b740682 |
+| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 | 64.2-68.3 | 57.2-60.9 | yes |
+| ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | 25.286 %, 17.905 % | 20.755 % | 40.565 % | no (signoff/pending; four attempts, design notes) |
 | bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.38, 0.33, 0.00 | 1.33, 0.60, 0.00, 0.59 | 0.13, 0.19, 0.00 | yes |
 | start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.46, 62.47 ns | 80.03, 80.02 ns | 47.42, 47.42 ns | yes |
 | standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 5.84 nA | 0.57 nA | 808.5 nA | no at fast (signoff/pending) |
@@ -70,6 +70,18 @@ The drawn core, 85.2 x 68.9 um (layout/core.py; layout/plot.py draws the PNG fro
 - Model figures (model, trim, self-test, drift rows): the Verilog-A model is not built.
 - The self-test logic and its flow.
 - Period jitter: no .noise estimate has been run.
-- Recovery from forced states and brown-out on the whole circuit, EN lowered in each clock phase,
-  the forced 2 % / 10 mV mismatch deck, start-up at slow on ten seeds (signoff/pending).
-- Standby current at fast is 817 nA (leakage at 85 C), over the design's 100 nA (signoff/pending).
+- The 1 ms supply ramp on the whole circuit (about 1000 CPU-minutes); a 3 us plateau at 1.0 V
+  stands in (below), and the bias bench runs the 1 ms ramp on the bias alone.
+- Standby current at fast is 808-823 nA (leakage of the minimum-length logic at 85 C), over the
+  design's 100 nA (signoff/pending).
+
+## Design-review runs
+
+Whole circuit, **schematic**, one corner each, run on 2026-12-24 (`make review`, outside make test):
+
+| Run | Corner | Figure |
+|---|---|---|
+| recover: vt forced to 0 and to vdd - 0.3 V, va to vdd, both latch outputs high, brown-out to 1.0 V, 3 us plateau at 1.0 V (`make review-recover`) | slow | back within 1 % in at most 7.19 us (va; the others 1.03-3.06 us), shortest period 133.6 ns (limits 10 us, 25 ns) |
+| enphase: EN lowered in five places of the clock period (`make review-enphase`) | fast | narrowest CLK pulse 47.41 ns (limit 25 ns), CLK parked low after every fall |
+| forced: source A +2 % current, OTA pair +-10 mV (`make review-forced`) | tt | err_pct moved +0.022 point by the source (met, limit 0.05); +0.296 and -0.396 point by the offset (missed) |
+| startup under ten fixed mismatch seeds (`make startup-seeds`, circuit as at 9ac45bd) | slow | settle_pct -0.072 to +0.013 % (limit +-1 %) |

@@ -436,6 +436,123 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     settling, 3 sigma 0.0278 % against 1 % of E1 = 0.0181 %. The check of the 3 us windows above
     looked at the final windows only, not at the next step's noise window. Next: 4 us windows at
     tt (steps at 4 and 8 us, end 12 us).
+    Fix (d645284): tt steps at 4 and 8 us, end 12 us; fast one step at 4.5 us, end 8.5 us (4 us
+    after the step, as slow). `signoff sim signoff/kudtick.toml step --corner tt` at d645284
+    (2026-12-24, 59 minutes wall among about eleven runs): 25.286 % and 17.905 %, floors 0.0046
+    and 0.0030 %, so both steps give a figure at tt.
+    The .ci/run at 37f487d (2026-12-24): tt 25.286 % and 17.905 %, slow 20.755 %, fast 40.565 %
+    (floors 0.0046, 0.0030, 0.0050, 0.0019 %): a figure at every corner. At fast the figure moved
+    from 24.065 % (step at 4 us) to 40.565 % (step at 4.5 us), with E1 -1.451 against -1.269 %:
+    the excursion past the final value stayed about 0.35-0.5 %, while the first excursion depends
+    on where the 10 ns edge falls inside a ramp. So one step a corner samples one phase; the figure
+    is missed either way (the row asks at most 10 %).
+
+## Forced mismatch and the sigma breakdown (DR-7, FC-4)
+
+55. **A 10 mV offset on the OTA's input pair moves the lock by 0.3-0.4 % (not fixed).** The review
+    (DR-7) asks that a forced 2 % mismatch between the two timing sources and a forced 10 mV offset
+    on the OTA's input pair each move err_pct by less than 0.05 %, the duty cycle taking them (FC-4:
+    under 0.1 % for the offset). Run: benches/forced.sp (`make review-forced`, that is `signoff sim
+    review/forced.toml forced --corner tt --samples 0`, 2026-12-24, four osc-length transients in
+    turn after `reset`, each measured as the osc bench measures; 40 minutes). The forcings are
+    `alter`s of kit instance parameters from .control: source A's threshold (XM1, one instance of
+    m=16, so all its units) by +1.536 mV, which a 1 us check run showed to raise its current 2.00 %
+    against source B; and delvto of one pair device (Xpa) by +-10 mV (the same check run showed
+    +10 mV as a 9.93 mV step of x - vcm with the integrator preset as a buffer; -10 mV was not
+    checked apart). A wider W for the source was tried first: +2 % of W gave only +1.23 % of
+    current (most likely the model's narrow-width threshold term; not looked into), and an altered
+    W makes ngspice print "no model available", which voids the run. `reset` drops an `alter` (read
+    back and rerun in the check).
+
+    | case | err_pct | duty_pct | drift_pct |
+    |---|---|---|---|
+    | nominal | -0.1118 % | 50.053 % | +0.0001 % |
+    | source A +2 % current | -0.0898 % | 49.551 % | -0.0013 % |
+    | pair +10 mV (delvto of Xpa) | +0.1843 % | 50.004 % | +0.0052 % |
+    | pair -10 mV | -0.5073 % | 50.199 % | -0.0014 % |
+
+    forced_source: dsrc_pct +0.022 points (met), with the duty cycle 0.50 point lower: the two
+    sources work as meant. forced_offset: dota_pct +0.296 and -0.396 points (missed, both signs,
+    against 0.05 and FC-4's 0.1), and the duty cycle hardly moves (-0.05, +0.15 point): the offset
+    goes into the period, not into the duty cycle. Linear part 0.0346 point per mV, even part -0.050
+    point at 10 mV. An unchopped 10 mV would move the lock by about 10 mV / vr = 3 % (hand estimate,
+    vr 0.33 V), so the chopper takes out about eight parts in nine, where DR-7 expected all but a
+    second-order rest. Cause not found. Next: the +-10 mV cases again saving x, o1, vt, ch and chb
+    over a few periods, to see which sample or swap does not cancel.
+
+56. **Sigma of the lock by block: the OTA's unchopped mirror and the folding sinks lead (FC-4).**
+    Run: benches/forced_sigma.sp (`make review-forced-sigma`, 2026-12-24, seven transients in turn,
+    63 minutes): one device of each matched group moved by its one-sigma Vt mismatch, one group at
+    a time. The sigmas come from the kit's models as the sign-off runs include them
+    (libs.tech/combined/continuous/models_fet.spice): delvto carries sw_mm_vth0 * AGAUSS(0,1) /
+    sqrt(l*w*mult), with 5.856 mV*um (pfet_01v8) and 3.356 mV*um (nfet_01v8, times its geometry
+    factor, 1.128 at W=2 L=2) from models_global.spice; mult is the instance's own (16 for the
+    sources; 1 for the m=2 sinks, which then draw one value for both units). A group's sigma is
+    |d err_pct| times sqrt(2), both devices drawing.
+
+    | group (device moved) | one sigma | d err_pct | d duty_pct | group sigma |
+    |---|---|---|---|---|
+    | OTA PMOS mirror (Xta, W=4 L=4, unchopped) | 1.464 mV | +0.174 | +0.019 | 0.246 % |
+    | OTA folding sinks (Xsa, W=2 L=2, m=2) | 1.893 mV | +0.086 | +0.037 | 0.122 % |
+    | OTA input pair (Xpa, W=20 L=0.5) | 1.852 mV | +0.063 | -0.012 | 0.089 % |
+    | comparator A pair (Xp1, W=3.3 L=0.15) | 8.323 mV | -0.013 | +0.613 | 0.019 % |
+    | comparator B pair (Xp1) | 8.323 mV | +0.006 | -0.568 | 0.009 % |
+    | timing sources (XM1, m=16; 0.67 % of current) | 0.518 mV | +0.014 | -0.170 | 0.020 % |
+    | root sum of squares | | | | 0.290 % |
+
+    Against the mismatch row's sigma, 0.415 % over its 30 seeds at tt, the six groups give 0.290 %,
+    about half of its variance (0.290^2 / 0.415^2 = 0.49). The comparators' and the sources'
+    mismatch go into the duty cycle as designed (0.6 point of duty per sigma of a comparator pair,
+    0.17 point per sigma of a source), and their err_pct moves, 0.006-0.014 point, are at the level
+    of the simulator's own scatter (device bypass alone moved err_pct by 0.023 %, note 53), so they
+    are bounds, not measurements. The pair's one-sigma move (+0.063) agrees with the forced deck's
+    linear part (0.0346 point per mV times 1.852 mV = 0.064). The mirror is the largest term: it is
+    outside the chopper. The folding sinks are inside the chopper and still move err_pct 0.086 point
+    per sigma, more than the pair's 0.063 (note 55). Not forced: the follower, the OTA's cascodes
+    and tail, the comparators' mirrors and second stages, the switches, the resistor and the MIM
+    capacitors; what the six leave of the row's variance is theirs, or nonlinear. The timing
+    sources are simulated as one instance of m=16, which shares one mismatch draw among the 16
+    drawn units and so overstates their mismatch (FC-4 asks for separate units; not changed yet).
+    Next, by size: the mirror (larger area, or chopped with a settled swap, note 27), then whatever
+    makes the chopper leave a ninth of the pair's and sinks' offsets (note 55).
+
+## Recovery and EN phases (DR-5, S-1, S-3)
+
+57. **va forced to vdd: the loop comes back in 7.2 us of the 10 allowed (thin, not changed).** Run:
+    benches/recover.sp (`make review-recover` at 37f487d, 2026-12-24, slow, six runs in turn, 93
+    minutes among the CI's runs); a first whole run gave the va case 9 us and tools/recover.py
+    failed it (still at 7.107 MHz, the clock generator's shortest half-period, 5.6 us after the
+    release), and a scratch run of that case alone to 14.4 us, saving the integrator's nodes,
+    showed why: the samples taken with va at vdd push the OTA output o1 to 0.37 V, below the
+    follower's threshold, so vt sits at 0 V and the clock runs at its shortest half-period (13.8 %
+    fast); o1 climbs back at about 85 mV/us (0.48 V at 5 us, 0.82 V at 9 us, 0.89 V at lock) and
+    the frequency does not move until about 9 us. The deck now runs that case to 14.4 us. A
+    missing-edge watchdog would not see this state, since edges keep coming. Also found by the
+    first run: tools/recover.py read the va case as recovered in 0.61 us, since a loop stuck at
+    another frequency has a steady final window; it now also requires each run's final frequency
+    within a tenth of the band of the median of all runs (tests/test_recover.py, stuck case).
+    Whole deck at slow: back within 1 % in 1.03 (vt at 0), 2.85 (vt at vdd - 0.3 V), 7.19 (va),
+    2.86 (both latch outputs high), 3.06 (brown-out to 1.0 V) and 2.89 us (plateau); shortest
+    period 133.6 ns. In the brown-out and on the plateau run stayed low (bias_ok fell), so the loop
+    restarted from its preset rather than sampling with a dead OTA. Next, if margin is wanted: a
+    faster slew of o1 out of that state (the OTA's output current), or a clamp of o1 above the
+    follower's threshold.
+58. **EN in each clock phase at fast.** Run: benches/enphase.sp (`signoff sim review/enphase.toml
+    enphase --corner fast`, 2026-12-24, 31 minutes), EN placed from CLK by bench-side XSPICE flops.
+    The trigger path adds 1.12 ns of its own (first run: the "1 ns before a rise" fall landed 0.12
+    ns after the rise); the deck subtracts it (tlag) and prints where each fall landed. Narrowest
+    whole pulse 47.411 ns over all five falls and restarts; CLK parked low after each fall. A 100 ns
+    EN low did not keep bias_ok high (bias_en = EN or run falls with run), so each restart took the
+    whole bias start and the 16-half-period release, 1.42-1.44 us. Not run at tt or slow.
+
+59. **A stale pending row failed the .ci/run at 37f487d.** Symptom: SIGNOFF FAIL on
+    signoff/kudtick.toml with one item, "nothing fails under the pending row kudtick:spec:drift:
+    remove the row", after 7622 s; every other failure was on the pending list. The drift row is a
+    stretch row, which signoff notes as not measured and does not fail, so a pending row under it
+    covers nothing. The same row stood in the runs at b740682 and 09df231 without this item; this
+    was the first run in which every other row had a figure (ringing had none at tt before), which
+    is the one difference seen. Fix: the row removed; "drift not built yet" stands under a
+    colon-less key of the project's own (drift-bench). Not yet run through .ci/run.
 
 ## Limits still missed
 
@@ -496,6 +613,9 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
   drain. A cure has to keep the core's bias ratioed to the timing current at DC while it does not
   dip on the edge: supply rejection in the bias core itself (the cascoded mirrors of attempt 3's
   analysis), or a slower integrator, which would lengthen every whole-circuit run. Not built.
+- Figures with the step bench as it stands (.ci/run at 37f487d): 25.286 / 17.905 % at tt,
+  20.755 % at slow, 40.565 % at fast; best of all runs 17.873 % (tt, up step). Unmet after four
+  attempts; stays pending until the whole specification is built.
 
 ### Block budgets (signoff/blocks.toml)
 
