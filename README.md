@@ -128,8 +128,8 @@ notes note 53):
   row" (the drift row is a stretch row, which signoff notes as not measured; the first run in
   which every other row had a figure). The row is removed since (a colon-less row drift-bench in its
   place); that change has not been through .ci/run. blocks OPEN, core PASS. A review run (make
-  review-recover, one ngspice process) and, for its first 30 minutes, a step run at tt ran beside
-  it, so its wall time is not comparable with the run below. signoff/blocks.toml 1515 s and 944 s;
+  review-recover, one ngspice process) ran beside it for its first 93 minutes, and a step run at
+  tt and a forced_sigma run for its first 30-40 minutes, so its wall time is not comparable with the run below. signoff/blocks.toml 1515 s and 944 s;
   signoff/kudtick.toml 7622 s for its spec check, ended by the step runs (12 us at tt, 10 us at
   slow, 8.5 us at fast, started about 80 minutes in).
 - .ci/run on a clean clone at commit b740682 with an empty HOME, 2026-12-24: make test 5814 s
