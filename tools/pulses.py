@@ -23,7 +23,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ring import MeasureError, read_wrdata  # noqa: E402  (same wrdata reader as the ringing figure)
+from ring import MeasureError, in_signoff_dir, read_wrdata  # noqa: E402  (same wrdata reader as the ringing figure)
 
 
 def crossings(t, v, level):
@@ -46,6 +46,16 @@ def pulses(t, v, level, start, end=None):
             raise MeasureError(f"two {'rising' if sa > 0 else 'falling'} crossings in a row at {ta:g} s")
         (high if sa > 0 else low).append(tb - ta)
     return high, low
+
+
+def per_file(text, n, what):
+    """Comma-separated times: one for all n files, or one per file."""
+    xs = [float(x) for x in text.split(",")]
+    if len(xs) == 1:
+        xs = xs * n
+    if len(xs) != n:
+        raise MeasureError(f"{len(xs)} {what} for {n} files")
+    return xs
 
 
 def measure(path, start, end=None, level=None, min_pulses=2):
@@ -77,16 +87,9 @@ def main(argv=None):
     a = ap.parse_args(argv)
     results = []
     try:
-        starts = [float(x) for x in a.start.split(",")]
-        if len(starts) == 1:
-            starts = starts * len(a.wave)
-        if len(starts) != len(a.wave):
-            raise MeasureError(f"{len(starts)} start times for {len(a.wave)} files")
+        starts = per_file(a.start, len(a.wave), "start times")
         for w, start in zip(a.wave, starts):
-            path = w
-            if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-                path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-            results.append(measure(path, start, a.end, a.level, a.min_pulses))
+            results.append(measure(in_signoff_dir(w), start, a.end, a.level, a.min_pulses))
     except (MeasureError, ValueError) as e:
         print(f"pulses.py: {e}", file=sys.stderr)
         return 1

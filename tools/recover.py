@@ -28,15 +28,16 @@ Prints, per file, recover_NAME_us, min_period_NAME_ns, min_pulse_NAME_ns, f_fina
 tail_drift_NAME_pct (NAME from --names, else the file's place, 1, 2, ...), then the worst over the
 files: recover_us (the longest), min_period_ns and min_pulse_ns (the shortest). Exits 1 and prints
 no figure at all when a file is missing or garbled, holds too few periods after the release or in
-its final window, or its final window is not settled.
+its final window, its final window is not settled, or its final frequency is away from the
+others' (or from --locked-mhz).
 """
 import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ring import MeasureError, read_wrdata  # noqa: E402  (same wrdata reader as the ringing figure)
-from pulses import crossings, pulses  # noqa: E402  (the start bench's crossings and whole pulses)
+from ring import MeasureError, in_signoff_dir, read_wrdata  # noqa: E402  (same wrdata reader as the ringing figure)
+from pulses import crossings, per_file, pulses  # noqa: E402  (the start bench's crossings and whole pulses)
 
 
 def _mean(xs):
@@ -128,11 +129,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     results, errors = [], []
     try:
-        releases = [float(x) for x in a.release.split(",")]
-        if len(releases) == 1:
-            releases = releases * len(a.wave)
-        if len(releases) != len(a.wave):
-            raise MeasureError(f"{len(releases)} release times for {len(a.wave)} files")
+        releases = per_file(a.release, len(a.wave), "release times")
         names = a.names.split(",") if a.names else [str(i + 1) for i in range(len(a.wave))]
         if len(names) != len(a.wave) or len(set(names)) != len(names) or not all(names):
             raise MeasureError(f"--names must give {len(a.wave)} different names")
@@ -142,11 +139,8 @@ def main(argv=None):
         print(f"recover.py: {e}", file=sys.stderr)
         return 1
     for w, rel in zip(a.wave, releases):
-        path = w
-        if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-            path = os.path.join(os.environ["SIGNOFF_DIR"], path)
         try:
-            results.append(measure(path, rel, a.tail, a.band))
+            results.append(measure(in_signoff_dir(w), rel, a.tail, a.band))
         except MeasureError as e:
             errors.append(str(e))
     if not errors:

@@ -27,6 +27,13 @@ class MeasureError(Exception):
     pass
 
 
+def in_signoff_dir(path):
+    """A relative path is read in $SIGNOFF_DIR (the run's folder) when signoff sets it."""
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], path)
+    return path
+
+
 def read_wrdata(path):
     """Two columns (time, value) as ngspice's wrdata writes them for one vector."""
     if not os.path.isfile(path):
@@ -149,17 +156,12 @@ def main(argv=None):
         print("ring.py: give either --times, or --steps with --end", file=sys.stderr)
         return 1
 
-    def here(path):
-        if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-            return os.path.join(os.environ["SIGNOFF_DIR"], path)
-        return path
-
     try:
         if a.times is not None:
-            steps, end = read_times(here(a.times))
+            steps, end = read_times(in_signoff_dir(a.times))
         else:
             steps, end = [float(x) for x in a.steps.split(",")], a.end
-        results = measure(here(a.wave), steps, end, a.pre, a.tail)
+        results = measure(in_signoff_dir(a.wave), steps, end, a.pre, a.tail)
     except (MeasureError, ValueError) as e:
         print(f"ring.py: {e}", file=sys.stderr)
         return 1
