@@ -25,7 +25,8 @@
 * 1 us after en, static start-up (1 ms supply ramp and a dip to 1.0 V included).
 * Branch currents at tt (sim): core 2*I0, vbn I0, vbp I0, vbpc I0, vbnc 0.21 uA, bias_ok 0.43 uA, start-up
 * 0.03 uA: 5.6 uA in all at tt (blk_bias; 7.9 uA at fast); the settling delay draws nothing once
-* bias_ok is up. Power-down (en low, bias block alone): 0.7 nA at tt, 39 nA at ff/85 C.
+* bias_ok is up. Power-down (en low, bias block alone, operating point): 0.05 nA at tt, 0.46 nA at
+* ff/85 C, of which 0.26 nA is N2 off under vbps = vdd (37 nA at ff/85 C before I2P was lengthened).
 
 .subckt kudtick_bias vdd vss en vbp vbn vbpc vbnc bias_ok vbps
 
@@ -92,7 +93,9 @@ XN6B n6 vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=
 * a few mV and MS off. L=15 twice: weak enough when running, and ss has no model for W=0.42 L=20.
 * MS at L=1 (sim, bench bias: I0 at 90 % 0.29 us after en at tt, 0.54 us at slow, 0.16 us at
 * fast). MSO parks sn while en is low.
-XMEN w1 enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MEN at L=0.25, not 0.15: off in power-down, it let 1.4 nA through the start-up chain at ff/85 C
+* (0.03 nA at L=0.25); in series with two L=15 devices its own length costs nothing
+XMEN w1 enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMW1 w2 vbn w1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMW2 sn vbn w2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNC sn vg vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -137,7 +140,10 @@ XDC okd vss sky130_fd_pr__cap_mim_m3_1 W=13 L=13 m=1
 * (a few uA for ~0.1 us, once per enable); a minimum inverter then drives bias_ok
 XI3P okdb okd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI3N okdb okd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI2P bias_ok okdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* I2P is off in power-down (bias_ok low): W=1 L=0.25, 0.002 nA at ff/85 C (W=0.84 L=0.15: 37 nA,
+* nearly all of this block's power-down current); it raises bias_ok once per enable, after the delay
+* (blk_bias t_ok_ns 3-7 ns later than at W=0.84 L=0.15, of 0.6-1.6 us)
+XI2P bias_ok okdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI2N bias_ok okdb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends kudtick_bias

@@ -49,20 +49,27 @@ XM2C d2 vbpc s2 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8
 * Rising phi: M1 leaves R (early) before it joins CA (late): break-before-make, the bank at 0 V
 * never meets vr; M2 joins R (early) before it leaves CB (late): make-before-break.
 * Falling phi is the mirror image. The break lasts two minimum inverters, so the floating drain
-* node barely moves (sim, blk_timing: drain peak 0.40 V at tt and slow, 0.41 V at fast, 0.44 V at
+* node barely moves (sim, blk_timing: drain peak 0.40 / 0.36 / 0.47 V at tt / slow / fast, 0.44 V at
 * ff/85 C/1.62 V; at least 0.68 V below vdd - 0.5 V).
-* Minimum inverters: each drives two minimum switch gates (under 5 fF).
+* Minimum inverters: each drives two minimum switch gates (under 5 fF). The pfets that are off in
+* power-down (phi=1, phib=0: pbe, x1 and pbl low) are W=1 L=0.18: at W=0.84 L=0.15 each leaked
+* 37 nA at ff/85 C, at W=1 L=0.18 1.4 nA, with 93 % of the drive at tt (99 % at ff). L=0.25 would
+* cut it to 0.002 nA, but these edges set the steering break (DR-8): at W=1 (62 % drive) or W=1.68
+* (more gate on phi, pe and x2) the fast drain peak rose 15-20 mV against 3 mV here.
 XIEP1 pe phib vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIEN1 pe phib vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIEP2 pbe phi vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* off in power-down (pbe low): W=1 L=0.18, 1.4 nA at ff/85 C (W=0.84 L=0.15: 37 nA)
+XIEP2 pbe phi vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIEN2 pbe phi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XILP1 x1 pe vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* off in power-down (x1 low): W=1 L=0.18, 1.4 nA at ff/85 C (W=0.84 L=0.15: 37 nA)
+XILP1 x1 pe vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XILN1 x1 pe vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XILP2 pl x1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XILN2 pl x1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XILP3 x2 pbe vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XILN3 x2 pbe vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XILP4 pbl x2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* off in power-down (pbl low): W=1 L=0.18, 1.4 nA at ff/85 C (W=0.84 L=0.15: 37 nA)
+XILP4 pbl x2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XILN4 pbl x2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- steering transmission gates: minimum size. They pass 16 uA into a current-driven node, so
@@ -88,20 +95,30 @@ XT2BP d2 pl vb vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=
 * pull-down, L=0.5, so the switch turns off slowly and its channel charge drains to vss) -> grab
 * (one more inverter) drives a half-size dummy (W=2, both ends on the bank) that takes back the
 * charge the switch's gate overlap and channel still push into the bank (sim, blk_timing: bank
-* at 0.028 mV at tt, 0.008 mV at slow, 0.073 mV at fast 15 ns after release; budget 0.1 mV).
-XRAP1 ran ra vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* at 0.029 mV at tt, 0.006 mV at slow, 0.070 mV at fast 15 ns after release; budget 0.1 mV).
+* off in power-down (ran low): L=0.25, 0.002 nA at ff/85 C (W=0.84 L=0.15: 37 nA); W=1.68 keeps the
+* W=0.84 L=0.15 drive (103 % at tt), so the release edge and the residue stay as they were
+XRAP1 ran ra vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XRAN1 ran ra vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRAP2 gra ran vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRAN2 gra ran vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRAP3 grab gra vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* off in power-down (grab low): W=0.42 L=0.25, 0.04 nA at ff/85 C (W=0.84 L=0.15: 37 nA). Kept small:
+* its gate loads the slow gra, whose fall sets the residue (a wider one here raised it by up to
+* 0.024 mV at fast); the dummy only turns on some 0.1 ns later
+XRAP3 grab gra vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRAN3 grab gra vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSA va gra vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSAD va grab va vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRBP1 rbn rb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* off in power-down (rbn low): L=0.25, 0.002 nA at ff/85 C (W=0.84 L=0.15: 37 nA); W=1.68 keeps the
+* W=0.84 L=0.15 drive (103 % at tt), so the release edge and the residue stay as they were
+XRBP1 rbn rb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XRBN1 rbn rb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRBP2 grb rbn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRBN2 grb rbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRBP3 grbb grb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* off in power-down (grbb low): W=0.42 L=0.25, 0.04 nA at ff/85 C (W=0.84 L=0.15: 37 nA). Kept small:
+* its gate loads the slow grb, whose fall sets the residue (a wider one here raised it by up to
+* 0.024 mV at fast); the dummy only turns on some 0.1 ns later
+XRBP3 grbb grb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRBN3 grbb grb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSB vb grb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSBD vb grbb vb vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
