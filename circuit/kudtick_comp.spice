@@ -49,11 +49,14 @@ Xp2 n1 vt tail tail sky130_fd_pr__pfet_01v8 W=3.3 L=0.15 nf=1 ad=0.957 as=0.957 
 Xm1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xm2 n1 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Second stage: common source, W/L twice the mirror's, against one vbp unit (I0): it
-* out-sinks the load once the pair has steered about two thirds of the tail to n1, so n2
-* falls early and hard.
+* Second stage: common source against one vbp unit (I0), W/L = 4, 2.4 times the mirror's: it
+* out-sinks the load early in the pair's swing, so n2 falls early and hard. L=0.35 for a light
+* n1 and n2: the output inverter's pfet at L=0.25 (below) trips lower on n2, and with this stage
+* at W=1.68 L=0.5 (W/L twice the mirror's) that cost 0.4-0.85 ns of t_d (blk_comp: 10.93 / 13.30
+* / 10.36 ns at tt / slow / fast); W=1.4 L=0.35 gave 9.62 / 11.72 / 9.03 ns (ran). Its mismatch
+* reaches the input divided by the first stage's gain. ad=as=0.29*1.4, pd=ps=2*(1.4+0.29).
 * Load: ad=as=0.29*4, pd=ps=2*(4+0.29).
-Xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 W=1.4 L=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Xpl n2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Park while run is low. With the bias off the tail, the mirror and the pull-up Xpl carry no
@@ -66,9 +69,12 @@ Xrbp runb run vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.
 Xk1 n1 runb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xk2 n2 run vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Output inverter: minimum sizes with the pfet twice as wide, ample for the 8 fF load;
-* it also restores a sharp logic edge from the slow current-source pull-up on n2.
+* Output inverter: small, ample for the 8 fF load; it also restores a sharp logic edge from
+* the slow current-source pull-up on n2. The pfet is off in power-down (n2 parked at vdd, out
+* low, |Vds| = vdd): at W=0.84 L=0.15 it leaked 37 nA at ff/85 C/1.98 V, at W=0.42 L=0.25
+* under 0.1 nA (op, ran). A wider pfet at L=0.25 only loads n2 more (W=1.68: +0.3 ns).
+* ad=as=0.29*0.42, pd=ps=2*(0.42+0.29).
 Xin out n2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xip out n2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xip out n2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends kudtick_comp

@@ -59,7 +59,11 @@
 * ---- complements for the transmission gates: minimum inverters, they drive only a few
 * switch gates (< 5 fF). Single finger: ad=as=0.29*W, pd=ps=2*(W+0.29).
 Xi1n p1b p1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xi1p p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* p1's pfet is off in power-down (p1 parked high, p1b low, |Vds| = vdd): at W=0.84 L=0.15 it
+* leaked 37 nA at ff/85 C/1.98 V, at L=0.25 under 0.1 nA (op, ran). W=1.26 keeps p1b's rise
+* within 15-22 ps of the old one (52 / 67 / 95 ps at fast / tt / slow into Xl1p, Xr1p and 2 fF,
+* ran); it adds ~2 fF on p1. ad=as=0.29*1.26, pd=ps=2*(1.26+0.29).
+Xi1p p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.25 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xi2n sab sa vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xi2p sab sa vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xi3n sbb sb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

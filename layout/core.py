@@ -83,13 +83,14 @@ def comp_devices(p, inp, vt, out):
         pair,
         Dev(p + "ptl", "p", 4, 2, 2, [tail, "vdd", n2], ["vbp", "vbp"], "vdd", note="Xtail | Xpl"),
         Dev(p + "pk2", "p", 0.42, 0.15, 1, [n2, "vdd"], ["run"], "vdd", note="Xk2"),
-        Dev(p + "prb", "p", 0.84, 0.15, 2, [runb, "vdd", out], ["run", n2], "vdd", note="Xrbp | Xip"),
+        Dev(p + "prb", "p", 0.84, 0.15, 1, [runb, "vdd"], ["run"], "vdd", note="Xrbp"),
+        Dev(p + "pip", "p", 0.42, 0.25, 1, ["vdd", out], [n2], "vdd", note="Xip"),
     ]
     nrow = [
         Dev(p + "nm", "n", 0.84, 0.5, 2, [d1, "vss", n1], [d1, d1], "vss", links=[(0, 0)],
             note="Xm1 | Xm2, gates on d1"),
         Dev(p + "nrb", "n", 0.42, 0.15, 2, [n1, "vss", runb], [runb, "run"], "vss", note="Xk1 | Xrbn"),
-        Dev(p + "nn2", "n", 1.68, 0.5, 1, [n2, "vss"], [n1], "vss", note="Xn2"),
+        Dev(p + "nn2", "n", 1.4, 0.35, 1, [n2, "vss"], [n1], "vss", note="Xn2"),
         Dev(p + "nin", "n", 0.42, 0.15, 1, ["vss", out], [n2], "vss", note="Xin"),
     ]
     return prow, nrow
@@ -127,7 +128,8 @@ OTA_N = [
     Dev("sf", "n", 4, 0.5, 1, ["vt", "vdd"], ["o1"], "vss", note="Xsf"),
 ]
 SW_P = [
-    Dev("ipa", "p", 0.84, 0.15, 2, ["p1b", "vdd", "sab"], ["p1", "sa"], "vdd", note="Xi1p | Xi2p"),
+    Dev("ipp", "p", 1.26, 0.25, 1, ["p1b", "vdd"], ["p1"], "vdd", note="Xi1p"),
+    Dev("ipa", "p", 0.84, 0.15, 1, ["vdd", "sab"], ["sa"], "vdd", note="Xi2p"),
     Dev("ipb", "p", 0.84, 0.15, 2, ["sbb", "vdd", "runb"], ["sb", "run"], "vdd", note="Xi3p | Xi4p"),
     Dev("lpa", "p", 1, 0.15, 2, ["vr", "lp", "vb"], ["p1b", "sbb"], "vdd", note="Xl1p | Xl3p"),
     Dev("lpb", "p", 1, 0.15, 1, ["va", "lp"], ["sab"], "vdd", note="Xl2p"),
