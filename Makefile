@@ -10,7 +10,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 export PDK_ROOT
 
 .PHONY: sim test pytest signoff pydeps plotdeps pending clean gds startup-seeds review \
-	review-recover review-enphase review-forced review-forced-sigma
+	review-recover review-enphase review-forced review-forced-sigma review-crossings
 
 # The core's layout: the kit's Magic device generators and the klayout module draw
 # build/gds/kudtick_core.gds (signoff/core.toml judges it)
@@ -72,7 +72,10 @@ startup-seeds:
 #                   about 40 minutes)
 #   review-forced-sigma  the lock error's sigma by block from one-sigma forcings at tt (FC-4; about
 #                   63 minutes; printed for the design notes, no row)
-review: review-recover review-enphase review-forced review-forced-sigma
+#   review-crossings  osc at four corners of its own where the clock runs slow or late (ff cold with
+#                   R and C high, ss cold with R and C high and low, sf hot): every run reaches its
+#                   32 whole periods and prints err_pct
+review: review-recover review-enphase review-forced review-forced-sigma review-crossings
 
 review-recover:
 	signoff sim review/recover.toml recover --corner slow --samples 0 --out build/review/recover
@@ -85,6 +88,9 @@ review-forced:
 
 review-forced-sigma:
 	signoff sim review/forced.toml forced_sigma --corner tt --samples 0 --out build/review/forced_sigma
+
+review-crossings:
+	signoff sim review/crossings.toml osc --samples 0 --out build/review/crossings
 
 pending:
 	@cat signoff/pending

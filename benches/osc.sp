@@ -1,8 +1,9 @@
 * osc: the whole Kudtick oscillator at the typical trim code; rows f_err, mismatch, function_tt, function, current, osc_window
 * f_mhz over 32 whole periods counted by CLK crossings from the first rising edge after 2.5 us
 * (3.5 us at 1.62 V); a run with fewer whole periods than that fails (its last crossing is not
-* found). err_pct against
-* 1/(2RC) with R and C read from the oscillator's own devices; idd_ua over the same periods.
+* found). The run's length follows the oscillator's own R*C, read before the transient (tstop_us).
+* err_pct against 1/(2RC) with R and C read from the oscillator's own devices; idd_ua over the same
+* periods.
 * The window is shown settled: f_first_mhz and f_last_mhz are its first and last 16 periods, and
 * drift_pct their difference. For the record: vt_v, margin_ns, va_start_mv, duty_pct, r_kohm, c_pf.
 .include circuit/kudtick.spice
@@ -21,10 +22,7 @@ rt2 trim2 trh 1k
 rt3 trim3 trh 1k
 rt4 trim4 0 1k
 
-* run length: 32 periods from 2.5 us (3.5 us at the slow corner, 1.62 V, whose bias settles later and
-* whose clock runs at about 6.3 MHz)
-.param tstop = {vdd < 1.7 ? 9.0u : 6.7u}
-.tran 1n {tstop}
+* run length: set in .control from R*C read at this corner and temperature (tran line there)
 
 xdut vdda 0 en trim0 trim1 trim2 trim3 trim4 clk kudtick
 
@@ -37,14 +35,59 @@ cwclk clk 0 50f
 
 .control
 set num_threads=1
-save v(sup) v(clk) i(vsup) v(xdut.vr) @r.xdut.xtim.xrb.rbody[i] v(xdut.xcore.vt) v(xdut.va) v(xdut.vb) v(xdut.phi) v(xdut.ra) v(xdut.rb)
-run
-meas tran vsupv find v(sup) at=50n
-let vh = vsupv/2
+* ---- run length, from the oscillator's own R and C, read before the transient at an operating
+* point with EN low. That point serves only these reads: the transient computes its own start,
+* from EN low (EN rises at 100 ns).
+op
+* window start: 2.5 us, 3.5 us at 1.62 V (the slow corner, whose bias settles later)
 let tw = 2.5e-6
-if vsupv lt 1.7
+if v(sup) lt 1.7
   let tw = 3.5e-6
 end
+* R: the timing resistor's two res_high_po pieces, XRT and XRB, each a head and a body in the kit's
+* model. With EN low only leakage flows in them, and not the same in both (the tap leaks), so each
+* resistor is read alone as p/i^2: its resistance at this corner and temperature ([resistance]
+* leaves out the body's temperature coefficient). At tt this equals the transient's vr over
+* current to 5 digits.
+let rxt = @r.xdut.xtim.xrt.rhead[p]/@r.xdut.xtim.xrt.rhead[i]^2 + @r.xdut.xtim.xrt.rbody[p]/@r.xdut.xtim.xrt.rbody[i]^2
+let rxb = @r.xdut.xtim.xrb.rhead[p]/@r.xdut.xtim.xrb.rhead[i]^2 + @r.xdut.xtim.xrb.rbody[p]/@r.xdut.xtim.xrb.rbody[i]^2
+let rop = rxt + rxb
+* C: the same reads as c_pf's after the transient (see there), with the off groups' junctions at
+* this operating point, 0 V. c_pf keeps those at the end of the run: C read here came out 0.004 %
+* higher (tt, slow), which would have moved err_pct by +0.004 to +0.007 point.
+let cga = @c.xdut.xtim.xca_fix.c1[capacitance] + @c.xdut.xtim.xca_b2.c1[capacitance] + @c.xdut.xtim.xca_b3.c1[capacitance]
+let cgb = @c.xdut.xtim.xcb_fix.c1[capacitance] + @c.xdut.xtim.xcb_b2.c1[capacitance] + @c.xdut.xtim.xcb_b3.c1[capacitance]
+let ua0 = @c.xdut.xtim.xca_b0.c1[capacitance]
+let ua1 = @c.xdut.xtim.xca_b1.c1[capacitance]
+let ua4 = @c.xdut.xtim.xca_b4.c1[capacitance]
+let ub0 = @c.xdut.xtim.xcb_b0.c1[capacitance]
+let ub1 = @c.xdut.xtim.xcb_b1.c1[capacitance]
+let ub4 = @c.xdut.xtim.xcb_b4.c1[capacitance]
+let ja0 = @m.xdut.xtim.xka0.msky130_fd_pr__nfet_01v8[capbd]
+let ja1 = @m.xdut.xtim.xka1.msky130_fd_pr__nfet_01v8[capbd]
+let ja4 = @m.xdut.xtim.xka4.msky130_fd_pr__nfet_01v8[capbd]
+let jb0 = @m.xdut.xtim.xkb0.msky130_fd_pr__nfet_01v8[capbd]
+let jb1 = @m.xdut.xtim.xkb1.msky130_fd_pr__nfet_01v8[capbd]
+let jb4 = @m.xdut.xtim.xkb4.msky130_fd_pr__nfet_01v8[capbd]
+let ca = cga + ua0*ja0/(ua0+ja0) + ua1*ja1/(ua1+ja1) + ua4*ja4/(ua4+ja4)
+let cb = cgb + ub0*jb0/(ub0+jb0) + ub1*jb1/(ub1+jb1) + ub4*jb4/(ub4+jb4)
+let cop = (ca + cb)/2
+* stop: the window's start, one period to its first rising edge and 32 whole periods, each 2RC,
+* plus 8 % (the loop can settle a little slow, and mismatch moves f by a few %). A run whose R or C
+* could not be read has no stop time and fails.
+let tstop = tw + 1.08*33*2*rop*cop
+if tstop le tw
+  echo "Error: no run length: R or C not read"
+  quit 1
+end
+* vectors stay with their plot: carry the window start and the stop time into the transient's
+set tws = "$&tw"
+set tstops = "$&tstop"
+save v(sup) v(clk) i(vsup) v(xdut.vr) @r.xdut.xtim.xrb.rbody[i] v(xdut.xcore.vt) v(xdut.va) v(xdut.vb) v(xdut.phi) v(xdut.ra) v(xdut.rb)
+tran 1n $tstops
+meas tran vsupv find v(sup) at=50n
+let vh = vsupv/2
+let tw = $tws
 * 32 whole periods from the first rising CLK crossing after tw, counted edge by edge
 meas tran t1 when v(clk)=$&vh rise=1 td=$&tw
 meas tran tm when v(clk)=$&vh rise=17 td=$&tw
@@ -115,6 +158,8 @@ echo "va_start_mv = $&vam"
 echo "duty_pct = $&duty"
 echo "r_kohm = $&rk"
 echo "c_pf = $&cp"
+let tsu = $tstops*1e6
+echo "tstop_us = $&tsu"
 * waveforms for the datasheet's plot (tools/wave.py), on the 1 ns grid of the tran line
 linearize v(xdut.va) v(xdut.vb) v(xdut.vr) v(xdut.xcore.vt) v(clk)
 wrdata osc_wave.txt v(xdut.va) v(xdut.vb) v(xdut.vr) v(xdut.xcore.vt) v(clk)

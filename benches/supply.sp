@@ -1,7 +1,8 @@
 * supply: the whole oscillator at 1.62 V and at 1.98 V at the corner's process and temperature; rows supply, supply_settled
 * dvdd_pct = 100*(f(1.98 V)/f(1.62 V) - 1), each frequency over 32 whole periods counted by CLK
 * crossings from the first rising edge after 2.5 us (3.5 us at the slow corner, whose bias settles
-* later; a run with fewer periods fails). Each window is shown settled: drift_pct (printed for each
+* later; a run with fewer periods fails). Each run's length follows the oscillator's own R*C, read
+* before the transients (tstop_us). Each window is shown settled: drift_pct (printed for each
 * supply) compares its last 16 periods with its first 16.
 * The two runs share one mismatch draw (alterparam keeps it).
 .include circuit/kudtick.spice
@@ -21,9 +22,8 @@ rt4 trim4 0 1k
 * the corner's own supply level, read in .control to pick the window (slow: 1.62 V)
 vcor cor 0 {vdd}
 rcor cor 0 1meg
-* run length: 32 periods after the window opens; the slow corner runs at about 6.3 MHz
-.param tstop = {vdd < 1.7 ? 9.0u : 6.7u}
-.tran 1n {tstop}
+* run length: set in .control from R*C read at this corner's process and temperature (tran lines
+* there)
 
 xdut vdda 0 en trim0 trim1 trim2 trim3 trim4 clk kudtick
 
@@ -35,17 +35,56 @@ cwclk clk 0 50f
 
 .control
 set num_threads=1
-save v(clk) v(cor)
-run
-meas tran vcorv find v(cor) at=50n
+* ---- run length, from the oscillator's own R and C, read before the transients at an operating
+* point with EN low (at 1.62 V). That point serves only these reads: each transient computes its
+* own start, from EN low. R and C do not follow the supply, so one read serves both runs.
+op
+* window start: 2.5 us, 3.5 us at the slow corner (1.62 V), whose bias settles later
 let tw = 2.5e-6
-if vcorv lt 1.7
+if v(cor) lt 1.7
   let tw = 3.5e-6
 end
+* R: the timing resistor's two res_high_po pieces, XRT and XRB, each a head and a body in the kit's
+* model, each read alone as p/i^2 (only leakage flows with EN low, and not the same in both
+* pieces): its resistance at this corner and temperature, as in benches/osc.sp
+let rxt = @r.xdut.xtim.xrt.rhead[p]/@r.xdut.xtim.xrt.rhead[i]^2 + @r.xdut.xtim.xrt.rbody[p]/@r.xdut.xtim.xrt.rbody[i]^2
+let rxb = @r.xdut.xtim.xrb.rhead[p]/@r.xdut.xtim.xrb.rhead[i]^2 + @r.xdut.xtim.xrb.rbody[p]/@r.xdut.xtim.xrb.rbody[i]^2
+let rop = rxt + rxb
+* C: mean of the two banks at code 12 (groups 4 and 8 on; the off groups 1, 2 and 16 as their units
+* in series with their switch's drain junction at this operating point), as in benches/osc.sp
+let cga = @c.xdut.xtim.xca_fix.c1[capacitance] + @c.xdut.xtim.xca_b2.c1[capacitance] + @c.xdut.xtim.xca_b3.c1[capacitance]
+let cgb = @c.xdut.xtim.xcb_fix.c1[capacitance] + @c.xdut.xtim.xcb_b2.c1[capacitance] + @c.xdut.xtim.xcb_b3.c1[capacitance]
+let ua0 = @c.xdut.xtim.xca_b0.c1[capacitance]
+let ua1 = @c.xdut.xtim.xca_b1.c1[capacitance]
+let ua4 = @c.xdut.xtim.xca_b4.c1[capacitance]
+let ub0 = @c.xdut.xtim.xcb_b0.c1[capacitance]
+let ub1 = @c.xdut.xtim.xcb_b1.c1[capacitance]
+let ub4 = @c.xdut.xtim.xcb_b4.c1[capacitance]
+let ja0 = @m.xdut.xtim.xka0.msky130_fd_pr__nfet_01v8[capbd]
+let ja1 = @m.xdut.xtim.xka1.msky130_fd_pr__nfet_01v8[capbd]
+let ja4 = @m.xdut.xtim.xka4.msky130_fd_pr__nfet_01v8[capbd]
+let jb0 = @m.xdut.xtim.xkb0.msky130_fd_pr__nfet_01v8[capbd]
+let jb1 = @m.xdut.xtim.xkb1.msky130_fd_pr__nfet_01v8[capbd]
+let jb4 = @m.xdut.xtim.xkb4.msky130_fd_pr__nfet_01v8[capbd]
+let ca = cga + ua0*ja0/(ua0+ja0) + ua1*ja1/(ua1+ja1) + ua4*ja4/(ua4+ja4)
+let cb = cgb + ub0*jb0/(ub0+jb0) + ub1*jb1/(ub1+jb1) + ub4*jb4/(ub4+jb4)
+let cop = (ca + cb)/2
+* stop: the window's start, one period to its first rising edge and 32 whole periods, each 2RC,
+* plus 8 % (the loop can settle a little slow, the supply moves f by a few tenths of a %, mismatch
+* by a few %). A run whose R or C could not be read has no stop time and fails.
+let tstop = tw + 1.08*33*2*rop*cop
+if tstop le tw
+  echo "Error: no run length: R or C not read"
+  quit 1
+end
+* vectors stay with their plot: carry the window start and the stop time into the runs as variables
 set tws = "$&tw"
-meas tran t1 when v(clk)=0.81 rise=1 td=$&tw
-meas tran tm when v(clk)=0.81 rise=17 td=$&tw
-meas tran t2 when v(clk)=0.81 rise=33 td=$&tw
+set tstops = "$&tstop"
+save v(clk)
+tran 1n $tstops
+meas tran t1 when v(clk)=0.81 rise=1 td=$tws
+meas tran tm when v(clk)=0.81 rise=17 td=$tws
+meas tran t2 when v(clk)=0.81 rise=33 td=$tws
 let flo = 32/(t2 - t1)
 let dlo = 100*((tm - t1)/(t2 - tm) - 1)
 * vectors stay with their plot: carry f(1.62 V) into the second run as a variable
@@ -54,7 +93,7 @@ set dlos = "$&dlo"
 alterparam vs = 1.98
 reset
 save v(clk)
-run
+tran 1n $tstops
 meas tran t3 when v(clk)=0.99 rise=1 td=$tws
 meas tran tn when v(clk)=0.99 rise=17 td=$tws
 meas tran t4 when v(clk)=0.99 rise=33 td=$tws
@@ -68,5 +107,7 @@ echo "f_198_mhz = $&f2"
 echo "drift_pct = $dlos"
 echo "drift_pct = $&dhi"
 echo "dvdd_pct = $&dv"
+let tsu = $tstops*1e6
+echo "tstop_us = $&tsu"
 .endc
 .end
