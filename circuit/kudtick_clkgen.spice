@@ -10,8 +10,8 @@
 *   ca cb      comparator A / B out (bank above vt)
 *   phi phib   phase: phi=1 ramps bank A, phi=0 bank B
 *   clk        buffered (phi AND run AND rel), drives one dfxtp_1 CLK + 50 fF; rel rises at the
-*              first phi fall after 16 whole half-periods of run (FC-1), so CLK's first pulse
-*              is a whole high half-period and no start-up edge reaches it
+*              first phi fall after the release timer (about 0.3 us after run rose at tt, FC-1),
+*              so CLK's first pulse is a whole high half-period and no start-up edge reaches it
 *   ra rb      reset of bank A / B (high = reset), also high while run=0
 *   sa sb      sample pulse for bank A / B;  p1 = NOT S, non-overlapping
 *   run        bias_ok AND (en OR (run AND phi));  bias_en = en OR run
@@ -25,6 +25,14 @@
 * >= 0.5 ns; clk edges < 0.5 ns; supply current <= 3 uA at tt, 8 MHz.
 * Devices: nfet_01v8, pfet_01v8, cap_mim_m3_1 only; single-finger junctions
 * ad=as=0.29*W, pd=ps=2*(W+0.29) (m copies each carry their own).
+* Standby (EN low, bias off): a pfet held off with vdd across it leaks 3.7 nA at W=0.42 L=0.15,
+* 37 nA at W=0.84 and 97 nA at W=2 (ff, 1.98 V, 85 C), and under 0.2 nA at L=0.25. The pfets
+* that are off in the parked state are L=0.25: the port drivers of sa, sb, phi, phib, ch, chb
+* (W=1.4 L=0.25, as strong as W=0.84 L=0.15 within about 10 %, both of each pair alike), clk
+* (W=3 L=0.25), run and bias_en, and the static run-latch, phi-latch and request gates. The
+* gates in the timed paths (delay-line inverters, decode, p1) keep L=0.15: L=0.25 there put
+* 1 ns on t_w at tt (12.1 against 11.1 ns, blk_clkgen). Block alone, operating point with EN
+* low at ff, 1.98 V, 85 C: 30 nA (364 nA with every pfet at L=0.15).
 
 .subckt kudtick_clkgen vdd vss vbp vbn en bias_ok ca cb phi phib clk ra rb sa sb p1 run bias_en ch chb
 
@@ -39,15 +47,15 @@ Xrl_p1 runb bias_ok vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0
 Xrl_p2 rl_c en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrl_p3 runb runi rl_c vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrl_p4 runb pb rl_c vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xrl_i1p runi runb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrl_i1p runi runb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrl_i1n runi runb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrl_i2p r2 runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrl_i2n r2 runi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * run output: r2 is runb one gate after runi has switched, so the feedback
 * term (runi AND phi) has settled before r2 forces phi high (no race when run
-* falls with phi low). Port driver 0.84/0.42 for a few gate loads.
-Xrop run r2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* falls with phi low). Port driver 0.84/0.42 (pfet L=0.25: off while parked) for a few gate loads.
+Xrop run r2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xron run r2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias_en = en OR run: NOR2 + inverter, min devices (static).
@@ -55,7 +63,7 @@ Xbe_p1 be_a en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 Xbe_p2 ben runi be_a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbe_n1 ben en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbe_n2 ben runi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbe_ip bias_en ben vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbe_ip bias_en ben vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbe_in bias_en ben vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Requests to the phi latch. rn (low = phi to 0) = NAND4(ca, phil, d5b, runi):
@@ -77,7 +85,7 @@ Xrq_sn1 sn cb rq_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 Xrq_sn2 rq_s1 phibl rq_s2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrq_sn3 rq_s2 d5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrq_sn4 sn r2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xrq_sp1 rq_s3 r2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrq_sp1 rq_s3 r2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrq_sp2 sn cb rq_s3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrq_sp3 sn phibl rq_s3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrq_sp4 sn d5 rq_s3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -88,163 +96,72 @@ Xlt_ap0 phil sn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 Xlt_ap1 phil phibl vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlt_an0 phil sn lt_a_0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlt_an1 lt_a_0 phibl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xlt_bp0 phibl rn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xlt_bp1 phibl phil vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlt_bp0 phibl rn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlt_bp1 phibl phil vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlt_bn0 phibl rn lt_b_0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlt_bn1 lt_b_0 phil vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Buffers: pa = NOT phi feeds the delay line and the A-side gates, pb = phi
 * (from phibl) the B-side gates; the phi/phib ports are one more inverter each,
-* 0.84/0.42 for the timing block's switch gates.
+* 1.4/0.42 (pfet L=0.25, see Standby) for the timing block's switch gates.
 Xbf_ap pa phil vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbf_an pa phil vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbf_bp pb phibl vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbf_bn pb phibl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbf_phip phi pa vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbf_phip phi pa vdd vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.25 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Xbf_phin phi pa vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbf_phibp phib pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbf_phibp phib pb vdd vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.25 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Xbf_phibn phib pb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* clk = buffered (phi AND run AND rel). NAND3 predriver, then nfet W=1 / pfet W=2 into
+* clk = buffered (phi AND run AND rel). NAND3 predriver, then nfet W=1 / pfet W=3 L=0.25 into
 * one dfxtp_1 CLK pin (~2 fF) plus 50 fF wire, sized by hand estimate for
-* 10-90 % edges under 0.5 ns (edge time not yet measured). rel changes only while
+* 10-90 % edges under 0.5 ns (edge time not yet measured; the pfet at L=0.25, about as strong
+* as the W=2 L=0.15 it replaces, which leaked 97 nA at ff, 1.98 V, 85 C with clk parked low).
+* The NAND3's series nfets are W=1.26, so ckn falls about as fast as it rises into that larger
+* gate: with W=0.42 CLK rose about 1.5 ns late against its fall and its high pulse at the armed
+* minimum came out 24.85 ns at fast against a 26.3 ns phi half-period (blk_clkgen). rel changes only while
 * phi is low (pb = 0 holds ckn high), so it cannot cut or start a pulse.
 Xckp0 ckn pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xckp1 ckn runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xckp2 ckn rel vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xckn0 ckn pb ck_0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xckn1 ck_0 runi ck_1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xckn2 ck_1 rel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xck_op clk ckn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xckn0 ckn pb ck_0 vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xckn1 ck_0 runi ck_1 vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xckn2 ck_1 rel vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xck_op clk ckn vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xck_on clk ckn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Release counter (FC-1): CLK stays low until the loop has turned phi over 16 whole
-* half-periods after run rose, whatever the comparators did at start. Ripple count of
-* phi rises on four static master-slave flops, then a release flop taken at a phi fall.
-* 16, not 8: while the bias settles just after bias_ok its currents overshoot (vbp 0.41 V
-* against 0.69 V at tt when run rose in blk_clkgen), the delay line runs several times
-* fast and the armed gating then lets half-periods of 6-10 ns through; a whole-circuit
-* start showed about 14 such half-periods.
-* Every flop: transmission-gate master (open while its clock is low) and slave, NAND2
-* master and NOR2 slave so that run low (runi = 0, runb = 1) clears it (q = 0) whatever
-* the clock does. All minimum devices: they switch a few times per enable, nothing waits
-* on them but the next phi edge (>= 25 ns away).
-* Gated phase g = phi AND NOT rel (NOR2 on pa, rel, then an inverter for gb): the count
-* stops once released, so the counter draws nothing while the clock runs; rel rises with
-* pa high, when g is already low, so the gate makes no edge. gb = pa OR rel clocks the
-* release flop, which then stops too.
-Xcg_p0 cg_a pa vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcg_p1 cg rel cg_a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcg_n0 cg pa vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcg_n1 cg rel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcg_ip cgb cg vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcg_in cgb cg vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* F0: toggles on each rise of the gated phase g (q0 = half the count of phi rises).
-Xcf0_t1n cq0b cgb cf0_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_t1p cq0b cg cf0_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_mp0 cf0_mb cf0_m1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_mp1 cf0_mb runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_mn0 cf0_mb cf0_m1 cf0_ma vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_mn1 cf0_ma runi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_fp cf0_mf cf0_mb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_fn cf0_mf cf0_mb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_t2n cf0_mf cg cf0_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_t2p cf0_mf cgb cf0_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_t3n cf0_mb cg cf0_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_t3p cf0_mb cgb cf0_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_sp0 cf0_sa cf0_s1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_sp1 cq0 runb cf0_sa vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_sn0 cq0 cf0_s1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_sn1 cq0 runb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_qp cq0b cq0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_qn cq0b cq0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_t4n cq0b cgb cf0_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf0_t4p cq0b cg cf0_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* F1: toggles on each fall of q0.
-Xcf1_t1n cq1b cq0 cf1_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_t1p cq1b cq0b cf1_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_mp0 cf1_mb cf1_m1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_mp1 cf1_mb runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_mn0 cf1_mb cf1_m1 cf1_ma vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_mn1 cf1_ma runi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_fp cf1_mf cf1_mb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_fn cf1_mf cf1_mb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_t2n cf1_mf cq0b cf1_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_t2p cf1_mf cq0 cf1_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_t3n cf1_mb cq0b cf1_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_t3p cf1_mb cq0 cf1_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_sp0 cf1_sa cf1_s1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_sp1 cq1 runb cf1_sa vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_sn0 cq1 cf1_s1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_sn1 cq1 runb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_qp cq1b cq1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_qn cq1b cq1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_t4n cq1b cq0 cf1_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf1_t4p cq1b cq0b cf1_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* F2: toggles on each fall of q1.
-Xcf2_t1n cq2b cq1 cf2_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_t1p cq2b cq1b cf2_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_mp0 cf2_mb cf2_m1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_mp1 cf2_mb runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_mn0 cf2_mb cf2_m1 cf2_ma vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_mn1 cf2_ma runi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_fp cf2_mf cf2_mb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_fn cf2_mf cf2_mb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_t2n cf2_mf cq1b cf2_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_t2p cf2_mf cq1 cf2_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_t3n cf2_mb cq1b cf2_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_t3p cf2_mb cq1 cf2_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_sp0 cf2_sa cf2_s1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_sp1 cq2 runb cf2_sa vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_sn0 cq2 cf2_s1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_sn1 cq2 runb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_qp cq2b cq2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_qn cq2b cq2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_t4n cq2b cq1 cf2_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf2_t4p cq2b cq1b cf2_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* F3: toggles on each fall of q2, so q3 rises at the 8th phi rise after run: 16 half-periods.
-Xcf3_t1n cq3b cq2 cf3_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_t1p cq3b cq2b cf3_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_mp0 cf3_mb cf3_m1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_mp1 cf3_mb runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_mn0 cf3_mb cf3_m1 cf3_ma vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_mn1 cf3_ma runi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_fp cf3_mf cf3_mb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_fn cf3_mf cf3_mb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_t2n cf3_mf cq2b cf3_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_t2p cf3_mf cq2 cf3_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_t3n cf3_mb cq2b cf3_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_t3p cf3_mb cq2 cf3_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_sp0 cf3_sa cf3_s1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_sp1 cq3 runb cf3_sa vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_sn0 cq3 cf3_s1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_sn1 cq3 runb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_qp cq3b cq3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_qn cq3b cq3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_t4n cq3b cq2 cf3_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcf3_t4p cq3b cq2b cf3_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* FR: takes q3 at a rise of gb = pa OR rel, i.e. at a phi fall, so rel rises while phi is low
-* and the first clk pulse is a whole high half-period; once rel = 1, gb stays high and FR holds.
-Xcfr_t1n cq3 cg cfr_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_t1p cq3 cgb cfr_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_mp0 cfr_mb cfr_m1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_mp1 cfr_mb runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_mn0 cfr_mb cfr_m1 cfr_ma vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_mn1 cfr_ma runi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_fp cfr_mf cfr_mb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_fn cfr_mf cfr_mb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_t2n cfr_mf cgb cfr_m1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_t2p cfr_mf cg cfr_m1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_t3n cfr_mb cgb cfr_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_t3p cfr_mb cg cfr_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_sp0 cfr_sa cfr_s1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_sp1 rel runb cfr_sa vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_sn0 rel cfr_s1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_sn1 rel runb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_qp relb rel vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_qn relb rel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_t4n relb cg cfr_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcfr_t4p relb cgb cfr_s1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Release timer (FC-1): CLK stays low until a fixed time after run rose, whatever the comparators
+* did at start, and then opens at a phi fall, so its first pulse is a whole high half-period.
+* run rises only once bias_ok is up, about 1 us after the bias first passes 60 % of I0, when its
+* start-up overshoot has died away; the timer then waits about 0.3 us more at tt (about five
+* half-periods) for the loop to run in order from its preset.
+* rt is precharged to vdd while run is low and discharged from run's rise by a long sink on vbn
+* (W=0.42 L=4: about I0/10) into a 4 x 4 um MIM unit (about 33 fF) and the detector's gate. One
+* slow crossing per enable, so the detector's crowbar costs nothing that matters. The counter
+* that did this before (16 phi half-periods on five flops) was 100 devices that every time step
+* of every simulation had to carry.
+Xrt_p rt runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrt_s rt runi rty vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrt_u rty vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCrt rt vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=1
+* detector: rtn rises once rt has fallen below the inverter's threshold
+Xrt_ip rtn rt vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrt_in rtn rt vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* rel: a NAND latch set by (rtn AND pa), so only while phi is low, and cleared while run is low
+* (runi = 0); setn is high whenever run is low (rt precharged, rtn = 0), so set and clear never
+* meet. rel changes only while phi is low, so it cannot cut or start a CLK pulse.
+Xrs_p1 setn rtn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrs_p2 setn pa vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrs_n1 setn rtn rs_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrs_n2 rs_a pa vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrq_p1 rel setn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrq_p2 rel relb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrq_n1 rel setn rq_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrq_n2 rq_a relb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrb_p1 relb runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrb_p2 relb rel vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrb_n1 relb runi rb_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrb_n2 rb_a rel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Delay line. Each SI stage is a current-starved inverter: starve devices are
 * bias units (pfet W=4 L=2 on vbp, nfet W=2 L=2 on vbn, k units in m) so the
@@ -370,7 +287,8 @@ Xpk_e2 te2 ben vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 Xpk_f tf bias_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sa = run AND (NOT phi) AND d1 AND (NOT d2); sb = run AND phi AND (NOT d1) AND d2.
-* NAND4 + inverter, output 0.84/0.42 for the switch gates of Cs.
+* NAND4 + inverter, output pfet W=1.4 L=0.25 (off while parked; see Standby) / nfet 0.42 for
+* the switch gates of Cs.
 Xsa_gp0 san runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsa_gp1 san pa vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsa_gp2 san d1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -379,7 +297,7 @@ Xsa_gn0 san runi sa_g_0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0
 Xsa_gn1 sa_g_0 pa sa_g_1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsa_gn2 sa_g_1 d1 sa_g_2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsa_gn3 sa_g_2 d2b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsa_op sa san vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsa_op sa san vdd vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.25 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Xsa_on sa san vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsb_gp0 sbn runi vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsb_gp1 sbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -389,7 +307,7 @@ Xsb_gn0 sbn runi sb_g_0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0
 Xsb_gn1 sb_g_0 pb sb_g_1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsb_gn2 sb_g_1 d1b sb_g_2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsb_gn3 sb_g_2 d2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsb_op sb sbn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsb_op sb sbn vdd vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.25 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Xsb_on sb sbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * p1 = NOT(run AND (e XOR d3)): low from stage A's end to stage D's end, so
@@ -444,14 +362,14 @@ Xrb_on1 rb_o_0 rbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.
 * that fall plus one NOR and two inverters. NOR2 minimum devices (they drive one inverter),
 * but the pfet on the other clock is L=0.5: it lowers that input's threshold and slows the
 * make, so the gap stays near 0.2 ns at fast (0.13 ns at tt with L=0.15);
-* the outputs 0.84/0.42 for the chopper's eight switch gates and 150 um of wire (~20 fF).
+* the outputs 1.4/0.42 (pfet L=0.25, see Standby) for the chopper's eight switch gates and 150 um of wire (~20 fF).
 Xch_ap0 ch_a1 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xch_ap1 chpa chb ch_a1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xch_an0 chpa d3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xch_an1 chpa chb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xch_a2p chna chpa vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xch_a2n chna chpa vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xch_a3p ch chna vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xch_a3p ch chna vdd vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.25 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Xch_a3n ch chna vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xch_bp0 ch_b1 d3b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xch_bp1 chpb ch ch_b1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -459,7 +377,7 @@ Xch_bn0 chpb d3b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 Xch_bn1 chpb ch vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xch_b2p chnb chpb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xch_b2n chnb chpb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xch_b3p chb chnb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xch_b3p chb chnb vdd vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.25 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Xch_b3n chb chnb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends kudtick_clkgen
