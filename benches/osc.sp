@@ -1,10 +1,10 @@
 * osc: the whole Kudtick oscillator at the typical trim code; rows f_err, mismatch, function_tt, function, current, osc_window
-* f_mhz over 32 whole periods counted by CLK crossings from the first rising edge after 2.5 us
-* (3.5 us at 1.62 V); a run with fewer whole periods than that fails (its last crossing is not
-* found). The run's length follows the oscillator's own R*C, read before the transient (tstop_us).
+* f_mhz over 16 whole periods counted by CLK crossings from the first rising edge after 2.5 us
+* (2.9 us at 1.62 V, 2.2 us at 1.98 V); a run with fewer whole periods than that fails (its last
+* crossing is not found). The run's length follows the oscillator's own R*C, read before the transient (tstop_us).
 * err_pct against 1/(2RC) with R and C read from the oscillator's own devices; idd_ua over the same
 * periods.
-* The window is shown settled: f_first_mhz and f_last_mhz are its first and last 16 periods, and
+* The window is shown settled: f_first_mhz and f_last_mhz are its first and last 8 periods, and
 * drift_pct their difference. For the record: vt_v, margin_ns, va_start_mv, duty_pct, r_kohm, c_pf.
 .include circuit/kudtick.spice
 
@@ -39,10 +39,16 @@ set num_threads=1
 * point with EN low. That point serves only these reads: the transient computes its own start,
 * from EN low (EN rises at 100 ns).
 op
-* window start: 2.5 us, 3.5 us at 1.62 V (the slow corner, whose bias settles later)
+* window start: 2.5 us at 1.8 V, 2.9 us at 1.62 V, 2.2 us at 1.98 V. CLK starts about 1.4, 2.2 and
+* 0.9 us after time 0 at tt, slow and fast, and the lock error then decays with the loop's time
+* constant (about 0.36 us at tt); in runs at the three corners the 16-period frequency from these
+* starts is within 0.008 % of the run's last 32 periods (design notes)
 let tw = 2.5e-6
 if v(sup) lt 1.7
-  let tw = 3.5e-6
+  let tw = 2.9e-6
+end
+if v(sup) gt 1.9
+  let tw = 2.2e-6
 end
 * R: the timing resistor's two res_high_po pieces, XRT and XRB, each a head and a body in the kit's
 * model. With EN low only leakage flows in them, and not the same in both (the tap leaks), so each
@@ -72,10 +78,10 @@ let jb4 = @m.xdut.xtim.xkb4.msky130_fd_pr__nfet_01v8[capbd]
 let ca = cga + ua0*ja0/(ua0+ja0) + ua1*ja1/(ua1+ja1) + ua4*ja4/(ua4+ja4)
 let cb = cgb + ub0*jb0/(ub0+jb0) + ub1*jb1/(ub1+jb1) + ub4*jb4/(ub4+jb4)
 let cop = (ca + cb)/2
-* stop: the window's start, one period to its first rising edge and 32 whole periods, each 2RC,
+* stop: the window's start, one period to its first rising edge and 16 whole periods, each 2RC,
 * plus 8 % (the loop can settle a little slow, and mismatch moves f by a few %). A run whose R or C
 * could not be read has no stop time and fails.
-let tstop = tw + 1.08*33*2*rop*cop
+let tstop = tw + 1.08*17*2*rop*cop
 if tstop le tw
   echo "Error: no run length: R or C not read"
   quit 1
@@ -88,15 +94,15 @@ tran 1n $tstops
 meas tran vsupv find v(sup) at=50n
 let vh = vsupv/2
 let tw = $tws
-* 32 whole periods from the first rising CLK crossing after tw, counted edge by edge
+* 16 whole periods from the first rising CLK crossing after tw, counted edge by edge
 meas tran t1 when v(clk)=$&vh rise=1 td=$&tw
-meas tran tm when v(clk)=$&vh rise=17 td=$&tw
-meas tran t2 when v(clk)=$&vh rise=33 td=$&tw
+meas tran tm when v(clk)=$&vh rise=9 td=$&tw
+meas tran t2 when v(clk)=$&vh rise=17 td=$&tw
 meas tran tf when v(clk)=$&vh fall=1 from=$&t1
-let tp = (t2 - t1)/32
+let tp = (t2 - t1)/16
 let f = 1/tp
-let f1 = 16/(tm - t1)
-let f2 = 16/(t2 - tm)
+let f1 = 8/(tm - t1)
+let f2 = 8/(t2 - tm)
 * supply current averaged over the same whole periods
 meas tran iavg avg i(vsup) from=$&t1 to=$&t2
 meas tran vtavg avg v(xdut.xcore.vt) from=$&t1 to=$&t2

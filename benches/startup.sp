@@ -1,8 +1,8 @@
 * startup: the whole oscillator from EN; row startup (slow corner)
 * settle_pct = 100*(f of the first whole period that starts 10 us after EN / final frequency - 1),
-* the final frequency being the mean over the 32 whole periods that follow it (counted by crossings;
-* they end by about 15.5 us at slow; a run with fewer fails). The loop is settled within 0.02 % by
-* about 4 us (osc prints drift_pct), so this window holds the final value.
+* the final frequency being the mean over the 16 whole periods that follow it (counted by crossings;
+* they end by about 12.9 us at slow; a run with fewer fails). The loop is settled within 0.02 % by
+* about 3 us (osc prints drift_pct), so this window holds the final value.
 .include circuit/kudtick.spice
 
 vsup sup 0 {vdd}
@@ -28,16 +28,16 @@ cwclk clk 0 50f
 .control
 set num_threads=1
 save v(sup) v(clk) v(en)
-tran 1n 16u
+tran 1n 13.5u
 meas tran vsupv find v(sup) at=50n
 let vh = vsupv/2
 meas tran ten when v(en)=$&vh rise=1
 let t10 = ten + 10u
 meas tran ta when v(clk)=$&vh rise=1 td=$&t10
 meas tran tb when v(clk)=$&vh rise=2 td=$&t10
-meas tran t2 when v(clk)=$&vh rise=34 td=$&t10
+meas tran t2 when v(clk)=$&vh rise=18 td=$&t10
 let f10 = 1/(tb - ta)
-let ffin = 32/(t2 - tb)
+let ffin = 16/(t2 - tb)
 let settle = 100*(f10/ffin - 1)
 let ff = ffin/1e6
 echo "f_final_mhz = $&ff"

@@ -1,9 +1,9 @@
 * supply: the whole oscillator at 1.62 V and at 1.98 V at the corner's process and temperature; rows supply, supply_settled
-* dvdd_pct = 100*(f(1.98 V)/f(1.62 V) - 1), each frequency over 32 whole periods counted by CLK
-* crossings from the first rising edge after 2.5 us (3.5 us at the slow corner, whose bias settles
+* dvdd_pct = 100*(f(1.98 V)/f(1.62 V) - 1), each frequency over 16 whole periods counted by CLK
+* crossings from the first rising edge after 2.5 us (2.9 us at the slow corner, whose bias settles
 * later; a run with fewer periods fails). Each run's length follows the oscillator's own R*C, read
 * before the transients (tstop_us). Each window is shown settled: drift_pct (printed for each
-* supply) compares its last 16 periods with its first 16.
+* supply) compares its last 8 periods with its first 8.
 * The two runs share one mismatch draw (alterparam keeps it).
 .include circuit/kudtick.spice
 .param vs = 1.62
@@ -39,10 +39,11 @@ set num_threads=1
 * point with EN low (at 1.62 V). That point serves only these reads: each transient computes its
 * own start, from EN low. R and C do not follow the supply, so one read serves both runs.
 op
-* window start: 2.5 us, 3.5 us at the slow corner (1.62 V), whose bias settles later
+* window start: 2.5 us, 2.9 us at the slow corner (1.62 V), whose bias settles later (as in
+* benches/osc.sp)
 let tw = 2.5e-6
 if v(cor) lt 1.7
-  let tw = 3.5e-6
+  let tw = 2.9e-6
 end
 * R: the timing resistor's two res_high_po pieces, XRT and XRB, each a head and a body in the kit's
 * model, each read alone as p/i^2 (only leakage flows with EN low, and not the same in both
@@ -69,10 +70,10 @@ let jb4 = @m.xdut.xtim.xkb4.msky130_fd_pr__nfet_01v8[capbd]
 let ca = cga + ua0*ja0/(ua0+ja0) + ua1*ja1/(ua1+ja1) + ua4*ja4/(ua4+ja4)
 let cb = cgb + ub0*jb0/(ub0+jb0) + ub1*jb1/(ub1+jb1) + ub4*jb4/(ub4+jb4)
 let cop = (ca + cb)/2
-* stop: the window's start, one period to its first rising edge and 32 whole periods, each 2RC,
+* stop: the window's start, one period to its first rising edge and 16 whole periods, each 2RC,
 * plus 8 % (the loop can settle a little slow, the supply moves f by a few tenths of a %, mismatch
 * by a few %). A run whose R or C could not be read has no stop time and fails.
-let tstop = tw + 1.08*33*2*rop*cop
+let tstop = tw + 1.08*17*2*rop*cop
 if tstop le tw
   echo "Error: no run length: R or C not read"
   quit 1
@@ -83,9 +84,9 @@ set tstops = "$&tstop"
 save v(clk)
 tran 1n $tstops
 meas tran t1 when v(clk)=0.81 rise=1 td=$tws
-meas tran tm when v(clk)=0.81 rise=17 td=$tws
-meas tran t2 when v(clk)=0.81 rise=33 td=$tws
-let flo = 32/(t2 - t1)
+meas tran tm when v(clk)=0.81 rise=9 td=$tws
+meas tran t2 when v(clk)=0.81 rise=17 td=$tws
+let flo = 16/(t2 - t1)
 let dlo = 100*((tm - t1)/(t2 - tm) - 1)
 * vectors stay with their plot: carry f(1.62 V) into the second run as a variable
 set flos = "$&flo"
@@ -95,9 +96,9 @@ reset
 save v(clk)
 tran 1n $tstops
 meas tran t3 when v(clk)=0.99 rise=1 td=$tws
-meas tran tn when v(clk)=0.99 rise=17 td=$tws
-meas tran t4 when v(clk)=0.99 rise=33 td=$tws
-let fhi = 32/(t4 - t3)
+meas tran tn when v(clk)=0.99 rise=9 td=$tws
+meas tran t4 when v(clk)=0.99 rise=17 td=$tws
+let fhi = 16/(t4 - t3)
 let dhi = 100*((tn - t3)/(t4 - tn) - 1)
 let dv = 100*(fhi/$flos - 1)
 let f1 = $flos/1e6

@@ -554,6 +554,100 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     is the one difference seen. Fix: the row removed; "drift not built yet" stands under a
     colon-less key of the project's own (drift-bench). Not yet run through .ci/run.
 
+## Run time and the sequencer (SC-2, SC-3, SC-7, SR-3, SR-4, SR-5)
+
+60. **Where an osc run's time goes.** Runs: copies of the osc run.sp that `signoff sim` wrote, run
+    to 1.6 us with `rusage all` and the raw time points of phi, sa, sb, p1, ra, rb, ch and CLK
+    written out (scratch, tt, 2026-12-25). The committed circuit as at 79af2a4: 4546 accepted and
+    1506 rejected time points to 1.6 us, 5.6 Newton iterations an accepted point, 67 % of the
+    time in device evaluation. From 1.1 us on, 397 points a half-period: 25 of them in the quiet
+    stretch before the comparator trips, at the 1 ns largest step, and the rest in clusters of 30-
+    60 points, one for each group of edges (the phi edge, each delay-line stage's restore, the
+    decode, the comparator), at steps of 10-40 ps for 1-2 ns each. Options tried on that 1.6 us
+    run, each alone: abstol 1e-10 and 1e-9, vntol 1e-5, itl4 20, rshunt 1e12 move the count of
+    points by under 1 %; bypass off costs 35 % more time; the trapezoidal rule takes 24 % fewer
+    points but rang (note 53). So the points come from the edges, and an osc run is cheaper only
+    with fewer edge groups, fewer devices to evaluate at each point, or fewer simulated
+    microseconds. Memory: each run holds 430-545 MB, most of it the kit's model library
+    ("Library pages 520 MB" in rusage); runs side by side slow each other more than their count
+    of cores suggests.
+
+61. **Second-cut sequencer: one current-ramp chain for both halves (not adopted).** Built: every phi
+    edge, either way, fires an edge pulse (phi against a copy through a 200 kOhm res_high_po and
+    an nfet gate) that precharges six timers at once; each timer is a node discharged by a vbn
+    unit to a regenerative detector: T1 (t_w), G1 (gap), T2 (t_s), G2 (gap), T3 (t_r) in a chain
+    and a floor timer TF (the armed minimum) beside it; the phase of phi only steers the pulses to
+    A or B. Its pfets were L=0.25 (standby) and its counter was kept.
+    - Attempt 1 (timers' sinks on vbn): blk_clkgen at tt t_w 9.06 / 8.71 ns, t_s 6.15 / 6.14 ns
+      (A and B within 0.01 ns), gap 1.63 ns, t_r 8.38 ns, armed minimum 37.8 ns; at slow t_w
+      14.1 ns (over 12); at fast armed minimum 28.2 ns. In the whole circuit (osc at tt, two
+      runs side by side): 285 s against 220 s for the committed sequencer, err_pct +0.544 %,
+      drift_pct +0.071 % (osc_window missed), vt moving 3.6 mV from period to period. 417 points
+      a half-period: the edge-pulse cluster alone 75, the T1/G1 and T2/G2/p1/chopper clusters 70
+      and 100. Six timers cost as many points as the delay line's nine stages.
+    - Attempt 2 (the timers on a private sink line, one vbp unit into a W=2 L=2 nfet diode, so
+      that their switching drains no longer kick vbn, which holds the OTA's folding sinks and vt's
+      follower sink): vt steady within 0.3 mV, but err_pct -1.081 % and drift_pct +0.080 %. The
+      lock moved 1.6 points with the timers' kicks alone: the sample's net charge follows what the
+      sequencer does to the bias lines around it. Cause not found; not adopted. What the
+      sequencer needs first is a bias line that no switching block touches near the sample.
+    - Kept: the first cut's delay line (its paired stages already give A and B equal widths:
+      sample_skew 0.024 / 0.113 / 0.231 ns at tt / slow / fast, blk_clkgen, 2026-12-25) with the
+      changes of notes 62 and 63. Not reached: fewer edge groups a period, t_w and the timing sum
+      at slow (unchanged, pending), intervals that track R*C.
+
+62. **The release counter was a third of the sequencer's devices.** Five static flops and their
+    gating, about 100 of the clock generator's 326 devices, evaluated at every time point of every
+    run although they switch only during the first microsecond. Fix: a release timer, a node
+    precharged while run is low and discharged from run's rise by a W=0.42 L=4 sink on vbn into a
+    4 x 4 um MIM unit, and a NAND latch that sets rel only while phi is low (18 devices; 238 in
+    the block). Release 390 ns after run at tt, 501 at slow, 219 at fast, against 16 half-periods
+    before; the masked start-up half-periods (down to 5.8 ns in the bench's burst) all fall
+    inside it; clk_min_pulse 35.9 / 63.0 / 25.8 ns at tt / slow / fast (blk_clkgen). Whole
+    circuit at slow (scratch osc, two runs side by side): 197 s against 222 s, err_pct -0.155
+    against -0.151 %; CLK starts at 2.20 against 3.16 us.
+
+63. **Standby: the clock generator's parked leakage.** An operating point of the block alone with EN
+    low and the bias off at ff, 1.98 V, 85 C (scratch deck, `print @m...[id]` of every device):
+    364 nA, of which 319 nA in seven off pfets (the W=0.84 L=0.15 port drivers of sa, sb, phib,
+    chb, run and bias_en, 37 nA each, and the CLK pfet W=2 L=0.15, 97 nA) and 3.7 nA in each of
+    15 off W=0.42 L=0.15 pfets. This corrects note 51: its 37.3 nA devices are these W=0.84
+    pfets, seen through the on nfet in series with each, not W=0.42 inverters.
+    - First try: every pfet of the block at L=0.25. t_w at tt went from 11.1 to 12.1 ns (over
+      its 12 ns; the decode's rising edges are slower) and at slow the whole-circuit osc window
+      did not settle (drift_pct +0.056 %, margin 2.5 ns smaller). Rejected.
+    - Fix: L=0.25 only on the pfets that are off in the parked state: the port drivers at W=1.4
+      (both of each pair alike, so phi and phib, ch and chb, sa and sb keep equal edges), the
+      CLK pfet at W=3, run and bias_en, and the static latch and request gates; the timed paths
+      keep L=0.15. Block: 30 nA. With the larger CLK pfet the NAND3 before it got W=1.26 nfets:
+      with W=0.42 CLK rose about 1.5 ns late and its pulse at the armed minimum was 24.85 ns at
+      fast against a 26.3 ns half-period (clk_min_pulse 25.79 ns with W=1.26). Whole circuit,
+      start bench at fast: standby_ramp 40.1 nA and standby_stop 54.3 nA (808.5 and 822.7 nA
+      before).
+
+64. **Shorter osc, supply and startup windows.** The per-period frequency read from CLK written on
+    the 1 ns print grid (osc_wave.txt) shows a cycle of about seven periods, 7.965-8.000 MHz at
+    tt; read from the raw time points it is not there: the last 30 periods of an osc run at tt
+    scatter by 0.009 % (1 sigma, 7.9894-7.9919 MHz). The seven-period "dither" of note 53 was
+    the grid's interpolation across an edge, so 16-period windows are open. The lock error
+    then decays with the loop's time constant (about 0.36 us at tt), from where CLK starts.
+    The 16-period frequency from each start (us), against the run's last 32 periods (raw
+    crossings of scratch osc decks run to the old length; tt with the sequencer as committed with
+    these notes but for the CLK predriver, slow with the release timer alone, fast with the
+    rejected all-L=0.25 variant of note 63):
+    - tt, CLK from 1.40 us: 1.65 +0.058 %, 1.90 +0.028 %, 2.15 +0.014 %, 2.40 +0.005 %,
+      2.65 +0.003 %; window from 2.5 us.
+    - slow, CLK from 2.20 us: 2.20 +0.030 %, 2.52 +0.019 %, 2.84 +0.005 %, 3.16 +0.003 %;
+      window from 2.9 us.
+    - fast, CLK from 0.89 us: 1.27 +0.076 %, 1.46 +0.036 %, 1.65 +0.017 %, 1.84 +0.008 %,
+      2.03 +0.003 %, 2.22 +0.001 %; window from 2.2 us.
+    osc and supply now take 16 whole periods from that start (f_first and f_last 8 each), and
+    their stop time 17 periods of 2RC after it, plus 8 %. A/B at tt (same circuit, one run of
+    each deck): err_pct -0.1290 % (16 periods from 2.5 us) against -0.1346 % (32 from 2.5 us),
+    a move of 0.0056 point; drift_pct -0.0075 against -0.0066 %. Runs: tt 4.79 us (6.95 before),
+    slow 5.84 (9.20), fast 3.95 (5.89). startup keeps its 10 us and takes its final frequency over
+    16 periods (13.5 us run, 16 before); start ends A at 7.5 us and B at 4.5 us (8.5 and 5.5).
+
 ## Limits still missed
 
 ### ringing (step.ring_pct <= 10 %)
