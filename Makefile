@@ -57,7 +57,7 @@ signoff: gds
 	exit $$status
 
 # A design-review run, not part of make test: start-up at slow under ten fixed mismatch seeds
-# (review/startup_seeds.toml; 11 runs of the 16 us startup deck, about 20 minutes each: 58 minutes
+# (review/startup_seeds.toml; 11 runs of the startup deck (16 us then, 13.5 us now), about 20 minutes each: 58 minutes
 # with -j 4 on 2026-12-24).
 # Its figures land in build/review/startup_seeds/spec/table.md
 startup-seeds:
@@ -74,7 +74,7 @@ startup-seeds:
 #                   63 minutes; printed for the design notes, no row)
 #   review-crossings  osc at four corners of its own where the clock runs slow or late (ff cold with
 #                   R and C high, ss cold with R and C high and low, sf hot): every run reaches its
-#                   32 whole periods and prints err_pct
+#                   16 whole periods and prints err_pct
 review: review-recover review-enphase review-forced review-forced-sigma review-crossings
 
 review-recover:

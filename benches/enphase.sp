@@ -57,8 +57,8 @@ cwclk clk 0 50f
 * the slow corner (1.62 V) releases CLK about 1 us later
 .param tm = {vdd < 1.7 ? 3.9u : 2.9u}
 * falls 2.4 us apart: bias_ok falls during a 100 ns low, so the clock comes back only after the bias
-* start, bias_ok's delay and the 16 half-periods of the release (1.42-1.44 us after EN's rise at
-* fast), and then runs about 0.9 us before the next fall; an arm that comes before the clock does
+* start, bias_ok's delay and the release (1.42-1.44 us after EN's rise at fast with the release
+* counter of 16 half-periods that this deck was timed for; the release timer is shorter), and then runs about 0.9 us before the next fall; an arm that comes before the clock does
 * would wait for its first edge
 .param arm1 = {tm} arm2 = {tm+2.4u} arm3 = {tm+4.8u} arm4 = {tm+7.2u} arm5 = {tm+9.6u}
 .param tstop = {tm + 13.3u}

@@ -8,7 +8,8 @@
 *   1 source A (XM1, which ramps CA while phi = 1) with 2 % more current than source B
 *   2 the OTA's input pair with a +10 mV offset (delvto +10 mV on Xpa)
 *   3 the same with -10 mV
-* Each case is measured exactly as the osc bench measures: 32 whole periods from the first rising
+* Each case is measured as the osc bench measured until 2026-12-25 (it now takes 16 periods from a
+* window start set by corner): 32 whole periods from the first rising
 * CLK crossing after 2.5 us (3.5 us below 1.7 V), err_pct against 1/(2RC) with R and C read from the
 * oscillator's own devices, duty_pct, and drift_pct (last 16 periods against the first 16).
 * Printed: err_pct, duty_pct and drift_pct of every case (in case order), then

@@ -1,5 +1,5 @@
 * forced_sigma: the lock error's sigma under mismatch by block, from sensitivities (FC-4)
-* The whole oscillator at tt, measured in each case exactly as the osc bench measures (32 whole
+* The whole oscillator at tt, measured in each case as the osc bench measured until 2026-12-25 (32 whole
 * periods from the first rising CLK crossing after 2.5 us, err_pct against 1/(2RC) from the
 * oscillator's own devices, duty_pct, drift_pct). Case 0 is nominal; each later case moves the
 * threshold (delvto, on top of what the kit gives it: 0 at tt without mismatch) of ONE device of

@@ -15,8 +15,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out", required=True)
-    ap.add_argument("--t0", type=float, default=5.0e-6)
-    ap.add_argument("--t1", type=float, default=5.5e-6)
+    ap.add_argument("--t0", type=float, default=4.0e-6)
+    ap.add_argument("--t1", type=float, default=4.5e-6)
     ap.add_argument("--runs", default="build/signoff/kudtick.sim.osc/spec/osc",
                     help="folder of signoff's osc runs (one sub-folder a corner)")
     a = ap.parse_args(argv)
@@ -33,6 +33,10 @@ def main(argv=None):
     d = np.loadtxt(src)
     t = d[:, 0]
     keep = (t >= a.t0) & (t <= a.t1)
+    if keep.sum() < 10:
+        print(f"wave.py: {src} holds no waveform from {a.t0} to {a.t1} s (it ends at {t[-1]} s)",
+              file=sys.stderr)
+        return 1
     names = ["va", "vb", "vr", "vt", "CLK"]
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6, 4), sharex=True,
                                    gridspec_kw={"height_ratios": [3, 1]})

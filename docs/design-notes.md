@@ -646,7 +646,11 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     each deck): err_pct -0.1290 % (16 periods from 2.5 us) against -0.1346 % (32 from 2.5 us),
     a move of 0.0056 point; drift_pct -0.0075 against -0.0066 %. Runs: tt 4.79 us (6.95 before),
     slow 5.84 (9.20), fast 3.95 (5.89). startup keeps its 10 us and takes its final frequency over
-    16 periods (13.5 us run, 16 before); start ends A at 7.5 us and B at 4.5 us (8.5 and 5.5).
+    16 periods (13.5 us run, 16 before): A/B at tt in one 16 us run, settle_pct +0.0070 % with
+    the final frequency over 16 periods against +0.0060 % over 32 (final 7.9905 MHz), a move of
+    0.001 point. start ends A at 7.5 us and B at 4.5 us (8.5 and 5.5): its figures are the
+    narrowest pulse and the standby currents, which the shorter runs cover (start at fast:
+    start_pulse 46.77 ns against 47.42 ns before, over more than 40 whole pulses a run).
 
 ## Limits still missed
 
