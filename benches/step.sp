@@ -2,7 +2,11 @@
 * The supply starts at the corner's vdd and steps 100 mV toward 1.8 V; at tt it steps 1.8 -> 1.7 V
 * and back, so both directions are run there (the architecture's bench table: toward 1.8 V, both
 * ways at tt). Step times by corner (per-period frequency of scratch runs, design notes note 54):
-*   tt    steps at 4 and 8 us, end 12 us: 4 us after each step. With 3 us (steps at 4 and 7 us)
+*   tt    steps at 5 and 9 us, end 13 us: 4 us after each step. With the first step at 4 us the
+*         release timer (CLK from 1.4 us, where the release counter started it at 2.1 us) put the
+*         loop's lock still settling into the noise window: per-period frequency +0.14 % at 2.0 us,
+*         +0.03 % at 2.5 us, within 0.008 % from 2.9 us (this bench at tt, .ci/run at fccd001),
+*         and ring.py refused the step (3 sigma 0.086 %). With 3 us (steps at 4 and 7 us)
 *         the second step's noise window (5-7 us) still held the first step's settling and
 *         ring.py refused it (3 sigma 0.0278 % against 1 % of E1 = 0.0181 %, .ci/run at b740682);
 *         the first step's floor from 2 us was 0.0046 % in that run
@@ -22,10 +26,10 @@
 .include circuit/kudtick.spice
 .param dv = {vdd < 1.79 ? 0.1 : -0.1}
 .param tt_corner = {vdd < 1.7 ? 0 : (vdd > 1.9 ? 0 : 1)}
-.param t1 = {vdd < 1.7 ? 6u : (vdd > 1.9 ? 4.5u : 4u)}
+.param t1 = {vdd < 1.7 ? 6u : (vdd > 1.9 ? 4.5u : 5u)}
 * the second step only at tt; elsewhere it lies after the end of the run
-.param t2 = {tt_corner > 0.5 ? 8u : 100u}
-.param tend = {tt_corner > 0.5 ? 12u : t1 + 4u}
+.param t2 = {tt_corner > 0.5 ? 9u : 100u}
+.param tend = {tt_corner > 0.5 ? 13u : t1 + 4u}
 .csparam tt_corner = {tt_corner}
 .csparam t1 = {t1}
 .csparam t2 = {t2}

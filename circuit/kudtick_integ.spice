@@ -130,7 +130,8 @@ XCcm vcm vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 * ---- OTA tail: 3*I0 from three vbp units, 1.5*I0 a side: gm ~ 1.5 uA/(n*Ut) ~ 40 uS sets
 * the crossover gm*beta/C_load: 4-6.6 MHz with the 0.2 pF on o1 (pm, make test), so X settles
 * within the half-period that follows each chopper swap.
-Xtl tl vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* three drawn units: mult=3 as for the folding sinks below
+Xtl tl vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- input pair: W=20 L=0.5 (10 um^2 a side: the offset is chopped, but a small one keeps
 * the duty-cycle skew and vt's step at each chop small), bulk on the tail to drop the body effect. W=6 L=1 with bulk on vdd left the tail
 * 0.19 V at ss/-20 C/1.62 V (vcm = 0.25 V there); this keeps vcm_margin_mv > 100 there.
@@ -157,8 +158,11 @@ Xd3 fb ch csb vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.5
 Xd4 fb chb csa vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- folding sinks: 2*I0 each (1.5*I0 from the pair + 0.5*I0 for the cascode branch),
 * two vbn units; W=2 L=2 as the contract's unit. ad=as=0.58, pd=ps=4.58 per unit.
-Xsa fa vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsb fb vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* m=2 copies are two drawn units: mult=2 gives their one mismatch draw the spread of two
+* independent units (the kit's sigma goes as 1/sqrt(l*w*mult)), as the timing sources and the
+* banks are modelled; m alone gave the pair one unit's spread, sqrt(2) too large.
+Xsa fa vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsb fb vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- NMOS cascodes: the contract's W=2 L=1 on vbnc; they carry 0.5*I0 (a quarter of the
 * sink current), so their sources sit higher and give the sinks more |Vds|, not less.
 Xca da vbnc csa vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
