@@ -24,38 +24,49 @@ nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, one block a file under `circ
      [kudtick_clkgen] run = bias_ok and (EN or (run and phi)) <────────────────────┘
                       NAND latch (ca taken while phi, cb while phib, both only when armed)
                       phi -> starved delay line -> sa/sb, p1, ra/rb, ch/chb (break before make)
-                      CLK = phi and run, released after 16 whole half-periods
+                      CLK = phi and run, released at a phi fall ~0.4 us after run (timer)
 
 ## Results
 
 Whole circuit on transistors at the specification's corners: tt (tt, 1.8 V, 27 C), slow (ss,
 1.62 V, -20 C, R and C high), fast (ff, 1.98 V, 85 C, R and C low). Every figure is **schematic**
 (the core as its SPICE subcircuits, with estimated wire loads between the blocks) unless marked
-**extracted**; none is from a model. Source: `.ci/run` on a clean clone at commit 37f487d on 2026-12-24 (its `signoff run signoff/kudtick.toml`, device bypass on, except in pm and step), except where a cell says otherwise. That run ended SIGNOFF FAIL on one stale pending row (kudtick:spec:drift, removed since; see Time); every figure it printed equals the .ci/run at b740682, but for the ringing row, which had no figure at tt there. Figures in brackets are printed at corners where the row does not apply.
+**extracted**; none is from a model. Source: `.ci/run` on a clean clone at commit b3f4630 on
+2026-12-25 (its `signoff run signoff/kudtick.toml` and `signoff/blocks.toml`, device bypass on,
+except in pm and step), except where a cell says otherwise. That run passed: kudtick and blocks
+SIGNOFF OPEN (everything that failed is on signoff/pending), core SIGNOFF PASS. Figures in
+brackets are printed at corners where the row does not apply.
 
 | Row (figure) | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| f_err (osc.err_pct) | within +-0.7 % | -0.11 % | -0.15 % | -0.08 % | yes, on the schematic core (the row asks for the extracted core: -1.60 % at tt, **extracted**, scratch osc run) |
-| function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 7.992 MHz |  |  | yes |
-| function (osc.err_pct) | within +-2 % | -0.11 % | -0.15 % | -0.08 % | yes |
-| mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.482 to +1.011 % (mean -0.236 %, sigma 0.415 %) |  |  | yes, 0.018 % inside; the review's aim of +-1.0 % is not met (FC-4) |
-| current (osc.idd_ua) | <= 80 uA at tt | 51.8 uA |  |  | yes |
-| supply (supply.dvdd_pct) | within +-0.4 % | +0.176 % | +0.227 % | +0.177 % | yes |
-| startup (startup.settle_pct) | within +-1 % at slow |  | +0.0074 % |  | yes |
-| startup under mismatch (startup.settle_pct, ten fixed seeds at slow; a review run, not in make test) | within +-1 % |  | -0.072 to +0.013 % (final frequency 6.198-6.283 MHz) |  | yes (`make startup-seeds`, run on 2026-12-24 with the circuit as at 9ac45bd) |
-| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 | 64.2-68.3 | 57.2-60.9 | yes |
-| ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | 25.286 %, 17.905 % | 20.755 % | 40.565 % | no (signoff/pending; four attempts, design notes) |
-| bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.38, 0.33, 0.00 | 1.33, 0.60, 0.00, 0.59 | 0.13, 0.19, 0.00 | yes |
-| start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.46, 62.47 ns | 80.03, 80.02 ns | 47.42, 47.42 ns | yes |
-| standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 5.84 nA | 0.57 nA | 808.5 nA | no at fast (signoff/pending) |
-| standby_stop (start.idd_stop_na, design row) | <= 100 nA | 19.96 nA | 15.27 nA | 822.7 nA | no at fast (signoff/pending) |
-| osc_window (osc.drift_pct, design row) | within +-0.02 % | +0.0001 % | +0.0007 % | +0.0037 % | yes |
-| supply_window (supply.drift_pct, design row) | within +-0.02 % | +0.0095, -0.0043 % | +0.0007, +0.0027 % | +0.0007, +0.0037 % | yes (1.62 V then 1.98 V) |
+| f_err (osc.err_pct) | within +-0.7 % | -0.128 % | -0.148 % | -0.079 % | yes, on the schematic core (the row asks for the extracted core: -1.905 % at tt, **extracted**, scratch osc run, design notes note 66) |
+| function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 7.991 MHz |  |  | yes |
+| function (osc.err_pct) | within +-2 % | -0.128 % | -0.148 % | -0.079 % | yes |
+| mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.468 to +0.963 % (mean -0.253 %, sigma 0.405 %) |  |  | yes, 0.032 % inside; the review's aim of +-1.0 % is not met (FC-4) |
+| current (osc.idd_ua) | <= 80 uA at tt | 51.9 uA |  |  | yes |
+| supply (supply.dvdd_pct) | within +-0.4 % | +0.198 % | +0.186 % | +0.200 % | yes |
+| startup (startup.settle_pct) | within +-1 % at slow |  | -0.010 % |  | yes |
+| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 | 64.2-68.3 | 57.2-61.1 | yes |
+| ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | 22.337 %, 15.456 % | 18.560 % | 34.203 % | no (signoff/pending; four attempts, design notes) |
+| bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.38, 0.33, 0.00 | 1.33, 0.60, 0.00, 0.59 | 0.13, 0.20, 0.00 | yes |
+| start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.14, 62.14 ns | 79.79, 79.79 ns | 46.68, 46.71 ns | yes |
+| standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 1.11 nA | 0.53 nA | 40.1 nA | yes |
+| standby_stop (start.idd_stop_na, design row) | <= 100 nA | 15.2 nA | 15.2 nA | 54.3 nA | yes |
+| osc_window (osc.drift_pct, last 8 periods against the first 8, design row) | within +-0.02 % | -0.0086 % | -0.0090 % | +0.0028 % | yes |
+| supply_window (supply.drift_pct, design row) | within +-0.02 % | -0.0092, -0.0105 % | -0.0090, -0.0190 % | -0.0031, -0.0008 % | yes (1.62 V then 1.98 V); 0.001 % inside at slow, 1.98 V |
 | model, trim_up, trim_down, trim_step, selftest, logic_*, flow_*, drift |  |  |  |  | not built yet (signoff/pending) |
 
+Block rows that changed with the clock generator (signoff/blocks.toml, same run): sample_skew
+(|t_s(A) - t_s(B)|, <= 0.5 ns) 0.024 / 0.113 / 0.231 ns, met; sample_delay 11.16 / 18.82 / 8.07 ns
+and timing_rule 40.8 / 70.0 / 29.8 ns at tt / slow / fast, missed at slow (and timing_rule at tt);
+clk_min_pulse 35.9 / 63.0 / 25.8 ns; clkgen_current 6.0 uA at tt (3 uA asked, pending).
+
 Design-review runs of the whole circuit (`make review`; configurations in review/, outside make
-test; each at the corner where it is hardest; all **schematic**; run on 2026-12-24 with the
-circuit as it is at this commit):
+test; each at the corner where it is hardest; all **schematic**). The first five rows ran on
+2026-12-24 with the circuit as at 37f487d, before the clock generator's release timer and the
+shorter osc window: they have not been run again with the circuit at this commit. The crossings
+ran on 2026-12-25 with the circuit as at b2e0dd6 (the integrator's mult, the only later circuit
+change, touches only mismatch runs):
 
 | Row (figure) | Limit | Corner | Figure | Met |
 |---|---|---|---|---|
@@ -63,19 +74,21 @@ circuit as it is at this commit):
 | forced_source (forced.dsrc_pct: source A +2 % current) | within +-0.05 point | tt | +0.022 (duty cycle -0.50 point) | yes (`make review-forced`) |
 | forced_offset (forced.dota_pct: OTA pair +10 and -10 mV) | within +-0.05 point | tt | +0.296, -0.396 | no (signoff/pending, review-forced-offset) |
 | sigma by block (forced_sigma, no row) |  | tt | OTA mirror 0.246 %, folding sinks 0.122 %, pair 0.089 %, comparators 0.019 / 0.009 %, sources 0.020 %; root sum 0.290 % of the mismatch row's 0.415 % | (`make review-forced-sigma`; design notes note 56) |
+| osc at the crossings (review/crossings.toml, `make review-crossings`: osc.err_pct, osc.drift_pct and osc.margin_ns at ff, 1.98 V, -20 C with R and C high; ss, 1.62 V, -20 C with R and C high and low; sf, 1.62 V, 85 C) | every run prints; osc_window within +-0.02 %; margin >= 10 ns at ss cold R and C low | four of its own | err_pct +0.261 / -0.148 / +0.216 / -0.182 %; drift_pct -0.218 / -0.009 / +0.101 / -0.008 %; margin_ns at ss cold R and C low 10.17 and 14.36 ns | every run prints its figures; the window is not settled at two crossings (signoff/pending, review-crossings-window; design notes note 66); margin met by 0.17 ns |
 | recover_time, recover_period (recover: vt forced to 0 and to vdd - 0.3 V, va to vdd, both latch outputs high, a brown-out to 1.0 V, a 3 us plateau at 1.0 V on the way up) | <= 10 us, >= 25 ns | slow | 7.19 us worst (va forced to vdd; vt0 1.03, vthi 2.85, latch 2.86, brown-out 3.06, plateau 2.89 us); shortest period 133.6 ns, narrowest pulse 60.1 ns | yes (`make review-recover`, 93 minutes among the CI's runs); the 1 ms ramp itself is not run on the whole circuit (a 3 us plateau at 1.0 V stands in; the bias bench runs it on the bias) |
 
 
-For the record, osc also prints vt_v (0.269 / 0.223 / 0.323 V), margin_ns (27.5 and 33.0 / 21.1
-and 28.1 / 21.1 and 26.2 ns), va_start_mv (0.027 / 0.005 / 0.067 mV), duty_pct (50.05 / 50.02 /
-50.17 %), r_kohm (21.41 / 23.67 / 19.00) and c_pf (2.919 / 3.376 / 2.503), at tt / slow / fast
-(the same 37f487d run).
+For the record, osc also prints vt_v (0.273 / 0.227 / 0.329 V), margin_ns (27.4 and 33.1 / 21.1
+and 28.3 / 21.1 and 26.2 ns), va_start_mv (0.027 / 0.004 / 0.069 mV), duty_pct (50.14 / 50.11 /
+50.24 %), r_kohm (21.41 / 23.67 / 19.00), c_pf (2.919 / 3.376 / 2.503) and tstop_us (4.79 / 5.84 /
+3.95), at tt / slow / fast (the same b3f4630 run).
 
-The core is drawn (85.2 x 68.9 um, docs/plots/core_layout.png) and `signoff run signoff/core.toml`
+The core is drawn (85.2 x 69.2 um, docs/plots/core_layout.png) and `signoff run signoff/core.toml`
 holds it to DRC (the kit's KLayout deck and Magic's full rules), LVS and one row of its own (the
 comparators' trip point against vt, core_dc). The whole-circuit configuration does not simulate
-the extracted core yet: with it the oscillator runs 1.60 % slow at tt (**extracted**, one scratch
-osc run, design notes note 47), outside f_err and function_tt; see signoff/pending.
+the extracted core yet: with it the oscillator runs 1.905 % slow at tt with its window not
+settled (drift_pct +0.040 %; **extracted**, one scratch osc run by hand on 2026-12-25, 149.6 s,
+design notes note 66), outside f_err and function_tt; see signoff/pending.
 
 Rows that are not met, and parts of the specification not built yet, are listed in
 `signoff/pending` (CI prints it). The datasheet is `docs/datasheet.md`; the review table
@@ -95,7 +108,7 @@ Each target installs the Python packages it uses (pytest; matplotlib and numpy f
 `.ci/run` installs the rest (make, patch, time) and calls `make test`. `make gds` draws the core
 alone (make test runs it before signoff). `make startup-seeds` is a design-review run outside
 make test: the startup deck at slow with ten fixed mismatch seeds (review/startup_seeds.toml, 11
-runs of 16 us, about 60 minutes on four cores). `make review` runs the other review decks
+runs, 16 us each when last run, about 60 minutes on four cores; the deck is 13.5 us now). `make review` runs the other review decks
 (recover, enphase, forced, forced_sigma; one run each, 30-65 minutes each alone), and each has its
 own target (`make review-recover` and so on).
 
@@ -119,39 +132,39 @@ signoff/*.toml):
 ## Time
 
 The aim is .ci/run within 30 minutes on this machine (8 cores) and make test within 150
-core-minutes (user plus system time of all it starts). Neither is met (pending ci-time; design
-notes note 53):
+core-minutes (user plus system time of all it starts), with room in those 150 for the benches not
+built yet (estimates: model 12, trim 3, selftest 2, logic 1, flow 5, drift 18: 41 core-minutes).
 
-- .ci/run on a clean clone at commit 37f487d with an empty HOME, 2026-12-24: make test 7632 s
-  wall, 43566 s user and 127 s system (728 core-minutes); **failed**: signoff/kudtick.toml ended
-  SIGNOFF FAIL on one item, "nothing fails under the pending row kudtick:spec:drift: remove the
-  row" (the drift row is a stretch row, which signoff notes as not measured; the first run in
-  which every other row had a figure). The row is removed since (a colon-less row drift-bench in its
-  place); that change has not been through .ci/run. blocks OPEN, core PASS. A review run (make
-  review-recover, one ngspice process) ran beside it for its first 93 minutes, and a step run at
-  tt and a forced_sigma run for its first 30-40 minutes, so its wall time is not comparable with the run below. signoff/blocks.toml 1515 s and 944 s;
-  signoff/kudtick.toml 7622 s for its spec check, ended by the step runs (12 us at tt, 10 us at
-  slow, 8.5 us at fast, started about 80 minutes in).
-- .ci/run on a clean clone at commit b740682 with an empty HOME, 2026-12-24: make test 5814 s
-  wall, 40110 s user and 114 s system (670 core-minutes); passed (core PASS, blocks and kudtick
-  OPEN). The configurations ran side by side: signoff/blocks.toml 801 s and 995 s, and
-  signoff/kudtick.toml 5807 s for its spec check, which its three step runs end (reltol 1e-5
-  without bypass: 1895, 1529 and 1682 s at tt, slow and fast; design notes note 54).
-- .ci/run on a clean clone at commit 09df231 with an empty HOME, 2026-12-24: make test 5892 s
-  wall, 37261 s user and 102 s system (623 core-minutes). signoff/blocks.toml took 447 s for its
-  spec check and 350 s for its planted fault, signoff/core.toml about 20 s, and
-  signoff/kudtick.toml 5080 s for its spec check. That run failed on one row (pm: its operating
-  point lost the bias under device bypass); pm now runs without bypass. The .ci/run at 348eac2,
-  where step also ran without bypass, was stopped unfinished: its block benches took 616 s and
-  524 s (38 % slower than the run before) and its first osc runs about 8 % longer, which put make
-  test near 120 minutes. After that step kept bypass for a while (no ringing figure in CI) and make
-  test runs the three configurations side by side; since b740682 step runs at reltol 1e-5
-  without bypass.
-- One osc run at tt takes 467 s alone (608 s without device bypass) and 650-700 s among eight;
-  the spec check makes 33 of them (three corners and 30 mismatch samples), and they come first,
-  since signoff starts runs in the order of the rows. The step (12, 10 and 8.5 us at tt, slow and fast),
-  startup (16 us, slow) and start runs come after them; the step runs end the spec check.
-- blk_clkgen: 541 s at tt at a 1 ns largest step (770 s at 100 ps), with other runs beside it.
+- .ci/run on a clean clone at commit b3f4630 with an empty HOME, 2026-12-25, nothing else running
+  on the machine: make test 1285 s wall, 9058 s user and 39 s system (**151.6 core-minutes**);
+  CI wall time 1285 s (21.4 minutes). Passed: kudtick and blocks SIGNOFF OPEN, core SIGNOFF PASS.
+  The 30-minute aim is met; the 150 core-minutes are 1.6 over, and 43 over the 109 that leave
+  room for the benches not built yet (pending ci-time).
+- By bench, that run (each run's time from its deck's start to its log's last write, summed; the
+  runs overlapped, more than eight at a time while blocks ran beside kudtick, so these add to
+  182 minutes against the 152 core-minutes that time measured):
+
+  | Bench | Runs | Minutes | Longest run |
+  |---|---|---|---|
+  | osc (3 corners, 30 mismatch samples) | 33 | 72.9 | 3.7 |
+  | step (reltol 1e-5, no bypass; 13 / 10 / 8.5 us) | 3 | 41.8 | 16.5 (tt) |
+  | supply (two transients a run) | 3 | 19.3 | 6.9 |
+  | startup (slow, 13.5 us) | 1 | 7.9 | 7.9 |
+  | start (two transients a run) | 3 | 7.6 | 3.6 |
+  | blk_clkgen and its planted fault | 6 | 15.5 | 3.2 |
+  | blk_integ, blk_comp, blk_timing, blk_bank, blk_bias, blk_rampcap | 18 | 14.2 | 2.2 |
+  | bias, pm, core_dc | 9 | 2.6 | 0.5 |
+
+- The runs before (for comparison): .ci/run at 37f487d on 2026-12-24, make test 7632 s wall and
+  728 core-minutes (a review run beside it for its first 93 minutes); at b740682, 5814 s and 670
+  core-minutes with nothing beside it.
+- osc at tt, side by side on this machine with nothing else running (2026-12-25, `signoff sim
+  signoff/kudtick.toml osc --corner tt --samples 0`, same options): at 79af2a4 258.4 s (258.2 s
+  user, 6.7 us, 37,617 time points); at b2e0dd6 146.5 s (146.3 s user, 4.79 us, 25,932 points):
+  1.76 times faster, against the 3 times asked. What made it: the osc window (16 periods from
+  2.5 us, tt) and the stop time that follows R*C (1.45 times fewer simulated us) and the release
+  timer in place of the counter (88 fewer devices); what did not: a sequencer with fewer edge
+  groups a period (design notes notes 60-66).
 
 .ci/run prints make test's wall, user and system time and its own wall time at the end.
 

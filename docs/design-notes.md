@@ -652,6 +652,67 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     narrowest pulse and the standby currents, which the shorter runs cover (start at fast:
     start_pulse 46.77 ns against 47.42 ns before, over more than 40 whole pulses a run).
 
+65. **The bias's start-up tail sets where the window can open (tried, not adopted).** The lock
+    error at CLK's start (+0.11 % at tt) is what is left of the bias's start-up: vr overshoots to
+    about 3 times its final value 0.3 us after EN and settles with a tail of about 200 ns (vr
+    0.351 V at 1.0 us, 0.332 V at 1.5 us, tt). The slow pole is the core's diode P2 (one unit,
+    13 uS) holding the 32 timing-source gates (1.2 pF) inside the beta multiplier's loop (loop gain
+    about 0.4); with the sources off vbps the tail is 80 ns (scratch copies of the bias bench).
+    Tried: P2 as two units at 2 I0 (N2 16 copies and Rb halved, so K and I0 stay): vr within
+    0.2 % 1.03 us after EN at tt against 1.57 us (1.26 against 1.85 at slow, 0.88 against 1.36
+    at fast), lock error at CLK's start +0.047 % against +0.110 % at tt (whole-circuit osc, raw
+    crossings), for one more I0 (bias 6.54 uA at tt against 5.60, over the block's 5 uA row
+    already). Weakening the start-up instead (MS at L=4 or 8, P3, P6 and bias_ok's pull-up off
+    vbps) made vr settle later (1.2-1.6 us): the overshoot is what pulls vbp, vbn and vbpc off
+    their rails quickly. Not adopted: it would open the tt window about 0.25 us earlier (5 % of
+    the run) for 1 uA; a start-up that pulls each line hard and stops near its level is the next
+    step, with bias_ok taken from the current itself rather than a fixed 1 us.
+
+66. **The window at the crossings, and the extracted core at tt.** review/crossings.toml (make
+    review-crossings; osc at four corners of its own, circuit as at b2e0dd6, 2026-12-25): every
+    run reaches its 16 periods and prints err_pct: +0.261 % (ff, 1.98 V, -20 C, R and C high),
+    -0.148 % (ss, 1.62 V, -20 C, high), +0.216 % (ss, 1.62 V, -20 C, low), -0.182 % (sf, 1.62 V,
+    85 C). osc_window is missed at two of them: drift_pct -0.218 % and +0.101 %. Raw crossings of
+    those two runs, run longer: the lock error at CLK's start is +1.39 % and -0.88 %, and it is
+    within 0.005 % only from about 3.7 and 3.8 us. Cause: the preset puts vt at 0.815 vr, and the
+    lock's ratio vt/vr is 0.850 and 0.742 there (0.826 at tt): the comparators' delay is a larger
+    or smaller share of the half-period, which a tap of vr does not follow. With the 32-period
+    window from 2.5 us the same two missed by -0.058 and +0.050 %. margin_ns at ss, 1.62 V, -20 C
+    with R and C low: 10.17 and 14.36 ns (at least 10 asked). Not fixed: a preset that follows
+    the comparators' delay, or a faster loop for the first periods, would let every run start
+    its window earlier.
+    The extracted core in the loop (osc at tt with the core's kudtick_core replaced by hand by
+    the extraction that signoff/core.toml's core_dc run uses, the rest as at b2e0dd6 but for the
+    CLK predriver's W=0.42 nfets, scratch, beside four other runs):
+    149.6 s for 4.79 us (the schematic core: 146.5 s beside one other run), 24,617 time points,
+    err_pct -1.905 %, drift_pct +0.040 % (the window not settled), margin_ns 28.1 and 34.6 ns,
+    va_start_mv 0.040. So the extracted core costs little time, but its lock settles more slowly
+    and sits 1.8 points lower than the schematic's (-0.129 %).
+
+67. **The mismatch row slipped 0.018 % outside its limit.** Symptom: the .ci/run at fccd001 read
+    mismatch -1.518 % (mean -0.257 %, sigma 0.420 % over 30 samples at tt) against -1.5 %; the
+    .ci/run at 37f487d had read -1.482 %. Cause: the nominal lock moved -0.021 point when the
+    release counter left the clock generator (osc at tt with the old window: -0.1326 % against
+    -0.1118 %, scratch runs), about the size of the run-to-run moves that tolerances make (note
+    53: bypass moved it 0.023 point); the row had no margin to take it. Found on the way: the
+    integrator's folding sinks (Xsa, Xsb, m=2) and tail (m=3) were copies with m alone, so each
+    pair of drawn units drew one unit's mismatch, sqrt(2) too large (the kit's sigma goes as
+    1/sqrt(l*w*mult)); FC-4 asks for arrays as their units, and the timing sources and banks
+    already carry mult. Fix: mult=2 and mult=3 on them (core LVS still passes). Run (`signoff sim
+    signoff/kudtick.toml osc --corner tt --samples 30`, 2026-12-25): mean -0.253 %, sigma 0.405 %,
+    -1.468 to +0.963 %: met by 0.032 %. Still thin; the review's +-1.0 % aim (review-mismatch-aim)
+    needs the OTA's mirror inside the chopper.
+
+68. **At reltol 1e-5 the loop settles later than at 1e-4 with bypass.** Symptom: the .ci/run at
+    fccd001 gave no ringing figure at tt: ring.py refused the first step (noise floor 3 sigma
+    0.086 % against 1 % of E1 = 0.016 %). The step bench's per-period frequency at tt (reltol 1e-5,
+    no bypass): +0.45 % at 1.5 us, +0.14 % at 2.0 us, +0.03 % at 2.5 us, within 0.008 % from 2.9
+    us; the osc bench at 1e-4 with bypass reads +0.058 % at 1.65 us and +0.005 % at 2.4 us. The
+    noise window (2 us before the step) now held that tail, where the release counter had kept CLK
+    silent until 2.1 us. Fix: the tt steps at 5 and 9 us, the run to 13 us (12 before). The two
+    tolerances disagree on the start-up's last 0.1 %: the osc window's start at 2.5 us rests on
+    the osc bench's own tolerance and its drift figure, which the same run measures.
+
 ## Limits still missed
 
 ### ringing (step.ring_pct <= 10 %)
@@ -722,7 +783,11 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
   about 0.3 ns.
 - sample_delay and timing_rule: attempt 1 as handed over (16.0 and 54.6 ns at slow); attempt 2 is
   note 34 (three stage variants, none adopted): 19.0 and 70.1 ns at slow, 41.7 ns sum at tt.
-- clkgen_current: 5.4 uA at tt against 3 uA (attempt 1); 5.7 uA, broken down in note 35.
+  Attempt 3 is note 61 (a chain of current-ramp timers for both halves, built and not adopted:
+  t_w 14.1 ns at slow, the lock moved by the timers' kicks). As committed (blk_clkgen,
+  2026-12-25): t_w 11.2 / 18.8 / 8.1 ns and sum 40.8 / 70.0 / 29.8 ns at tt / slow / fast.
+- clkgen_current: 5.4 uA at tt against 3 uA (attempt 1); 5.7 uA, broken down in note 35; 6.0 uA
+  with the release timer and the wider parked-off drivers (notes 62, 63).
 - bias_current: 5.6 uA at tt against 5 uA since the switching blocks got their own bias line
   (note 28, attempt 1).
 - ramp_parasitic: 0.57 / 0.51 / 0.68 % at tt / slow / fast against 0.45 % (blk_rampcap, first
