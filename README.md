@@ -46,6 +46,7 @@ brackets are printed at corners where the row does not apply.
 | current (osc.idd_ua) | <= 80 uA at tt | 51.9 uA |  |  | yes |
 | supply (supply.dvdd_pct) | within +-0.4 % | +0.198 % | +0.186 % | +0.200 % | yes |
 | startup (startup.settle_pct) | within +-1 % at slow |  | -0.010 % |  | yes |
+| startup under mismatch (startup.settle_pct, ten fixed seeds at slow; a review run, not in make test) | within +-1 % |  | -0.021 to +0.031 % (final frequency 6.189-6.284 MHz) |  | yes (`make startup-seeds`, run on 2026-12-25 with the circuit at 0bd4f6a) |
 | pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 | 64.2-68.3 | 57.2-61.1 | yes |
 | ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | 22.337 %, 15.456 % | 18.560 % | 34.203 % | no (signoff/pending; four attempts, design notes) |
 | bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.38, 0.33, 0.00 | 1.33, 0.60, 0.00, 0.59 | 0.13, 0.20, 0.00 | yes |
@@ -62,11 +63,12 @@ and timing_rule 40.8 / 70.0 / 29.8 ns at tt / slow / fast, missed at slow (and t
 clk_min_pulse 35.9 / 63.0 / 25.8 ns; clkgen_current 6.0 uA at tt (3 uA asked, pending).
 
 Design-review runs of the whole circuit (`make review`; configurations in review/, outside make
-test; each at the corner where it is hardest; all **schematic**). The first five rows ran on
-2026-12-24 with the circuit as at 37f487d, before the clock generator's release timer and the
-shorter osc window: they have not been run again with the circuit at this commit. The crossings
-ran on 2026-12-25 with the circuit as at b2e0dd6 (the integrator's mult, the only later circuit
-change, touches only mismatch runs):
+test; each at the corner where it is hardest; all **schematic**). enphase and recover ran again on
+2026-12-25 with the circuit at 0bd4f6a (`make review-enphase`, 677 s, and `make review-recover`,
+1105 s, beside each other and `make startup-seeds`); forced and forced_sigma ran on 2026-12-24
+with the circuit as at 37f487d, before the release timer, and have not been run again; the
+crossings ran on 2026-12-25 with the circuit as at b2e0dd6 (the integrator's mult, the only later
+circuit change, touches only mismatch runs):
 
 | Row (figure) | Limit | Corner | Figure | Met |
 |---|---|---|---|---|
@@ -108,9 +110,10 @@ Each target installs the Python packages it uses (pytest; matplotlib and numpy f
 `.ci/run` installs the rest (make, patch, time) and calls `make test`. `make gds` draws the core
 alone (make test runs it before signoff). `make startup-seeds` is a design-review run outside
 make test: the startup deck at slow with ten fixed mismatch seeds (review/startup_seeds.toml, 11
-runs, 16 us each when last run, about 60 minutes on four cores; the deck is 13.5 us now). `make review` runs the other review decks
-(recover, enphase, forced, forced_sigma; one run each, 30-65 minutes each alone), and each has its
-own target (`make review-recover` and so on).
+runs of 13.5 us: 704 s on 2026-12-25 with two review runs beside it). `make review` runs the other
+review decks (recover, enphase, forced, forced_sigma, crossings; one run each but crossings, 11 to
+65 minutes each: recover 1105 s and enphase 677 s on 2026-12-25), and each has its own target
+(`make review-recover` and so on).
 
 ## Sign-off
 

@@ -75,18 +75,19 @@ again on 2026-12-25 from the layout at b3f4630).
 - Period jitter: no .noise estimate has been run.
 - The 1 ms supply ramp on the whole circuit (about 1000 CPU-minutes); a 3 us plateau at 1.0 V
   stands in (below), and the bias bench runs the 1 ms ramp on the bias alone.
-- The design-review runs below (but the crossings) ran with the circuit as at 37f487d, before the
-  clock generator's release timer; they have not been run again.
+- The forced-mismatch review runs below ran with the circuit as at 37f487d, before the clock
+  generator's release timer; they have not been run again.
 
 ## Design-review runs
 
-Whole circuit, **schematic**, one corner each, run on 2026-12-24 with the circuit as at 37f487d but
-for the crossings (2026-12-25, circuit as at b2e0dd6) (`make review`, outside make test):
+Whole circuit, **schematic**, one corner each (`make review`, outside make test): recover, enphase and
+the startup seeds on 2026-12-25 with the circuit at 0bd4f6a, the crossings on 2026-12-25 with the
+circuit as at b2e0dd6, forced on 2026-12-24 with the circuit as at 37f487d:
 
 | Run | Corner | Figure |
 |---|---|---|
-| recover: vt forced to 0 and to vdd - 0.3 V, va to vdd, both latch outputs high, brown-out to 1.0 V, 3 us plateau at 1.0 V (`make review-recover`) | slow | back within 1 % in at most 7.19 us (va; the others 1.03-3.06 us), shortest period 133.6 ns (limits 10 us, 25 ns) |
-| enphase: EN lowered in five places of the clock period (`make review-enphase`) | fast | narrowest CLK pulse 47.41 ns (limit 25 ns), CLK parked low after every fall |
+| recover: vt forced to 0 and to vdd - 0.3 V, va to vdd, both latch outputs high, brown-out to 1.0 V, 3 us plateau at 1.0 V (`make review-recover`, 2026-12-25) | slow | back within 1 % in at most 7.35 us (va; the others 0.87-2.86 us), shortest period 133.8 ns, narrowest pulse 60.4 ns (limits 10 us, 25 ns) |
+| enphase: EN lowered in five places of the clock period (`make review-enphase`, 2026-12-25) | fast | narrowest CLK pulse 46.66 ns (limit 25 ns), CLK parked low after every fall |
 | forced: source A +2 % current, OTA pair +-10 mV (`make review-forced`) | tt | err_pct moved +0.022 point by the source (met, limit 0.05); +0.296 and -0.396 point by the offset (missed) |
 | crossings: osc at ff 1.98 V -20 C R/C high; ss 1.62 V -20 C R/C high and low; sf 1.62 V 85 C (`make review-crossings`) | four of its own | err_pct +0.261 / -0.148 / +0.216 / -0.182 %; window not settled at two (drift_pct -0.218 and +0.101 %); margin 10.17 ns at ss cold R/C low |
-| startup under ten fixed mismatch seeds (`make startup-seeds`, circuit as at 9ac45bd) | slow | settle_pct -0.072 to +0.013 % (limit +-1 %) |
+| startup under ten fixed mismatch seeds (`make startup-seeds`, 2026-12-25) | slow | settle_pct -0.021 to +0.031 % (limit +-1 %), final frequency 6.189-6.284 MHz |

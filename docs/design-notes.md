@@ -605,7 +605,11 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     before; the masked start-up half-periods (down to 5.8 ns in the bench's burst) all fall
     inside it; clk_min_pulse 35.9 / 63.0 / 25.8 ns at tt / slow / fast (blk_clkgen). Whole
     circuit at slow (scratch osc, two runs side by side): 197 s against 222 s, err_pct -0.155
-    against -0.151 %; CLK starts at 2.20 against 3.16 us.
+    against -0.151 %; CLK starts at 2.20 against 3.16 us. The review runs that start and stop the
+    clock, run again with the timer (2026-12-25, circuit at 0bd4f6a): enphase at fast, narrowest
+    pulse 46.657 ns over 174 pulses, CLK parked low after every fall; recover at slow, back within
+    1 % in at most 7.35 us, shortest period 133.8 ns; startup at slow under ten seeds, settle_pct
+    -0.021 to +0.031 %.
 
 63. **Standby: the clock generator's parked leakage.** An operating point of the block alone with EN
     low and the bias off at ff, 1.98 V, 85 C (scratch deck, `print @m...[id]` of every device):
