@@ -142,7 +142,9 @@ built yet (estimates: model 12, trim 3, selftest 2, logic 1, flow 5, drift 18: 4
   on the machine: make test 1285 s wall, 9058 s user and 39 s system (**151.6 core-minutes**);
   CI wall time 1285 s (21.4 minutes). Passed: kudtick and blocks SIGNOFF OPEN, core SIGNOFF PASS.
   The 30-minute aim is met; the 150 core-minutes are 1.6 over, and 43 over the 109 that leave
-  room for the benches not built yet (pending ci-time).
+  room for the benches not built yet (pending ci-time). On a 2-core machine the same work is about 76
+  minutes of wall time at full use (151.6 / 2, an estimate: not run on such a machine), inside
+  its 120; the longest single run (step at tt, 16.5 minutes here) is not the limit there.
 - By bench, that run (each run's time from its deck's start to its log's last write, summed; the
   runs overlapped, more than eight at a time while blocks ran beside kudtick, so these add to
   182 minutes against the 152 core-minutes that time measured):
