@@ -145,7 +145,10 @@ built yet (estimates: model 12, trim 3, selftest 2, logic 1, flow 5, drift 18: 4
   room for the benches not built yet (pending ci-time). On a 2-core machine the same work is about 76
   minutes of wall time at full use (151.6 / 2, an estimate: not run on such a machine), inside
   its 120; the longest single run (step at tt, 16.5 minutes here) is not the limit there.
-- By bench, that run (each run's time from its deck's start to its log's last write, summed; the
+- .ci/run on a clean clone at commit ac06e1b (docs and pending text since b3f4630), 2026-12-25,
+  nothing else running: make test 1305 s wall, 9239 s user and 41 s system (154.7 core-minutes);
+  passed with the same figures.
+- By bench, the run at b3f4630 (each run's time from its deck's start to its log's last write, summed; the
   runs overlapped, more than eight at a time while blocks ran beside kudtick, so these add to
   182 minutes against the 152 core-minutes that time measured):
 
