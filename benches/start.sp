@@ -4,8 +4,9 @@
 *      after a supply ramp with EN low), EN up at 2 us, down at 5 us (idd_stop_na: over 7-7.5 us,
 *      2 us after EN falls);
 *   B (mode = 0): EN tied to the instance's supply, so the clock starts from the supply ramp alone;
-*      4.5 us (CLK starts about 2.2 us after the ramp at the slow corner, 1 us earlier than with
-*      the release counter that 5.5 us was chosen for).
+*      4.5 us: CLK's first rise at 3.22 us at the slow corner and 8 rises by the end (2.31 us and
+*      18 rises at tt, 1.71 us and 30 at fast; .ci/run at ac06e1b), about 1 us earlier than with
+*      the release counter that 5.5 us was chosen for.
 * The two runs are sequential (alterparam and reset, as in the supply deck), since two instances in
 * one circuit share every time step of both: 2336 s at tt against 710 s for the two runs in turn
 * (each among about ten runs, design notes note 53).

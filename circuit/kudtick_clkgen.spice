@@ -10,7 +10,7 @@
 *   ca cb      comparator A / B out (bank above vt)
 *   phi phib   phase: phi=1 ramps bank A, phi=0 bank B
 *   clk        buffered (phi AND run AND rel), drives one dfxtp_1 CLK + 50 fF; rel rises at the
-*              first phi fall after the release timer (about 0.3 us after run rose at tt, FC-1),
+*              first phi fall after the release timer (0.39 us after run rose at tt, FC-1),
 *              so CLK's first pulse is a whole high half-period and no start-up edge reaches it
 *   ra rb      reset of bank A / B (high = reset), also high while run=0
 *   sa sb      sample pulse for bank A / B;  p1 = NOT S, non-overlapping
@@ -133,8 +133,9 @@ Xck_on clk ckn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 * Release timer (FC-1): CLK stays low until a fixed time after run rose, whatever the comparators
 * did at start, and then opens at a phi fall, so its first pulse is a whole high half-period.
 * run rises only once bias_ok is up, about 1 us after the bias first passes 60 % of I0, when its
-* start-up overshoot has died away; the timer then waits about 0.3 us more at tt (about five
-* half-periods) for the loop to run in order from its preset.
+* start-up overshoot has died away; the timer then waits a few half-periods more for the loop to
+* run in order from its preset: CLK opens 0.39 / 0.50 / 0.22 us after run at tt / slow / fast
+* (blk_clkgen release_ns, .ci/run of 2026-12-25).
 * rt is precharged to vdd while run is low and discharged from run's rise by a long sink on vbn
 * (W=0.42 L=4: about I0/10) into a 4 x 4 um MIM unit (about 33 fF) and the detector's gate. One
 * slow crossing per enable, so the detector's crowbar costs nothing that matters. The counter
