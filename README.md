@@ -10,7 +10,7 @@ nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, one block a file under `circ
 ## Block diagram
 
      EN ──> [kudtick_bias] ── vbp vbn vbpc vbnc (switching blocks), vbps (timing sources),
-              PTAT beta multiplier, static start-up, bias_ok ~1 us after the current settles
+              PTAT beta multiplier, static start-up, bias_ok ~0.6 us after EN (tt)
               (bias_en = EN or run)                                                 │
      [kudtick_timing]   M1 ─TG─> CA (va)   M1 ─TG─> R (vr)    sources on the bias   │
       R = 21.4 kOhm     M2 ─TG─> CB (vb)   M2 ─TG─> R         core's own diode      │
@@ -49,7 +49,7 @@ brackets are printed at corners where the row does not apply.
 | startup under mismatch (startup.settle_pct, ten fixed seeds at slow; a review run, not in make test) | within +-1 % |  | -0.021 to +0.031 % (final frequency 6.189-6.284 MHz) |  | yes (`make startup-seeds`, run on 2026-12-25 with the circuit at 0bd4f6a) |
 | pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 | 64.2-68.3 | 57.2-61.1 | yes |
 | ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | 22.337 %, 15.456 % | 18.560 % | 34.203 % | no (signoff/pending; four attempts, design notes) |
-| bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.38, 0.33, 0.00 | 1.33, 0.60, 0.00, 0.59 | 0.13, 0.20, 0.00 | yes |
+| bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.00, 0.12, 0.00 | 0.00, 0.17, 0.00 | 0.00, 0.09, 0.00 | yes |
 | start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.14, 62.14 ns | 79.79, 79.79 ns | 46.68, 46.71 ns | yes |
 | standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 1.11 nA | 0.53 nA | 40.1 nA | yes |
 | standby_stop (start.idd_stop_na, design row) | <= 100 nA | 15.2 nA | 15.2 nA | 54.3 nA | yes |

@@ -42,7 +42,7 @@ otherwise; every figure **schematic** unless marked.
 | startup (startup.settle_pct) | within +-1 % at slow |  | -0.010 % |  | yes |
 | pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 | 64.2-68.3 | 57.2-61.1 | yes |
 | ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | 22.337 %, 15.456 % | 18.560 % | 34.203 % | no (signoff/pending; four attempts, design notes) |
-| bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.38, 0.33, 0.00 | 1.33, 0.60, 0.00, 0.59 | 0.13, 0.20, 0.00 | yes |
+| bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.00, 0.12, 0.00 | 0.00, 0.17, 0.00 | 0.00, 0.09, 0.00 | yes |
 | start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.14, 62.14 ns | 79.79, 79.79 ns | 46.68, 46.71 ns | yes |
 | standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 1.11 nA | 0.53 nA | 40.1 nA | yes |
 | standby_stop (start.idd_stop_na, design row) | <= 100 nA | 15.2 nA | 15.2 nA | 54.3 nA | yes |

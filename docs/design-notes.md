@@ -717,6 +717,89 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     tolerances disagree on the start-up's last 0.1 %: the osc window's start at 2.5 us rests on
     the osc bench's own tolerance and its drift figure, which the same run measures.
 
+69. **The bias settles in half the time; bias_ok counts from the current (kudtick_bias).**
+    Runs: scratch copies of blk_bias's bench (vr of the real timing block, 6 us, en at 0.1 us)
+    printing when vr enters and stays within 0.05 % and 0.02 % of its 5-6 us mean and when
+    bias_ok rises; `signoff sim signoff/blocks.toml blk_bias`, `signoff sim signoff/kudtick.toml
+    bias` and `osc --samples 0` at tt; scratch osc copies with the raw phi crossings written out
+    (2026-12-25). Times are after en; before / after at tt, slow, fast:
+    - vr within 0.05 %: 1.84 / 2.14 / 1.60 us before, 0.95 / 1.09 / 0.83 us now; within 0.02 %:
+      2.02 / 2.34 / 1.76 before, 1.03 / 1.16 / 0.90 now (the aim was 0.45 / 0.7 / 0.35 us:
+      not reached).
+    - bias_ok: 0.93 / 1.63 / 0.61 us before, with vr still +5.3 / +0.56 / +16.6 % off; now
+      0.60 / 0.89 / 0.42 us with vr +2.3 / +0.51 / +6.7 % off: earlier and closer, but not yet
+      after the settling (below).
+    - blk_bias: idd_ua 5.60 / 4.20 / 7.89 before, 5.53 / 4.10 / 7.81 now (bias_current still
+      missed at tt); i0_ua 0.987 / 0.712 / 1.381 before, 0.989 / 0.680 / 1.443 now (the vbp
+      line, see below); vr_est_v 0.3304 / 0.2773 / 0.3957 before, 0.3298 / 0.2745 / 0.3986 now;
+      hp_v 0.287 / 0.222 / 0.359 before, 0.285 / 0.221 / 0.357 now; hn_v 0.265 / 0.229 / 0.318
+      before, 0.265 / 0.217 / 0.327 now.
+    - bias, start_us for (a) 1 us ramp, (b) en edge, (c) 1 ms ramp, (d) dip: tt 0.38 / 0.33 /
+      0 / 0 before, 0 / 0.12 / 0 / 0 now; slow 1.33 / 0.60 / 0 / 0.59 before, 0 / 0.17 / 0 / 0
+      now; fast 0.13 / 0.20 / 0 / 0 before, 0 / 0.09 / 0 / 0 now.
+    - Power-down, bias block alone (operating point, en low): 0.46 nA before, 0.14 nA now at
+      ff, 1.98 V, 85 C. vr's supply sensitivity unchanged: +0.92 % for +100 mV at tt (DC,
+      1.7 and 1.9 V). A +-0.1 V supply step in 10 ns leaves bias_ok high at every corner, with
+      its comparator node 0.09-0.10 V under vdd at worst (0.10-0.13 V before).
+    - Whole circuit, osc at tt: err_pct -0.0224 % (-0.128 % before), drift_pct -0.0078 %
+      (-0.0086 % before, scratch copy), run rises at 0.79 us (EN at 0.1 us; 1.03 us before); the
+      per-period frequency from raw phi crossings, against the last 20 periods' mean (their
+      scatter 0.011-0.013 %, 1 sigma, so one period cannot show 0.01 %): the 4-period mean within
+      0.05 % from the period ending 2.19 us (2.65 us before) and within 0.02 % and 0.01 % from
+      2.31 us (2.90 and 4.78 us before). With bias_ok after the settling (MSP at L=4, run at
+      1.26 us) the same figures were 2.13 / 2.13 / 3.88 us: the loop released 0.5 us earlier
+      into a vr 2 % high still locks sooner. The osc bench still opens its window at 2.5 us.
+    - blk_clkgen (the other rows that take their bias from this block): at slow sample_delay
+      19.34 ns and timing_rule 72.1 ns (18.82 and 70.0 before, both missed before too; vbp's
+      units carry 4.5 % less there), clk_min_pulse 25.06 ns at fast (25.8 before; at least 25).
+    What was done, each step kept only if it moved the tt figure:
+    - P2 as two units at 2*I0 (note 65's change): tau of the tail 0.2 -> 0.1 us; 0.05 % at 1.17 us.
+    - P6 and the bias_ok devices off vbps, onto vbp (vbps loses 48 of its 330 um2 of gate):
+      1.06 us. Moving P3 too made vbn, which gates the start-up's pull-up, late: 1.68 us.
+    - XSKC, a 5 x 5 um MIM from en to sn: sn rose only 0.1 us after en (the pull-up is two L=15
+      devices); now at once. 0.03-0.09 us off every figure.
+    - MSP and MSC, pull-downs on vbp and vbpc while sn is high: the sources' cascodes (vbpc,
+      0.75 pF) came down only once vbn had, through N5, and vr stayed at 0 until then (0.45 us at
+      tt); now vr rises with vbps. 0.05 % at 0.95 us. MSC to vbps instead of vss: 1.09 us. MSP at
+      L=2, not 4: with vbp's diode at I0/2 and no sources on vbps (blk_clkgen's bench, short sn
+      pulse) vbp came down in 1.4 us at slow and bias_ok at 2.5 us, past that bench's timeline
+      (its slow figures were lost); L=2: 1.87 us to run there, 1.79 before.
+    - Not kept: MS at L=2 or 4 (1.16 and 1.35 us: the overshoot is what moves the lines); a kick
+      into vg from a pfet or a MIM while sn is high, and a second P1 switched in while sn is high
+      (overshoot down to 1.2-1.5 times, but 1.08-2.1 us: MNC sees vg rise and stops MS early,
+      and vbps creeps down on I0); N1, N2 and their copies at W=5 L=0.5 (0.92 us, but +1.13 %
+      of vr for +100 mV against +0.91 %, and twice the offset, on a quarter of the area).
+      The tail left is the core's own: vbps (1.5 pF on 26 uS of diode) inside a loop of gain
+      about 0.4. 0.45 us would take a diode of about 3 I0 or a kick that lands within 1 % of
+      vbps (estimate, not built).
+    - bias_ok: the comparator now draws about 0.1 uA (a W=2 L=8 pull-up on vbp against a half
+      N1 copy over a 500 um Rd; okn at 0.9 V at 0.57*I0, DC sweep at tt); the delay counts from
+      it with DP2 on vbp into a 15 x 15 um MIM. With MSP at L=4 it rose at 1.10 / 1.48 / 0.82 us,
+      0.14 / 0.36 / 0.00 us after the 0.05 % point; MSP at L=2 pulls vbp lower in the overshoot
+      and DP2 fills most of the MIM then (0.60 / 0.89 / 0.42 us). A 20 x 20 um MIM (1.27 /
+      1.69 / 0.91 us) moved blk_clkgen's run to 2.69 us at slow again; DP2 behind an L=15 pfet
+      (a cap on the overshoot's current) gave a nearly fixed delay: 1.11 / 2.04 / 0.73 us with
+      an 11.5 um MIM. Open: a delay that ignores the overshoot and follows the tail. Tried: I3's pull-down
+      through a unit on vbn (okdb fell slowly; I2's crowbar, 28 uA for 10 ns through the
+      bench's 100 Ohm, dipped vr 0.06 % at fast), and a pfet from okdb back to okd (it charged
+      the MIM at 10-16 uA: -0.07 %). I3 at L=4 and I2 at L=1: vr moves 0.01-0.02 % at the rise.
+      In the dip of the bias bench bias_ok now falls while vdd ramps down through 1.44 V (slow)
+      and 1.75 V (fast) at 1 V/us (before: at 1.0 V) and rises again 1.2 us sooner at slow.
+    - Current: vbnc from the vbn branch (P3 into vbnc, R6 = 306 um at W=0.35 down to vbn's
+      diode; vbnc - vbn = I0*R6, PTAT), no separate 0.21 uA branch; N6 carries the start-up's
+      current past R6 (without it vbn came up late: 1.20 us). vbp's diode as two units at I0/2
+      from a W=5.1 half copy. N2S, a W=2 L=0.5 switch on en, keeps the 16 N2 copies off vbps in
+      power-down (they leaked 0.52 nA at ff/85 C).
+    - The lock moves with the lines' impedance, not only their level (osc at tt, scratch
+      copies, err_pct): every line as before but P2, the loads and the start-up -0.028 %; vbn
+      from two units at I0/2 (vbn +1.7 mV) -0.207 %, the same at W=2.05 (vbn within 0.1 mV)
+      -0.221 %; vbpc at I0/2 -0.060 % (its tail held vr: with vbp at I0/2 too, 0.05 % at 1.38 us
+      at slow); vbp at I0/2 +0.040 %; vbnc through R6 -0.098 %; P2 as one unit, the lines as
+      before, -0.024 %.
+      Kept: vbn at a full I0 on one unit. The vbp pair sits 4.5 % low at slow and 4.5 % high at
+      fast in i0_ua (the series pair and the single unit part with the corner); its cost is the
+      price of the 0.5 uA.
+
 ## Limits still missed
 
 ### ringing (step.ring_pct <= 10 %)
@@ -794,5 +877,8 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
   with the release timer and the wider parked-off drivers (notes 62, 63).
 - bias_current: 5.6 uA at tt against 5 uA since the switching blocks got their own bias line
   (note 28, attempt 1).
+- bias_current, attempt 2 (note 69): 5.53 uA at tt with P2 at 2*I0, vbnc from the vbn branch and
+  vbp's diode at I0/2. A vbn or vbpc at I0/2 would reach 5.0 uA but moved the lock (-0.08 and
+  -0.03 point) or held vr's tail; not kept.
 - ramp_parasitic: 0.57 / 0.51 / 0.68 % at tt / slow / fast against 0.45 % (blk_rampcap, first
   run; not yet broken down).
