@@ -87,7 +87,7 @@ Xib2 cb1 0 0 vdb vdb cb sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save phi sa sb ra rb p1 clk en run ch chb vdd i(vsup)
+save phi sa sb ra rb p1 clk en run ch chb vdd i(vsup) v(xcg.donen) v(xcg.donep)
 * print step 20 ps, largest internal step 1 ns (the edges set their own steps): with the largest
 * step left at its default (the print step) one corner took over 30 minutes; at tt 100 ps and then
 * 1 ns moved no figure by more than a tenth of its margin against the finer step, and 1 ns runs
@@ -163,17 +163,23 @@ let tss1 = tss + 1n
 meas tran tc5 when v(clk)=$&vh rise=4 td=$&tss1
 meas tran qdd integ i(vsup) from=$&tc1 to=$&tc5
 
-* forced ca = cb = 1: half-periods and guard (reset end to the next phi edge)
+* guard: from the reset's fall to the end of the sequencer's guard stage (done, an internal node
+* of each chain: donen after ra, donep after rb), so that tsum = t_w + t_s + gap + t_r + guard as
+* the timing rule means it. The runt floor is a separate timer in each chain (SR-4), so the
+* forced armed minimum below (ca = cb = 1, reset fall to the next phi edge) is set by that
+* floor and no longer measures the guard; it is printed as tmin_ns and clk_min_pulse_ns.
+let tgaf = -1
+let tgbf = -1
+meas tran tgaf when v(xcg.donen)=$&vh rise=1 td=$&traf
+meas tran tgbf when v(xcg.donep)=$&vh rise=1 td=$&trbf
+
+* forced ca = cb = 1: the armed-minimum half-periods
 let tf1 = -1
 let tr1 = -1
 let tf2 = -1
-let tgaf = -1
-let tgbf = -1
 meas tran tf1 when v(phi)=$&vh fall=1 td=3400n
 meas tran tr1 when v(phi)=$&vh rise=1 td=$&tf1
 meas tran tf2 when v(phi)=$&vh fall=1 td=$&tr1
-meas tran tgaf when v(ra)=$&vh fall=1 td=$&tf1
-meas tran tgbf when v(rb)=$&vh fall=1 td=$&tr1
 
 * en falls ~1 ns after a clk rise: the clk high pulse, then run low
 let ten = -1
@@ -288,7 +294,7 @@ let chop_gap_ns = min(tchbra - tchfa, tchrb - tchbfb)*1e9
 let half_lo_ns = (tpb - tpa)*1e9
 let half_hi_ns = (tpc - tpb)*1e9
 let tseq_ns = max(twa + tsa + gpa + tra, twb + tsb + gpb + trb)
-let guard_ns = min(tr1 - tgaf, tf2 - tgbf)*1e9
+let guard_ns = min(tgaf - traf, tgbf - trbf)*1e9
 let tmin_ns = min(tr1 - tf1, tf2 - tr1)*1e9
 let tsum_ns = tseq_ns + guard_ns
 let clk_high_ns = (tcf - tcr)*1e9

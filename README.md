@@ -23,7 +23,7 @@ nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, one block a file under `circ
                  ca        cb                                                       │
      [kudtick_clkgen] run = bias_ok and (EN or (run and phi)) <────────────────────┘
                       NAND latch (ca taken while phi, cb while phib, both only when armed)
-                      phi -> starved delay line -> sa/sb, p1, ra/rb, ch/chb (break before make)
+                      phi -> two ramp chains ----> sa/sb, p1, ra/rb, ch/chb (break before make)
                       CLK = phi and run, released at a phi fall ~0.4 us after run (timer)
 
 ## Results

@@ -717,6 +717,68 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
     tolerances disagree on the start-up's last 0.1 %: the osc window's start at 2.5 us rests on
     the osc bench's own tolerance and its drift figure, which the same run measures.
 
+69. **Lean sequencer: two one-way ramp chains (adopted).** Built (circuit/kudtick_clkgen.spice):
+    chain N runs while phi=0 (sa, ra), chain P while phi=1 (sb, rb). Each stage is a ramp node
+    precharged to vdd by a pfet while its chain is idle and discharged by a switch and a vbn sink
+    once the previous stage's output has risen; a detector (pfet 0.42/1, nfet 0.42/0.15) gives the
+    output. Stages W (t_w), O (p1-to-S), S (t_s), G (gap; the chopper swaps here), R (t_r), D (guard,
+    output done) and beside them F, the runt floor (SR-4), from the same start; the request is taken
+    when done and the floor are both out. A chain precharges all at once on the phi edge that ends
+    its phase, so that edge group is the phi edge's own. Chain P also runs while run=0 with the bias
+    on, so the first half-period is armed with no sb or rb pulse (first phi fall 5.95 ns after run
+    on the bench's burst, sa, sb, ra, rb below 1 mV before it; scratch run at tt); with the bias off
+    both chains are precharged and every ramp node sits at vdd through an on pfet (no park
+    switches). The chains share the sinks of O to D (one chain's switch of a stage is on at a time),
+    so S and R of A and B run on the same devices. The chopper's break-before-make NOR pair is itself
+    the latch between the two G outputs (ch = NOR(n_g, chb), chb = NOR(p_g, ben, ch); without ben the
+    operating point once sat at the pair's balance point, 24.8 uA at power-down).
+    - blk_clkgen (2026-12-25), tt / slow / fast: t_w 7.43 / 13.58 / 5.16 ns, ts_skew 0.048 / 0.043 /
+      0.031 ns, gap 1.06 / 1.87 / 0.64 ns, t_r 7.74 / 13.95 / 5.06 ns, guard (reset fall to done)
+      1.74 / 3.57 / 1.00 ns, tsum 23.7 / 44.0 / 15.7 ns, nonoverlap 0.98 / 1.81 / 0.62 ns, chop_gap
+      0.29 / 0.56 / 0.18 ns, armed minimum 35.4 / 50.1 / 27.9 ns, clk_min_pulse 33.7 / 50.1 / 26.3 ns,
+      idd 6.55 / 5.53 / 8.83 uA, idd_off 3.85 / 0.99 / 15.5 nA, release 349 / 528 / 206 ns,
+      reset_in_sample 0.5 / 0.3 / 1.1 mV. Before: t_w 11.2 / 18.8 / 8.1 ns, tsum 40.8 / 70.0 / 29.8 ns,
+      idd 6.0 uA at tt. At ss, 1.62 V, -20 C with R and C low (scratch copy of the slow run): t_w
+      7.9 ns, tsum 24.5 ns, armed minimum 29.9 ns.
+    - The floor's sink: W=0.42 L=2 spread the armed minimum 1.48 from fast to that crossing (27.5
+      against 40.7 ns, over the 36 ns that leaves 10 ns under its 46 ns half-period); W=1 L=5
+      spread 1.09 (26.0 / 28.3 ns): the narrow device's threshold moves with process and
+      temperature. Adopted W=1 L=6.
+    - Time points, tt: block bench 381 a phi half-period before, 318 after (the
+      bench's bias block and comparator stand-in keep their own); whole circuit (osc, scratch copies with the raw points written) 416 before and 344
+      after, 36797 against 30509 transient points, 103.3 against 78.3 s of ngspice. Clusters a
+      half-period after: the phi edge (about 54 points), W/O end (55), S end with G, the reset's
+      start and the chopper swap (about 90, most of it the bank's reset and the OTA's response),
+      R end with D (45), the comparator trip (28); the floor's own edge costs about 3.
+    - The chain's kicks on vbn move the loop's lock. First cut with unit sinks (W=2 L=2) on every
+      stage: osc at tt err_pct +0.510 % (against -0.128 % before), drift -0.004 %. With every
+      chain sink gated from a buffered copy of vbn (scratch): -1.114 %; with one group at a time on
+      the copy: O +0.50 points, S +0.30, W and F +0.60, G -0.09, the rest about +0.3. Cause: a
+      sink's gate charge changes when its drain leaves the triode region at the stage's start and
+      comes back when its ramp ends, and vbn also holds the OTA's folding sinks and the
+      comparators. Longer intervals moved it too (t_w 7.7 to about 11 ns: -0.16 point; t_r to about
+      11 ns: -0.22; t_s to 7.8 ns: -0.01). Smaller sinks on every stage (W and L x 0.5 / 0.6 / 0.7):
+      -0.32 / -0.28 / -0.12 %, but every interval about 30 % longer and the margin 9-21 ns less.
+      Sinks of O and D at a tenth of the area (W=0.42-1.8, L=0.15-0.5) carried a fifth of the
+      current and tracked badly: t_w 26.6 ns at slow. Adopted: O on W=3 L=0.5 (a third of a unit's
+      gate area at about its current) and S on W=1.4 L=1 with its MIM from 1 x 1.7 to 1 x 1 um:
+      -0.151 % with the narrow floor sink, +0.135 % with the W=1 L=6 one (its larger gate kicks at
+      the phi edge). Whole circuit as committed (signoff sim osc, --samples 0), tt / slow / fast:
+      err_pct +0.135 / -0.318 / +0.147 % (-0.128 / -0.148 / -0.079 before), drift_pct -0.012 /
+      -0.013 / -0.004 %, margin_ns 39.9 / 40.1 / 32.2 (27.4 at tt before), idd 52.4 / 38.9 / 74.8 uA.
+      The lock hangs on what the sequencer does to vbn, as in note 61; a bias line for the sequencer
+      that no sampling block shares, with the centring knob set again, is the clean fix.
+    - Not reached: t_w at slow (13.6 ns against 12) and the timing rule at slow (44.0 ns against
+      35): the chain's intervals spread 2.6-2.7 from fast to slow against the delay line's 2.3, and
+      t_w's 5-12 ns window needs under 2.4. A detector with a threshold near vdd - |Vtp| (pfet
+      0.84/0.5 against nfet 0.42/0.5) spread 2.68, the one adopted 2.55 (first cuts). clkgen_current
+      6.55 uA at tt against 3. Charge through each pfet from vdd (scratch profile of the block
+      bench, tt; the sum is 7.2 uA, some of it circulating): port drivers 2.5 uA (CLK 0.83, ch and
+      chb 0.69, p1 0.22), the ramp nodes' precharge 1.7 uA (each node is recharged from 0 to vdd once
+      a period, the detector's gate included), the detectors 0.9 uA, decode and latches 2.1 uA. Devices 239 against 238:
+      the gain is in edge groups, not devices. The planted fault (tests/faults/reset_overlaps_sample
+      .patch) is re-cut: ra decoded from stage O instead of G.
+
 ## Limits still missed
 
 ### ringing (step.ring_pct <= 10 %)
@@ -788,10 +850,12 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
 - sample_delay and timing_rule: attempt 1 as handed over (16.0 and 54.6 ns at slow); attempt 2 is
   note 34 (three stage variants, none adopted): 19.0 and 70.1 ns at slow, 41.7 ns sum at tt.
   Attempt 3 is note 61 (a chain of current-ramp timers for both halves, built and not adopted:
-  t_w 14.1 ns at slow, the lock moved by the timers' kicks). As committed (blk_clkgen,
-  2026-12-25): t_w 11.2 / 18.8 / 8.1 ns and sum 40.8 / 70.0 / 29.8 ns at tt / slow / fast.
+  t_w 14.1 ns at slow, the lock moved by the timers' kicks). Attempt 4 is note 69 (two one-way
+  ramp chains, adopted): t_w 7.4 / 13.6 / 5.2 ns and sum 23.7 / 44.0 / 15.7 ns at tt / slow /
+  fast (11.2 / 18.8 / 8.1 and 40.8 / 70.0 / 29.8 ns with the delay line); timing_rule now met at tt.
 - clkgen_current: 5.4 uA at tt against 3 uA (attempt 1); 5.7 uA, broken down in note 35; 6.0 uA
-  with the release timer and the wider parked-off drivers (notes 62, 63).
+  with the release timer and the wider parked-off drivers (notes 62, 63); 6.55 uA with the ramp
+  chains of note 69, broken down there.
 - bias_current: 5.6 uA at tt against 5 uA since the switching blocks got their own bias line
   (note 28, attempt 1).
 - ramp_parasitic: 0.57 / 0.51 / 0.68 % at tt / slow / fast against 0.45 % (blk_rampcap, first
