@@ -1,11 +1,11 @@
 * osc: the whole Kudtick oscillator at the typical trim code; rows f_err, mismatch, function_tt, function, current, osc_window
-* f_mhz over 16 whole periods counted by CLK crossings from the first rising edge after 2.5 us
-* (2.9 us at 1.62 V, 2.2 us at 1.98 V); a run with fewer whole periods than that fails (its last
+* f_mhz over 16 whole periods counted by CLK crossings from the first rising edge after 2.3 us
+* (4.2 us at 1.62 V, 2.1 us at 1.98 V); a run with fewer whole periods than that fails (its last
 * crossing is not found). The run's length follows the oscillator's own R*C, read before the transient (tstop_us).
 * err_pct against 1/(2RC) with R and C read from the oscillator's own devices; idd_ua over the same
 * periods.
 * The window is shown settled: f_first_mhz and f_last_mhz are its first and last 8 periods, and
-* drift_pct their difference. For the record: vt_v, margin_ns, va_start_mv, duty_pct, r_kohm, c_pf.
+* drift_pct their difference. For the record: vt_v, vr_v, margin_ns, va_start_mv, duty_pct, r_kohm, c_pf.
 .include circuit/kudtick.spice
 
 * supply through a bond and rail resistance
@@ -39,16 +39,18 @@ set num_threads=1
 * point with EN low. That point serves only these reads: the transient computes its own start,
 * from EN low (EN rises at 100 ns).
 op
-* window start: 2.5 us at 1.8 V, 2.9 us at 1.62 V, 2.2 us at 1.98 V. CLK starts about 1.4, 2.2 and
-* 0.9 us after time 0 at tt, slow and fast, and the lock error then decays with the loop's time
-* constant (about 0.36 us at tt); in runs at the three corners the 16-period frequency from these
-* starts is within 0.008 % of the run's last 32 periods (design notes)
-let tw = 2.5e-6
+* window start: 2.3 us at 1.8 V, 4.2 us at 1.62 V, 2.1 us at 1.98 V. bias_ok waits for the settled
+* current (kudtick_bias), so run rises with vr within a few hundredths of a % of its final value,
+* about 1.3, 1.9 and 0.9 us after time 0 at tt, slow and fast; the loop then works off the
+* preset's error (vt/vr 0.821 against a lock at 0.825 / 0.810 / 0.838) and the CLK release's
+* step. The per-period frequency from raw crossings (4-period means, against the run's last 20
+* periods) is within 0.01 % from about 2.3, 3.6-4.2 and 1.9 us at tt, slow and fast (design notes)
+let tw = 2.3e-6
 if v(sup) lt 1.7
-  let tw = 2.9e-6
+  let tw = 4.2e-6
 end
 if v(sup) gt 1.9
-  let tw = 2.2e-6
+  let tw = 2.1e-6
 end
 * R: the timing resistor's two res_high_po pieces, XRT and XRB, each a head and a body in the kit's
 * model. With EN low only leakage flows in them, and not the same in both (the tap leaks), so each
@@ -158,6 +160,7 @@ echo "f_first_mhz = $&f1m"
 echo "f_last_mhz = $&f2m"
 echo "drift_pct = $&drift"
 echo "vt_v = $&vtavg"
+echo "vr_v = $&vravg"
 echo "margin_ns = $&ma"
 echo "margin_ns = $&mb"
 echo "va_start_mv = $&vam"

@@ -1,7 +1,7 @@
 * supply: the whole oscillator at 1.62 V and at 1.98 V at the corner's process and temperature; rows supply, supply_settled
 * dvdd_pct = 100*(f(1.98 V)/f(1.62 V) - 1), each frequency over 16 whole periods counted by CLK
-* crossings from the first rising edge after 2.5 us (2.9 us at the slow corner, whose bias settles
-* later; a run with fewer periods fails). Each run's length follows the oscillator's own R*C, read
+* crossings from the first rising edge after a start set by corner and supply (2.5 / 2.7 us at tt,
+* 4.2 / 3.0 us at slow, 2.2 / 2.1 us at fast, at 1.62 / 1.98 V; a run with fewer periods fails). Each run's length follows the oscillator's own R*C, read
 * before the transients (tstop_us). Each window is shown settled: drift_pct (printed for each
 * supply) compares its last 8 periods with its first 8.
 * The two runs share one mismatch draw (alterparam keeps it).
@@ -39,11 +39,20 @@ set num_threads=1
 * point with EN low (at 1.62 V). That point serves only these reads: each transient computes its
 * own start, from EN low. R and C do not follow the supply, so one read serves both runs.
 op
-* window start: 2.5 us, 2.9 us at the slow corner (1.62 V), whose bias settles later (as in
-* benches/osc.sp)
+* window starts at 1.62 V and at 1.98 V: 2.5 and 2.7 us at tt, 4.2 and 3.0 us at the slow corner
+* (cor 1.62), 2.2 and 2.1 us at the fast corner (cor 1.98). The per-period frequency from raw
+* crossings (4-period means against the run's last periods) is within 0.01 % from about 2.3 and
+* 2.8 us at tt, 3.6-4.2 (osc at slow) and 3.0 us at slow, 1.9 and 2.0 us at fast: the preset sits
+* nearer the lock at some corners and supplies than at others (design notes)
 let tw = 2.5e-6
+let tw2 = 2.7e-6
 if v(cor) lt 1.7
-  let tw = 2.9e-6
+  let tw = 4.2e-6
+  let tw2 = 3.0e-6
+end
+if v(cor) gt 1.9
+  let tw = 2.2e-6
+  let tw2 = 2.1e-6
 end
 * R: the timing resistor's two res_high_po pieces, XRT and XRB, each a head and a body in the kit's
 * model, each read alone as p/i^2 (only leakage flows with EN low, and not the same in both
@@ -74,6 +83,7 @@ let cop = (ca + cb)/2
 * plus 8 % (the loop can settle a little slow, the supply moves f by a few tenths of a %, mismatch
 * by a few %). A run whose R or C could not be read has no stop time and fails.
 let tstop = tw + 1.08*17*2*rop*cop
+let tstop2 = tw2 + 1.08*17*2*rop*cop
 if tstop le tw
   echo "Error: no run length: R or C not read"
   quit 1
@@ -81,6 +91,8 @@ end
 * vectors stay with their plot: carry the window start and the stop time into the runs as variables
 set tws = "$&tw"
 set tstops = "$&tstop"
+set tw2s = "$&tw2"
+set tstop2s = "$&tstop2"
 save v(clk)
 tran 1n $tstops
 meas tran t1 when v(clk)=0.81 rise=1 td=$tws
@@ -94,10 +106,10 @@ set dlos = "$&dlo"
 alterparam vs = 1.98
 reset
 save v(clk)
-tran 1n $tstops
-meas tran t3 when v(clk)=0.99 rise=1 td=$tws
-meas tran tn when v(clk)=0.99 rise=9 td=$tws
-meas tran t4 when v(clk)=0.99 rise=17 td=$tws
+tran 1n $tstop2s
+meas tran t3 when v(clk)=0.99 rise=1 td=$tw2s
+meas tran tn when v(clk)=0.99 rise=9 td=$tw2s
+meas tran t4 when v(clk)=0.99 rise=17 td=$tw2s
 let fhi = 16/(t4 - t3)
 let dhi = 100*((tn - t3)/(t4 - tn) - 1)
 let dv = 100*(fhi/$flos - 1)
@@ -110,5 +122,7 @@ echo "drift_pct = $&dhi"
 echo "dvdd_pct = $&dv"
 let tsu = $tstops*1e6
 echo "tstop_us = $&tsu"
+let tsu2 = $tstop2s*1e6
+echo "tstop_us = $&tsu2"
 .endc
 .end

@@ -159,7 +159,7 @@ XI1N okb okn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 XDP1 dp1 okb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDP2 okd vbp dp1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDR okd okb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDC okd vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=1
+XDC okd vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=1
 * okd ramps slowly through I3's threshold: L=4 keeps its crowbar current to about 1 uA. Tried: I3's
 * pull-down through a unit on vbn (okdb then fell slowly and I2's crowbar drew 28 uA for 10 ns,
 * a 0.06 % dip of vr at fast through the bench's 100 Ohm supply) and a pfet from okdb back to okd

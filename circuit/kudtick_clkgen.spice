@@ -243,15 +243,17 @@ Xnd_sw tnd n_r kd_m vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 Xnd_c tnd vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1
 Xnd_dp donen tnd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnd_dn donen tnd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* F: the runt floor, from the chain's start beside W. Sink W=1 L=6 (about I0/6, so the long ramp
-* costs little charge; W=0.42 L=2 spread 1.48 from fast to ss, 1.62 V, -20 C with R and C low, W=1
-* L=5 1.09), MIM W=1 L=1, detector L=1 on both devices (little crowbar on the slow ramp). Armed
-* minimum 35.4 / 50.1 / 27.9 ns at tt / slow / fast, 29.9 ns at ss, 1.62 V, -20 C with R and C
-* low.
+* F: the runt floor, from the chain's start beside W. Sink W=1 L=3 (about I0/3) into MIM W=1 L=3,
+* detector L=1 on both devices (little crowbar on the slow ramp). Armed minimum 39.1 / 50.4 / 26.4 ns
+* at tt / slow / fast (clk_min_pulse, blk_clkgen). W=0.42 L=2 spread the floor 1.48 from fast to ss,
+* 1.62 V, -20 C with R and C low, W=1 L=5 1.09 (the narrow device's threshold moves with process and
+* temperature). This sink is also the loop's centring knob (one knob set at tt): the charge its gate
+* takes from vbn at each phi edge moves the lock (design notes note 71): W=1 L=6 +0.40 %, W=0.5 L=3
+* +0.12 %, W=1 L=3 +0.03 % (osc at tt); its MIM follows so that the floor's time stays.
 Xnf_pc tnf stn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnf_sw tnf stn nf_m vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnf_sk nf_m vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnf_c tnf vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1
+Xnf_sk nf_m vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnf_c tnf vss sky130_fd_pr__cap_mim_m3_1 W=1 L=3 m=1
 Xnf_dp fln tnf vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnf_dn fln tnf vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -300,8 +302,8 @@ Xpd_dn donep tpd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 * F: as in chain N.
 Xpf_pc tpf stp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpf_sw tpf stp pf_m vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xpf_sk pf_m vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpf_c tpf vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1
+Xpf_sk pf_m vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpf_c tpf vss sky130_fd_pr__cap_mim_m3_1 W=1 L=3 m=1
 Xpf_dp flp tpf vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpf_dn flp tpf vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -31,8 +31,8 @@
 * heads (one piece of L=91.7 read 21.40 kOhm at tt in blk_timing):
 *   bottom (vcm to vss): L=74.55, (74.80/1.41)*325 + 220 = 17.46 kOhm
 *   top (vr to vcm):     L=15.98, (16.23/1.41)*325 + 220 =  3.96 kOhm   -> R 21.42 kOhm, tap 0.815
-XRT vr vcm vss sky130_fd_pr__res_high_po W=1.41 L=15.98
-XRB vcm vss vss sky130_fd_pr__res_high_po W=1.41 L=74.55
+XRT vr vcm vss sky130_fd_pr__res_high_po W=1.41 L=15.71
+XRB vcm vss vss sky130_fd_pr__res_high_po W=1.41 L=74.81
 
 * ---- sources: 16 contract units each (W=4 L=2 at vbps) with 16 contract cascodes (W=4 L=1 at
 * vbpc), drawn as 16 separate units. Simulated as m=16 copies with the model's mult set to 16: the

@@ -4,9 +4,10 @@ kudtick_clkgen phases: t_w, t_s and A-B sample skew, gap, t_r, guard, p1 non-ove
 * starts run; the comparator stand-in trips ~6 ns into every ramp for the first ~100 ns of
 * run (a start-up burst), then at vt = 0.32 V (~62 ns half-periods); CLK must stay low until
 * the release timer has run out; the phases and the current are taken from 150 ns after the
-* release (at least 450 ns after run: the bias has settled); 3350-3800 ns ca = cb = 1 forced
-* (armed gating alone sets the half-period); arm at 3900 ns (at slow, where bias_ok comes at
-* ~1.7 us, the four steady periods end near 3.14 us and the forced half-periods are 64-77 ns): the load flop's Q takes en low ~1 ns after the next clk
+* release (at least 450 ns after run: the bias has settled); 4100-4550 ns ca = cb = 1 forced
+* (armed gating alone sets the half-period); arm at 4650 ns (at slow, where run rises at about
+* 2.37 us, bias_ok waiting for the settled current, the four steady periods end near 3.58 us): the
+* load flop's Q takes en low ~1 ns after the next clk
 * rise; run then falls at the end of that high half-period, bias_en falls and the bias
 * turns off; power-down current again from 250 ns after run fell.
 
@@ -30,7 +31,7 @@ Cwbnc vbnc 0 20f
 * after arm), delayed ~0.5 ns by 10k/50f, then en = ens AND qg through kit gates: en
 * falls ~1 ns after that clk rise
 Vens ens 0 pwl(0 0 200n 0 200.2n {vdd})
-Varm arm 0 pwl(0 0 3900n 0 3900.2n {vdd})
+Varm arm 0 pwl(0 0 4650n 0 4650.2n {vdd})
 Xqg q arm 0 0 vdb vdb qg sky130_fd_sc_hd__nand2_1
 Rqg qg qgd 10k
 Cqg qgd 0 50f
@@ -65,7 +66,7 @@ Cclk clk 0 50f
 Rrd run rund 150k
 Crd rund 0 1p
 Bvt vts 0 V = 0.03 + 0.29*0.5*(1+tanh((v(rund)-{vdd/2})/0.02))
-Vfrc frc 0 pwl(0 0 3350n 0 3350.2n {vdd} 3800n {vdd} 3800.2n 0)
+Vfrc frc 0 pwl(0 0 4100n 0 4100.2n {vdd} 4550n {vdd} 4550.2n 0)
 Cva va 0 1p
 Bva 0 va I = 5.3u*0.5*(1+tanh(20*(v(phi)-{vdd/2})))
 Bra va 0 I = v(va)/200*0.5*(1+tanh(20*(v(ra)-{vdd/2})))
@@ -92,7 +93,7 @@ save phi sa sb ra rb p1 clk en run ch chb vdd i(vsup) v(xcg.donen) v(xcg.donep)
 * step left at its default (the print step) one corner took over 30 minutes; at tt 100 ps and then
 * 1 ns moved no figure by more than a tenth of its margin against the finer step, and 1 ns runs
 * in 70 % of the time of 100 ps (design notes)
-tran 20p 4600n 0 1n
+tran 20p 5350n 0 1n
 let vh = v(vdd)[0]/2
 * the chopper gates are nfets on nodes near 0.25 V: a clock below 0.3 V is off
 let vlo = 0.3
@@ -177,7 +178,7 @@ meas tran tgbf when v(xcg.donep)=$&vh rise=1 td=$&trbf
 let tf1 = -1
 let tr1 = -1
 let tf2 = -1
-meas tran tf1 when v(phi)=$&vh fall=1 td=3400n
+meas tran tf1 when v(phi)=$&vh fall=1 td=4150n
 meas tran tr1 when v(phi)=$&vh rise=1 td=$&tf1
 meas tran tf2 when v(phi)=$&vh fall=1 td=$&tr1
 
@@ -186,14 +187,14 @@ let ten = -1
 let tcr = -1
 let tcf = -1
 let trunf = -1
-meas tran ten when v(en)=$&vh fall=1 td=3800n
+meas tran ten when v(en)=$&vh fall=1 td=4550n
 let tcr0 = ten - 5n
 meas tran tcr when v(clk)=$&vh rise=1 td=$&tcr0
 meas tran tcf when v(clk)=$&vh fall=1 td=$&tcr
 meas tran trunf when v(run)=$&vh fall=1 td=$&tcr
 let tlow = trunf + 2n
 meas tran vck0 max v(clk) from=10n to=190n
-meas tran vck1 max v(clk) from=$&tlow to=4600n
+meas tran vck1 max v(clk) from=$&tlow to=5350n
 
 * power-down current: from the start (en low, bias off) and 250-350 ns after run fell
 meas tran qoff0 integ i(vsup) from=100n to=190n
@@ -215,7 +216,7 @@ let bad = bad + (tpa lt 0) + (tsar lt 0) + (tsaf lt 0) + (trar lt 0) + (traf lt 
 let bad = bad + (tpb lt 0) + (tsbr lt 0) + (tsbf lt 0) + (trbr lt 0) + (trbf lt 0) + (tp1fb lt 0) + (tp1rb lt 0)
 let bad = bad + (tchfa lt 0) + (tchbra lt 0) + (tchbfb lt 0) + (tchrb lt 0)
 let bad = bad + (tpc lt 0) + (tc1 lt 0) + (tc5 lt 0) + (tf1 lt 0) + (tr1 lt 0) + (tf2 lt 0) + (tgaf lt 0) + (tgbf lt 0)
-let bad = bad + (ten lt 0) + (tcr lt 0) + (tcf lt 0) + (trunf lt 0) + (tcr gt ten) + (tc5 gt 3340n) + (toff2 gt 4590n) + (tf2 gt 3800n)
+let bad = bad + (ten lt 0) + (tcr lt 0) + (tcf lt 0) + (trunf lt 0) + (tcr gt ten) + (tc5 gt 4090n) + (toff2 gt 5340n) + (tf2 gt 4550n)
 if bad > 0
   echo "ERROR: $&bad measurements found no crossing"
   quit 1

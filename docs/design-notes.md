@@ -862,6 +862,45 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
       the gain is in edge groups, not devices. The planted fault (tests/faults/reset_overlaps_sample
       .patch) is re-cut: ra decoded from stage O instead of G.
 
+71. **The sequencer and the faster bias together: bias_ok after the settled current, the preset,
+    the lock's centre and the windows.** Runs: `signoff sim signoff/kudtick.toml osc --samples 0`
+    and `supply --samples 0` at each corner, and blk_clkgen, with the raw phi, vr and vt points
+    written out by scratch copies of the decks (2026-12-25); per-period frequency from interpolated
+    crossings, 4-period means against the run's last 20 periods.
+    - bias_ok at the helper's 15 x 15 um delay (note 69) rose with vr still +2.3 / +6.7 % off at
+      tt / fast, and the whole circuit then started its loop from the bias's overshoot: +10.4 % at
+      tt and -16 % at fast at the first phi edge, within 0.01 % only from about 3.0 and 2.5 us;
+      err_pct +0.40 / -0.17 / +0.30 %, drift_pct -0.015 / +0.007 / +0.022 % (fast over its row).
+      With 20 x 20 um (bias_ok 1.27 / 1.69 / 0.91 us after en, vr within 0.005 %, note 69) the
+      first phi edge comes at 1.39 / 1.97 / 0.97 us with the error at +0.13 / -0.74 / +0.73 %: the
+      preset's own. Adopted 20 x 20 um; blk_clkgen's timeline moved 0.75 us later for it (run
+      rises at 2.37 us there at slow; the forced half-periods at 4.10-4.55 us, arm at 4.65 us).
+    - The preset: the lock's vt/vr is 0.825 / 0.810 / 0.838 at tt / slow / fast (time-weighted over
+      the last 1.5 us); the preset sits about 0.003 above the tap. The tap moved from 0.815 to
+      0.818 (XRT L=15.71, XRB L=74.81, R unchanged at 21.42 kOhm), centred on tt, where the 30
+      mismatch samples run: tt starts within 0.3 %, slow 0.8 % low and fast 0.8 % high.
+    - The lock's centre. With the sequencer and the new bias the lock read +0.40 % at tt. With
+      every sink of the clock generator on a private copy of vbn behind 100 kOhm and 1 pF (scratch)
+      the lock fell to about -1.0 % at tt and -0.63 % at slow, still settling (drift +0.21 and
+      +0.09 %): what the sequencer's sinks do to vbn at each edge moves the lock by about +1.4
+      points, and the circuit without it would sit outside f_err at tt. Not found: where that
+      charge reaches the sample (vbn also holds the OTA's folding sinks and the comparators'
+      loads). Kept as the centring knob for now, named in the clock generator's netlist: the floor
+      timer's sinks W=1 L=3 (gate 3 um2, W=1 L=6 before) with its MIM W=1 L=3 (floor time kept);
+      tried at tt: floor sink W=0.5 L=3 +0.121 %, stage O's sink at half width +0.316 %, W=1 L=3
+      +0.032 % (MIM L=2: clk_min_pulse 21.2 ns at fast; L=2.6: 24.7 ns; L=3: 26.4 ns). Figures
+      as committed: err_pct +0.094 / -0.296 / -0.113 % at tt / slow / fast. The supply row moved
+      with it: dvdd_pct +0.138 / +0.338 / -0.059 % (+0.198 / +0.186 / +0.200 before): the kicks'
+      share changes with vdd. A sequencer bias line that no sampling block shares, and the
+      missing -1 % found, are the clean fix (pending lock-centre).
+    - Windows (16 periods from the first CLK rise after): osc 2.3 us at 1.8 V (2.5 before), 4.2 us
+      at 1.62 V (2.9), 2.1 us at 1.98 V (2.2); supply per corner and supply, at 1.62 / 1.98 V:
+      2.5 / 2.7 us at tt, 4.2 / 3.0 us at slow, 2.2 / 2.1 us at fast (one start for both before).
+      From the raw crossings, within 0.01 % from about 2.3 us (tt), 3.6-4.2 us (slow, a slow
+      creep of -0.015 % to 4.5 us), 1.9 us (fast); supply at tt 1.98 V from 2.8 us, at ss 1.98 V
+      from 3.0 us. osc drift_pct -0.0115 / +0.0136 (window from 4.0 us) / -0.0049 %; slow's
+      window then moved to 4.2 us for margin.
+
 ## Limits still missed
 
 ### ringing (step.ring_pct <= 10 %)
@@ -933,12 +972,12 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
 - sample_delay and timing_rule: attempt 1 as handed over (16.0 and 54.6 ns at slow); attempt 2 is
   note 34 (three stage variants, none adopted): 19.0 and 70.1 ns at slow, 41.7 ns sum at tt.
   Attempt 3 is note 61 (a chain of current-ramp timers for both halves, built and not adopted:
-  t_w 14.1 ns at slow, the lock moved by the timers' kicks). Attempt 4 is note 69 (two one-way
+  t_w 14.1 ns at slow, the lock moved by the timers' kicks). Attempt 4 is note 70 (two one-way
   ramp chains, adopted): t_w 7.4 / 13.6 / 5.2 ns and sum 23.7 / 44.0 / 15.7 ns at tt / slow /
   fast (11.2 / 18.8 / 8.1 and 40.8 / 70.0 / 29.8 ns with the delay line); timing_rule now met at tt.
 - clkgen_current: 5.4 uA at tt against 3 uA (attempt 1); 5.7 uA, broken down in note 35; 6.0 uA
   with the release timer and the wider parked-off drivers (notes 62, 63); 6.55 uA with the ramp
-  chains of note 69, broken down there.
+  chains of note 70, broken down there.
 - bias_current: 5.6 uA at tt against 5 uA since the switching blocks got their own bias line
   (note 28, attempt 1).
 - bias_current, attempt 2 (note 69): 5.53 uA at tt with P2 at 2*I0, vbnc from the vbn branch and
