@@ -22,7 +22,8 @@ ren ens en 1k
 * vbps (the timing sources' line) is loaded by nothing here
 xbias vdd 0 en vbp vbn vbpc vbnc bias_ok vbps kudtick_bias
 
-* vr: 0.33 V behind the timing resistor's ~21 kOhm; vcm: its 0.815 tap behind ~3.4 kOhm
+* vr: 0.33 V behind the timing resistor's ~21 kOhm; vcm: 0.269 V, about its tap
+* (0.818 vr), behind ~3.4 kOhm
 vvr vrs 0 0.33
 rvr vrs vr 21k
 vvcm vcms 0 0.269

@@ -1,6 +1,6 @@
 * osc: the whole Kudtick oscillator at the typical trim code; rows f_err, mismatch, function_tt, function, current, osc_window
 * f_mhz over 16 whole periods counted by CLK crossings from the first rising edge after 2.3 us
-* (4.2 us at 1.62 V, 2.1 us at 1.98 V); a run with fewer whole periods than that fails (its last
+* (4.2 us at 1.62 V, 3.6 us at 1.98 V); a run with fewer whole periods than that fails (its last
 * crossing is not found). The run's length follows the oscillator's own R*C, read before the transient (tstop_us).
 * err_pct against 1/(2RC) with R and C read from the oscillator's own devices; idd_ua over the same
 * periods.
@@ -39,18 +39,20 @@ set num_threads=1
 * point with EN low. That point serves only these reads: the transient computes its own start,
 * from EN low (EN rises at 100 ns).
 op
-* window start: 2.3 us at 1.8 V, 4.2 us at 1.62 V, 2.1 us at 1.98 V. bias_ok waits for the settled
+* window start: 2.3 us at 1.8 V, 4.2 us at 1.62 V, 3.6 us at 1.98 V. bias_ok waits for the settled
 * current (kudtick_bias), so run rises with vr within a few hundredths of a % of its final value,
 * about 1.3, 1.9 and 0.9 us after time 0 at tt, slow and fast; the loop then works off the
 * preset's error (vt/vr 0.821 against a lock at 0.825 / 0.810 / 0.838) and the CLK release's
 * step. The per-period frequency from raw crossings (4-period means, against the run's last 20
-* periods) is within 0.01 % from about 2.3, 3.6-4.2 and 1.9 us at tt, slow and fast (design notes)
+* periods) is within 0.01 % from about 2.3, 3.6-4.2 and 1.9 us at tt, slow and fast, and from 3.6 us
+* at ff, 1.98 V, -20 C with R and C high, where the lock sits at vt/vr 0.850, 3.5 % above the preset
+* (review/crossings.toml; design notes)
 let tw = 2.3e-6
 if v(sup) lt 1.7
   let tw = 4.2e-6
 end
 if v(sup) gt 1.9
-  let tw = 2.1e-6
+  let tw = 3.6e-6
 end
 * R: the timing resistor's two res_high_po pieces, XRT and XRB, each a head and a body in the kit's
 * model. With EN low only leakage flows in them, and not the same in both (the tap leaks), so each

@@ -18,9 +18,9 @@
 *   vbps     the timing sources' gate line: the core's own diode (P2), like vbp a W=4 L=2 unit carries
 *            I0; only this block's devices and the 32 source units load it; vdd while en is low
 *   bias_ok  CMOS output, high after a delay counted by a current from vbp, started when I0 passes
-*            about 57 % of its value (sim, blk_bias bench: bias_ok 0.60 / 0.89 / 0.42 us after en with
-*            vr then within +2.3 / +0.5 / +6.7 % of its final value; vr within 0.05 % at 0.95 / 1.09 /
-*            0.83 us; tt / slow / fast); low at once when I0 falls below that, and while en is low
+*            about 57 % of its value (blk_bias t_ok_ns: 1.27 / 1.69 / 0.91 us after en at tt / slow /
+*            fast, .ci/run at 933feb9, with vr then within 0.005 % of its final value; vr within
+*            0.05 % at 0.95 / 1.09 / 0.83 us); low at once when I0 falls below that, and while en is low
 *
 * Budget: I0 = 1 uA +-20 % at tt (PTAT: about 0.85 uA at -20 C, 1.1-1.2 uA at 85 C); vr in
 * 0.25 .. 0.45 V at every corner; <= 5 uA from vdd at tt, start-up and bias_ok included; I0 up within
@@ -147,14 +147,15 @@ XNOO okn enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 * one minimum inverter restores the slow okn edge to a logic level (okb low = current up)
 XI1P okb okn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XI1N okb okn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- settling delay: bias_ok rises when okd, a 15 x 15 um MIM (about 0.45 pF), charged through
+* ---- settling delay: bias_ok rises when okd, a 20 x 20 um MIM (about 0.8 pF), charged through
 * DP2, a W=0.42 L=2 pfet on vbp, from okb's fall, reaches I3's threshold; okb high empties it at
-* once. The current follows vbp, which MSP pulls low during the start-up, so most of the charge
-* comes in the overshoot: bias_ok 0.60 / 0.89 / 0.42 us after en, vr then +2.3 / +0.5 / +6.7 %
-* off (tt / slow / fast, blk_bias t_ok_ns; 0.93 / 1.63 / 0.61 us and +5.3 / +0.6 / +16.6 %
-* with the fixed delay before). Not yet "settled": a larger MIM (20 x 20 um: 1.27 / 1.69 / 0.91
-* us, vr within 0.005 %) delayed blk_clkgen's start past its timeline at slow, and a cap on
-* the current (an L=15 pfet in series) made the delay a fixed one again (2.0 us at slow).
+* once. The current follows vbp, which MSP pulls low during the start-up, so part of the charge
+* comes in the overshoot: bias_ok 1.27 / 1.69 / 0.91 us after en with vr within 0.005 % (tt /
+* slow / fast, blk_bias t_ok_ns). With 15 x 15 um it rose at 0.60 / 0.89 / 0.42 us, vr still
+* +2.3 / +0.5 / +6.7 % off, and the whole circuit's loop started from the overshoot (+10 % at
+* tt, -16 % at fast at the first phi edge; design notes note 71); with the fixed delay before,
+* 0.93 / 1.63 / 0.61 us and +5.3 / +0.6 / +16.6 %. A cap on the current (an L=15 pfet in series)
+* made the delay a fixed one again (2.0 us at slow).
 * DP1 (gate okb) is off in power-down and DP2 too (vbp at vdd).
 XDP1 dp1 okb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDP2 okd vbp dp1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,6 +1,6 @@
 * kudtick_core: the drawn core, two comparators and the error integrator around one vt
 * Ports: vdd vss (1.62-1.98 V) | vbp vbn vbpc vbnc in: bias gates (kudtick_bias)
-*        vr in: the timing resistor's voltage (0.25-0.45 V) | vcm in: its tap at 0.815*vr
+*        vr in: the timing resistor's voltage (0.25-0.45 V) | vcm in: its tap at 0.818*vr
 *        va vb in: bank ramps (0 to ~0.5 V)
 *        sa sb p1 ch chb run in: logic phases from kudtick_clkgen (ch chops the OTA) | ca cb out: comparator decisions
 * Budget: comparators <= 6 uA each, integrator <= 8 uA at tt

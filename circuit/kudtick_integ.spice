@@ -32,9 +32,9 @@
 * NMOS source follower o1 -> vt shifts it down by ~0.6 V; it sits after the integrator, whose
 * feedback is X-Cint-o1 alone, so the comparators on vt do not load that loop. Its static
 * shift is absorbed by the frequency loop; its gain enters k.
-* vcm = 0.815*vr, a tap of the timing resistor (kudtick_timing): ratioed to vr at every instant.
+* vcm = 0.818*vr, a tap of the timing resistor (kudtick_timing): ratioed to vr at every instant.
 * Preset: while run is low a transmission gate ties X to vt, closing the OTA and follower
-* as a unity-gain buffer of vcm: vt = vcm + offset (0.815*vr, near its lock) and Cint holds
+* as a unity-gain buffer of vcm: vt = vcm + offset (about 0.821*vr, near its lock) and Cint holds
 * o1 - X. When run rises the gate opens and the loop starts from there.
 *
 * Ports (in order):
@@ -43,7 +43,7 @@
 *         1 uA at tt, PTAT; at the rails while the bias is off, so the block then draws
 *         nothing)
 *   vr    timing-resistor voltage, 0.25-0.45 V, source resistance ~21 kOhm
-*   vcm   the OTA's reference: a tap of the timing resistor at 0.815*vr, source resistance ~3.4 kOhm
+*   vcm   the OTA's reference: a tap of the timing resistor at 0.818*vr, source resistance ~3.4 kOhm
 *   va, vb  bank voltages (3 pF banks), sampled t_w after each phi edge
 *   sa, sb  sample pulses (logic, active high), p1 (logic, high outside the sample pulses)
 *   ch, chb  the chopper's clock and its complement (logic): phi delayed past the sample
@@ -117,9 +117,9 @@ XCc o1 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
 Xpsn x runb vt vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xpsp x run vt vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- vcm: the OTA's reference is a tap of the timing resistor at 0.815*vr (kudtick_timing), so
-* the preset threshold (vt = vcm + offset, ~0.815*vr) and the locked one (vt ~ 0.81*vr at every
-* corner in make test) move with the timing current at once: the loop is left to trim only the
+* ---- vcm: the OTA's reference is a tap of the timing resistor at 0.818*vr (kudtick_timing), so
+* the preset threshold (vt = vcm + offset, ~0.821*vr) and the locked one (vt/vr 0.825 / 0.810 /
+* 0.838 at tt / slow / fast, osc runs of 2026-12-25) move with the timing current at once: the loop is left to trim only the
 * comparators' delay and offsets, a few mV, not to chase vr. With vcm made apart from R (one
 * vbp unit into 270 kOhm and 1 pF) the threshold lagged the sources' slow settling and the
 * frequency followed it (design notes, FC-2). The tap's source resistance is ~3.4 kOhm; the

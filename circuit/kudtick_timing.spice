@@ -11,7 +11,7 @@
 *   phi, phib  phase and its complement, CMOS (from the clock generator)
 *   ra, rb     bank resets, CMOS, high = bank shorted to vss (8-12 ns pulses after each sample)
 *   trim0..4   bank trim, CMOS, high = that group of units on (binary 1/2/4/8/16 units)
-*   vcm        tap of R at 0.815*vr: the integrator's reference (gates only; ~3.4 kOhm source)
+*   vcm        tap of R at 0.818*vr: the integrator's reference (gates only; ~3.4 kOhm source)
 *   vr         timing reference node, 0.25 .. 0.45 V, loaded by the sampling switch side (about 0.25 pF)
 *   va, vb     bank ramps, 0 .. about vr + overshoot, each loaded by a comparator gate and a Cs switch
 *
@@ -25,12 +25,13 @@
 * res_high_po 325 Ohm/sq, W=1.41 (not 0.69: mismatch falls as 1/sqrt(W*L)); same material as the
 * bias block's Rb, so vr follows no resistor corner. Drawn as two pieces in series with a tap,
 * vcm, the integrator's reference: the threshold then moves with the timing current at once
-* (integrator header). The tap sits at 0.815*vr, where the locked threshold sat at every corner
-* (vt/vr 0.815 / 0.81 / 0.816 at tt / slow / fast in make test), so the preset starts the loop
-* within a few mV of lock. Each piece is body (L+0.25) um / 1.41 um squares plus ~0.22 kOhm of
+* (integrator header). The tap sits at 0.818*vr, so that the preset (vt = tap plus the OTA's
+* offset, about 0.821*vr) sits within 0.5 % of the lock at tt, where the mismatch samples run
+* (vt/vr at lock 0.825 / 0.810 / 0.838 at tt / slow / fast, osc runs of 2026-12-25, design notes
+* note 71). Each piece is body (L+0.25) um / 1.41 um squares plus ~0.22 kOhm of
 * heads (one piece of L=91.7 read 21.40 kOhm at tt in blk_timing):
-*   bottom (vcm to vss): L=74.55, (74.80/1.41)*325 + 220 = 17.46 kOhm
-*   top (vr to vcm):     L=15.98, (16.23/1.41)*325 + 220 =  3.96 kOhm   -> R 21.42 kOhm, tap 0.815
+*   bottom (vcm to vss): L=74.81, (75.06/1.41)*325 + 220 = 17.52 kOhm
+*   top (vr to vcm):     L=15.71, (15.96/1.41)*325 + 220 =  3.90 kOhm   -> R 21.42 kOhm, tap 0.818
 XRT vr vcm vss sky130_fd_pr__res_high_po W=1.41 L=15.71
 XRB vcm vss vss sky130_fd_pr__res_high_po W=1.41 L=74.81
 

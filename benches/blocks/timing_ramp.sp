@@ -1,6 +1,6 @@
 * blk_timing: kudtick_timing alone at trim code 12, its sources on a real kudtick_bias: source currents, vr and its tap, R and C, ramp slope, time for a bank to ramp from 0 to vr against R*C, source drain peaks in the break, bank voltage after reset release
 * Prints isrc1_ua, isrc2_ua (each source, from the timing resistor's own current while that source
-* alone feeds it), vr_v, vcm_v and tap_ratio (vcm/vr, design 0.815), r_kohm (vr over the current in
+* alone feeds it), vr_v, vcm_v and tap_ratio (vcm/vr, design 0.818), r_kohm (vr over the current in
 * the resistor's lower piece; the tap carries only gates), c_pf (code 12: the bank's capacitor
 * values read from the devices, m included; no off-group residual, no wiring), slope_mv_ns (va
 * between 25 % and 75 % of vr), t_cross_ns (phi at 50 % to va = vr), rc_ns, err_pct =

@@ -10,11 +10,11 @@ nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, one block a file under `circ
 ## Block diagram
 
      EN ──> [kudtick_bias] ── vbp vbn vbpc vbnc (switching blocks), vbps (timing sources),
-              PTAT beta multiplier, static start-up, bias_ok ~0.6 us after EN (tt)
+              PTAT beta multiplier, static start-up, bias_ok ~1.3 us after EN (tt)
               (bias_en = EN or run)                                                 │
      [kudtick_timing]   M1 ─TG─> CA (va)   M1 ─TG─> R (vr)    sources on the bias   │
       R = 21.4 kOhm     M2 ─TG─> CB (vb)   M2 ─TG─> R         core's own diode      │
-      tap vcm = 0.815 vr; banks 43+1/2/4/8/16 MIM units, TRIM[4:0]; NMOS resets      │
+      tap vcm = 0.818 vr; banks 43+1/2/4/8/16 MIM units, TRIM[4:0]; NMOS resets      │
                  va        vb        vr, vcm                                        │
      [kudtick_core]  compA: va > vt     compB: vb > vt                              │
       (drawn: layout/core.py)  integrator: Cs samples va or vb against vr -> X,     │
@@ -31,7 +31,7 @@ nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, one block a file under `circ
 Whole circuit on transistors at the specification's corners: tt (tt, 1.8 V, 27 C), slow (ss,
 1.62 V, -20 C, R and C high), fast (ff, 1.98 V, 85 C, R and C low). Every figure is **schematic**
 (the core as its SPICE subcircuits, with estimated wire loads between the blocks) unless marked
-**extracted**; none is from a model. Source: `.ci/run` on a clean clone at commit b3f4630 on
+**extracted**; none is from a model. Source: `.ci/run` on a clean clone at commit 933feb9 on
 2026-12-25 (its `signoff run signoff/kudtick.toml` and `signoff/blocks.toml`, device bypass on,
 except in pm and step), except where a cell says otherwise. That run passed: kudtick and blocks
 SIGNOFF OPEN (everything that failed is on signoff/pending), core SIGNOFF PASS. Figures in
@@ -39,36 +39,39 @@ brackets are printed at corners where the row does not apply.
 
 | Row (figure) | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| f_err (osc.err_pct) | within +-0.7 % | -0.128 % | -0.148 % | -0.079 % | yes, on the schematic core (the row asks for the extracted core: -1.905 % at tt, **extracted**, scratch osc run, design notes note 66) |
-| function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 7.991 MHz |  |  | yes |
-| function (osc.err_pct) | within +-2 % | -0.128 % | -0.148 % | -0.079 % | yes |
-| mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.468 to +0.963 % (mean -0.253 %, sigma 0.405 %) |  |  | yes, 0.032 % inside; the review's aim of +-1.0 % is not met (FC-4) |
-| current (osc.idd_ua) | <= 80 uA at tt | 51.9 uA |  |  | yes |
-| supply (supply.dvdd_pct) | within +-0.4 % | +0.198 % | +0.186 % | +0.200 % | yes |
-| startup (startup.settle_pct) | within +-1 % at slow |  | -0.010 % |  | yes |
+| f_err (osc.err_pct) | within +-0.7 % | +0.094 % | -0.297 % | -0.113 % | yes, on the schematic core (the row asks for the extracted core: -1.905 % at tt with the circuit as at b2e0dd6, **extracted**, scratch osc run, design notes note 66); the lock is centred at tt by one knob in the clock generator (signoff/pending lock-centre) |
+| function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 8.010 MHz |  |  | yes |
+| function (osc.err_pct) | within +-2 % | +0.094 % | -0.297 % | -0.113 % | yes |
+| mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.473 to +1.166 % (mean -0.154 %, sigma 0.440 %) |  |  | yes, 0.027 % inside; the review's aim of +-1.0 % is not met (FC-4) |
+| current (osc.idd_ua) | <= 80 uA at tt | 52.6 uA |  |  | yes |
+| supply (supply.dvdd_pct) | within +-0.4 % | +0.149 % | +0.337 % | +0.015 % | yes; 0.063 % inside at slow (+0.186 % before the sequencer's change, design notes note 71) |
+| startup (startup.settle_pct) | within +-1 % at slow |  | -0.000 % (-2.6e-13 %: the period 10 us after EN equals the final 16 periods' mean to the run's precision; final 6.2375 MHz) |  | yes |
 | startup under mismatch (startup.settle_pct, ten fixed seeds at slow; a review run, not in make test) | within +-1 % |  | -0.021 to +0.031 % (final frequency 6.189-6.284 MHz) |  | yes (`make startup-seeds`, run on 2026-12-25 with the circuit at 0bd4f6a) |
-| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 | 64.2-68.3 | 57.2-61.1 | yes |
-| ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | 22.337 %, 15.456 % | 18.560 % | 34.203 % | no (signoff/pending; four attempts, design notes) |
-| bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.00, 0.12, 0.00 | 0.00, 0.17, 0.00 | 0.00, 0.09, 0.00 | yes |
-| start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.14, 62.14 ns | 79.79, 79.79 ns | 46.68, 46.71 ns | yes |
-| standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 1.11 nA | 0.53 nA | 40.1 nA | yes |
-| standby_stop (start.idd_stop_na, design row) | <= 100 nA | 15.2 nA | 15.2 nA | 54.3 nA | yes |
-| osc_window (osc.drift_pct, last 8 periods against the first 8, design row) | within +-0.02 % | -0.0086 % | -0.0090 % | +0.0028 % | yes |
-| supply_window (supply.drift_pct, design row) | within +-0.02 % | -0.0092, -0.0105 % | -0.0090, -0.0190 % | -0.0031, -0.0008 % | yes (1.62 V then 1.98 V); 0.001 % inside at slow, 1.98 V |
+| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.1-64.1 | 65.5-69.5 | 55.1-58.9 | yes; 0.12 deg inside at fast (57.2 at b3f4630; the bias block's lines changed since, design notes note 69; cause not broken down) |
+| ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | 36.906 %, 28.423 % | 29.765 % | 48.519 % | no (signoff/pending; four attempts, design notes; re-read with the new sequencer and bias, worse than the 22.3 / 15.5 / 18.6 / 34.2 % before) |
+| bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.00, 0.12, 0.00, 0.00 | 0.00, 0.17, 0.00, 0.00 | 0.00, 0.09, 0.00, 0.00 | yes |
+| start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.33, 62.32 ns | 80.15, 80.11 ns | 47.19, 47.35 ns | yes |
+| standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 1.07 nA | 0.73 nA | 17.7 nA | yes |
+| standby_stop (start.idd_stop_na, design row) | <= 100 nA | 15.3 nA | 14.9 nA | 31.8 nA | yes |
+| osc_window (osc.drift_pct, last 8 periods against the first 8, design row) | within +-0.02 % | -0.0115 % | +0.0093 % | -0.0049 % | yes |
+| supply_window (supply.drift_pct, design row) | within +-0.02 % | -0.0001, -0.0057 % | +0.0093, -0.0073 % | +0.0066, -0.0049 % | yes (1.62 V then 1.98 V) |
 | model, trim_up, trim_down, trim_step, selftest, logic_*, flow_*, drift |  |  |  |  | not built yet (signoff/pending) |
 
 Block rows that changed with the clock generator (signoff/blocks.toml, same run): sample_skew
-(|t_s(A) - t_s(B)|, <= 0.5 ns) 0.024 / 0.113 / 0.231 ns, met; sample_delay 11.16 / 18.82 / 8.07 ns
-and timing_rule 40.8 / 70.0 / 29.8 ns at tt / slow / fast, missed at slow (and timing_rule at tt);
-clk_min_pulse 35.9 / 63.0 / 25.8 ns; clkgen_current 6.0 uA at tt (3 uA asked, pending).
+(|t_s(A) - t_s(B)|, <= 0.5 ns) 0.020 / 0.035 / 0.017 ns, met; sample_delay 7.72 / 14.24 / 5.21 ns
+and timing_rule 24.1 / 44.7 / 15.7 ns at tt / slow / fast, met at tt and fast, missed at slow
+(pending); clk_min_pulse 39.1 / 62.2 / 26.4 ns, met; clkgen_current 6.63 uA at tt (3 uA asked,
+pending); bias_current 5.53 uA at tt (5 uA asked, pending); comp_delay 9.66 / 12.10 / 8.82 ns
+(8 ns asked, pending).
 
 Design-review runs of the whole circuit (`make review`; configurations in review/, outside make
 test; each at the corner where it is hardest; all **schematic**). enphase and recover ran again on
 2026-12-25 with the circuit at 0bd4f6a (`make review-enphase`, 677 s, and `make review-recover`,
 1105 s, beside each other and `make startup-seeds`); forced and forced_sigma ran on 2026-12-24
 with the circuit as at 37f487d, before the release timer, and have not been run again; the
-crossings ran on 2026-12-25 with the circuit as at b2e0dd6 (the integrator's mult, the only later
-circuit change, touches only mismatch runs):
+crossings ran on 2026-12-25 with the circuit at 933feb9 and osc's 1.98 V window at 3.6 us (the
+commit after it). recover, enphase, forced, forced_sigma and the startup seeds have not been run
+with the clock generator's two ramp chains and the faster bias of 933feb9:
 
 | Row (figure) | Limit | Corner | Figure | Met |
 |---|---|---|---|---|
@@ -76,14 +79,14 @@ circuit change, touches only mismatch runs):
 | forced_source (forced.dsrc_pct: source A +2 % current) | within +-0.05 point | tt | +0.022 (duty cycle -0.50 point) | yes (`make review-forced`) |
 | forced_offset (forced.dota_pct: OTA pair +10 and -10 mV) | within +-0.05 point | tt | +0.296, -0.396 | no (signoff/pending, review-forced-offset) |
 | sigma by block (forced_sigma, no row) |  | tt | OTA mirror 0.246 %, folding sinks 0.122 %, pair 0.089 %, comparators 0.019 / 0.009 %, sources 0.020 %; root sum 0.290 % of the mismatch row's 0.415 % | (`make review-forced-sigma`; design notes note 56) |
-| osc at the crossings (review/crossings.toml, `make review-crossings`: osc.err_pct, osc.drift_pct and osc.margin_ns at ff, 1.98 V, -20 C with R and C high; ss, 1.62 V, -20 C with R and C high and low; sf, 1.62 V, 85 C) | every run prints; osc_window within +-0.02 %; margin >= 10 ns at ss cold R and C low | four of its own | err_pct +0.261 / -0.148 / +0.216 / -0.182 %; drift_pct -0.218 / -0.009 / +0.101 / -0.008 %; margin_ns at ss cold R and C low 10.17 and 14.36 ns | every run prints its figures; the window is not settled at two crossings (signoff/pending, review-crossings-window; design notes note 66); margin met by 0.17 ns |
+| osc at the crossings (review/crossings.toml, `make review-crossings`: osc.err_pct, osc.drift_pct and osc.margin_ns at ff, 1.98 V, -20 C with R and C high; ss, 1.62 V, -20 C with R and C high and low; sf, 1.62 V, 85 C) | every run prints; osc_window within +-0.02 %; margin >= 10 ns at ss cold R and C low | four of its own | err_pct -0.064 / -0.297 / +0.181 / -0.039 %; drift_pct +0.0026 / +0.0093 / -0.0085 / +0.0015 %; margin_ns at ss cold R and C low 20.24 and 20.62 ns (circuit at 933feb9 with the 1.98 V window at 3.6 us, 2026-12-25) | yes |
 | recover_time, recover_period (recover: vt forced to 0 and to vdd - 0.3 V, va to vdd, both latch outputs high, a brown-out to 1.0 V, a 3 us plateau at 1.0 V on the way up) | <= 10 us, >= 25 ns | slow | 7.19 us worst (va forced to vdd; vt0 1.03, vthi 2.85, latch 2.86, brown-out 3.06, plateau 2.89 us); shortest period 133.6 ns, narrowest pulse 60.1 ns | yes (`make review-recover`, 93 minutes among the CI's runs); the 1 ms ramp itself is not run on the whole circuit (a 3 us plateau at 1.0 V stands in; the bias bench runs it on the bias) |
 
 
-For the record, osc also prints vt_v (0.273 / 0.227 / 0.329 V), margin_ns (27.4 and 33.1 / 21.1
-and 28.3 / 21.1 and 26.2 ns), va_start_mv (0.027 / 0.004 / 0.069 mV), duty_pct (50.14 / 50.11 /
-50.24 %), r_kohm (21.41 / 23.67 / 19.00), c_pf (2.919 / 3.376 / 2.503) and tstop_us (4.79 / 5.84 /
-3.95), at tt / slow / fast (the same b3f4630 run).
+For the record, osc also prints vt_v (0.272 / 0.223 / 0.334 V), vr_v (0.3295 / 0.2742 / 0.3982 V),
+margin_ns (39.5 and 39.8 / 39.4 and 39.7 / 32.1 and 32.3 ns), va_start_mv (0.039 / 0.009 / 0.119
+mV), duty_pct (49.97 / 49.95 / 49.99 %), r_kohm (21.40 / 23.67 / 19.00), c_pf (2.919 / 3.376 /
+2.503) and tstop_us (4.59 / 7.13 / 3.85), at tt / slow / fast (the same 933feb9 run).
 
 The core is drawn (85.2 x 69.2 um, docs/plots/core_layout.png) and `signoff run signoff/core.toml`
 holds it to DRC (the kit's KLayout deck and Magic's full rules), LVS and one row of its own (the
@@ -138,41 +141,45 @@ The aim is .ci/run within 30 minutes on this machine (8 cores) and make test wit
 core-minutes (user plus system time of all it starts), with room in those 150 for the benches not
 built yet (estimates: model 12, trim 3, selftest 2, logic 1, flow 5, drift 18: 41 core-minutes).
 
-- .ci/run on a clean clone at commit b3f4630 with an empty HOME, 2026-12-25, nothing else running
-  on the machine: make test 1285 s wall, 9058 s user and 39 s system (**151.6 core-minutes**);
-  CI wall time 1285 s (21.4 minutes). Passed: kudtick and blocks SIGNOFF OPEN, core SIGNOFF PASS.
-  The 30-minute aim is met; the 150 core-minutes are 1.6 over, and 43 over the 109 that leave
-  room for the benches not built yet (pending ci-time). On a 2-core machine the same work is about 76
-  minutes of wall time at full use (151.6 / 2, an estimate: not run on such a machine), inside
-  its 120; the longest single run (step at tt, 16.5 minutes here) is not the limit there.
-- .ci/run on a clean clone at commit ac06e1b (docs and pending text since b3f4630), 2026-12-25,
-  nothing else running: make test 1305 s wall, 9239 s user and 41 s system (154.7 core-minutes);
-  passed with the same figures.
-- By bench, the run at b3f4630 (each run's time from its deck's start to its log's last write, summed; the
-  runs overlapped, more than eight at a time while blocks ran beside kudtick, so these add to
-  182 minutes against the 152 core-minutes that time measured):
+- .ci/run on a clean clone at commit 933feb9 with an empty HOME, 2026-12-25, nothing else running
+  on the machine: make test 1082 s wall, 7696 s user and 40 s system (**128.9 core-minutes**);
+  CI wall time 1082 s (18.0 minutes). Passed: kudtick and blocks SIGNOFF OPEN, core SIGNOFF PASS.
+  The 30 minutes and the 150 core-minutes are met; the budget that leaves 41 core-minutes for the
+  benches not built yet (109) is missed by 20 (pending ci-time). On a 2-core machine the same work
+  is about 65 minutes of wall time at full use (128.9 / 2, an estimate: not run on such a
+  machine), inside its 120; the longest single run (step at tt, 15.7 minutes here) is not the
+  limit there.
+- By bench, the same run (each run's time from its deck's start to its log's last write, summed;
+  the runs overlapped, eight or more at a time, so these add to 165 minutes against the 129
+  core-minutes that time measured). Budget: what each bench may take so that the whole fits 150
+  with the benches not built yet.
 
-  | Bench | Runs | Minutes | Longest run |
-  |---|---|---|---|
-  | osc (3 corners, 30 mismatch samples) | 33 | 72.9 | 3.7 |
-  | step (reltol 1e-5, no bypass; 13 / 10 / 8.5 us) | 3 | 41.8 | 16.5 (tt) |
-  | supply (two transients a run) | 3 | 19.3 | 6.9 |
-  | startup (slow, 13.5 us) | 1 | 7.9 | 7.9 |
-  | start (two transients a run) | 3 | 7.6 | 3.6 |
-  | blk_clkgen and its planted fault | 6 | 15.5 | 3.2 |
-  | blk_integ, blk_comp, blk_timing, blk_bank, blk_bias, blk_rampcap | 18 | 14.2 | 2.2 |
-  | bias, pm, core_dc | 9 | 2.6 | 0.5 |
+  | Bench | Runs | Minutes | Longest run | Budget (core-minutes) |
+  |---|---|---|---|---|
+  | osc (3 corners, 30 mismatch samples) | 33 | 54.8 | 3.5 | 40 |
+  | step (reltol 1e-5, no bypass; 13 / 10 / 8.5 us) | 3 | 40.7 | 15.7 (tt) | 25 |
+  | supply (two transients a run) | 3 | 18.3 | 6.7 | 12 |
+  | startup (slow, 13.5 us) | 1 | 7.5 | 7.5 | 6 |
+  | start (two transients a run) | 3 | 5.5 | 2.6 | 5 |
+  | blk_clkgen and its planted fault | 6 | 17.4 | 3.5 | 8 |
+  | blk_integ, blk_comp, blk_timing, blk_bank, blk_bias, blk_rampcap | 18 | 18.5 | 2.8 | 10 |
+  | bias, pm, core_dc | 9 | 2.7 | 0.6 | 3 |
+  | model, trim, selftest, logic, flow, drift (not built yet, estimates) |  |  |  | 41 |
 
-- The runs before (for comparison): .ci/run at 37f487d on 2026-12-24, make test 7632 s wall and
-  728 core-minutes (a review run beside it for its first 93 minutes); at b740682, 5814 s and 670
-  core-minutes with nothing beside it.
-- osc at tt, side by side on this machine with nothing else running (2026-12-25, `signoff sim
-  signoff/kudtick.toml osc --corner tt --samples 0`, same options): at 79af2a4 258.4 s (258.2 s
-  user, 6.7 us, 37,617 time points); at b2e0dd6 146.5 s (146.3 s user, 4.79 us, 25,932 points):
-  1.76 times faster, against the 3 times asked. What made it: the osc window (16 periods from
-  2.5 us, tt) and the stop time that follows R*C (1.45 times fewer simulated us) and the release
-  timer in place of the counter (88 fewer devices); what did not: a sequencer with fewer edge
-  groups a period (design notes notes 60-66).
+- The runs before (for comparison): .ci/run at b3f4630 on 2026-12-25, make test 1285 s wall and
+  151.6 core-minutes (osc 72.9, step 41.8, supply 19.3 minutes of run time); at 37f487d on
+  2026-12-24, 7632 s and 728 core-minutes; at b740682, 5814 s and 670 core-minutes.
+- osc at tt, side by side on this machine with nothing else running (2026-12-25, the run.sp that
+  `signoff sim signoff/kudtick.toml osc --corner tt --samples 0` wrote at each commit, both
+  started together, same options): at 79af2a4 189.6 s (188.8 s user, 6.7 us); at 933feb9 74.2 s
+  (73.8 s user, 4.59 us, 19,417 accepted and 7,556 rejected time points, 344 accepted points a
+  phi half-period against 416 at 60260ff): **2.55 times** faster, against the 3 times asked (the
+  same two decks at b2e0dd6 and 79af2a4 read 146.5 and 258.4 s on an earlier day). What made it:
+  the two ramp chains of the clock generator (fewer edge groups a half-period), the bias that
+  settles before run so that the window opens at 2.3 us at tt, and the osc window and stop time
+  of before. What is left (design notes note 72): of the five edge groups a half-period, four
+  are the analog events of the sample, the reset, the chopper swap and the comparator, and the
+  clock generator's 228 transistors are 55 % of those the simulator evaluates at each point.
 
 .ci/run prints make test's wall, user and system time and its own wall time at the end.
 

@@ -27,27 +27,28 @@ again), except the pm bench (design notes note 53).
 
 ## Rows
 
-Source: `.ci/run` on a clean clone at commit b3f4630 on 2026-12-25 (its `signoff run
+Source: `.ci/run` on a clean clone at commit 933feb9 on 2026-12-25 (its `signoff run
 signoff/kudtick.toml`, device bypass on, except in pm and step), except where a cell says
 otherwise; every figure **schematic** unless marked.
 
 | Row (figure) | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| f_err (osc.err_pct) | within +-0.7 % | -0.128 % | -0.148 % | -0.079 % | yes, on the schematic core (the row asks for the extracted core: -1.905 % at tt, **extracted**, scratch osc run, design notes note 66) |
-| function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 7.991 MHz |  |  | yes |
-| function (osc.err_pct) | within +-2 % | -0.128 % | -0.148 % | -0.079 % | yes |
-| mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.468 to +0.963 % (mean -0.253 %, sigma 0.405 %) |  |  | yes, 0.032 % inside; the review's aim of +-1.0 % is not met (FC-4) |
-| current (osc.idd_ua) | <= 80 uA at tt | 51.9 uA |  |  | yes |
-| supply (supply.dvdd_pct) | within +-0.4 % | +0.198 % | +0.186 % | +0.200 % | yes |
-| startup (startup.settle_pct) | within +-1 % at slow |  | -0.010 % |  | yes |
-| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.5-64.5 | 64.2-68.3 | 57.2-61.1 | yes |
-| ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | 22.337 %, 15.456 % | 18.560 % | 34.203 % | no (signoff/pending; four attempts, design notes) |
-| bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.00, 0.12, 0.00 | 0.00, 0.17, 0.00 | 0.00, 0.09, 0.00 | yes |
-| start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.14, 62.14 ns | 79.79, 79.79 ns | 46.68, 46.71 ns | yes |
-| standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 1.11 nA | 0.53 nA | 40.1 nA | yes |
-| standby_stop (start.idd_stop_na, design row) | <= 100 nA | 15.2 nA | 15.2 nA | 54.3 nA | yes |
-| osc_window (osc.drift_pct, last 8 periods against the first 8, design row) | within +-0.02 % | -0.0086 % | -0.0090 % | +0.0028 % | yes |
-| supply_window (supply.drift_pct, design row) | within +-0.02 % | -0.0092, -0.0105 % | -0.0090, -0.0190 % | -0.0031, -0.0008 % | yes (1.62 V then 1.98 V); 0.001 % inside at slow, 1.98 V |
+| f_err (osc.err_pct) | within +-0.7 % | +0.094 % | -0.297 % | -0.113 % | yes, on the schematic core (the row asks for the extracted core: -1.905 % at tt with the circuit as at b2e0dd6, **extracted**, scratch osc run, design notes note 66); the lock is centred at tt by one knob in the clock generator (signoff/pending lock-centre) |
+| function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 8.010 MHz |  |  | yes |
+| function (osc.err_pct) | within +-2 % | +0.094 % | -0.297 % | -0.113 % | yes |
+| mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.473 to +1.166 % (mean -0.154 %, sigma 0.440 %) |  |  | yes, 0.027 % inside; the review's aim of +-1.0 % is not met (FC-4) |
+| current (osc.idd_ua) | <= 80 uA at tt | 52.6 uA |  |  | yes |
+| supply (supply.dvdd_pct) | within +-0.4 % | +0.149 % | +0.337 % | +0.015 % | yes; 0.063 % inside at slow (+0.186 % before the sequencer's change, design notes note 71) |
+| startup (startup.settle_pct) | within +-1 % at slow |  | -0.000 % (-2.6e-13 %: the period 10 us after EN equals the final 16 periods' mean to the run's precision; final 6.2375 MHz) |  | yes |
+| startup under mismatch (startup.settle_pct, ten fixed seeds at slow; a review run, not in make test) | within +-1 % |  | -0.021 to +0.031 % (final frequency 6.189-6.284 MHz) |  | yes (`make startup-seeds`, run on 2026-12-25 with the circuit at 0bd4f6a) |
+| pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.1-64.1 | 65.5-69.5 | 55.1-58.9 | yes; 0.12 deg inside at fast (57.2 at b3f4630; the bias block's lines changed since, design notes note 69; cause not broken down) |
+| ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | 36.906 %, 28.423 % | 29.765 % | 48.519 % | no (signoff/pending; four attempts, design notes; re-read with the new sequencer and bias, worse than the 22.3 / 15.5 / 18.6 / 34.2 % before) |
+| bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.00, 0.12, 0.00, 0.00 | 0.00, 0.17, 0.00, 0.00 | 0.00, 0.09, 0.00, 0.00 | yes |
+| start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.33, 62.32 ns | 80.15, 80.11 ns | 47.19, 47.35 ns | yes |
+| standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 1.07 nA | 0.73 nA | 17.7 nA | yes |
+| standby_stop (start.idd_stop_na, design row) | <= 100 nA | 15.3 nA | 14.9 nA | 31.8 nA | yes |
+| osc_window (osc.drift_pct, last 8 periods against the first 8, design row) | within +-0.02 % | -0.0115 % | +0.0093 % | -0.0049 % | yes |
+| supply_window (supply.drift_pct, design row) | within +-0.02 % | -0.0001, -0.0057 % | +0.0093, -0.0073 % | +0.0066, -0.0049 % | yes (1.62 V then 1.98 V) |
 | model, trim_up, trim_down, trim_step, selftest, logic_*, flow_*, drift |  |  |  |  | not built yet (signoff/pending) |
 
 
@@ -75,19 +76,21 @@ again on 2026-12-25 from the layout at b3f4630).
 - Period jitter: no .noise estimate has been run.
 - The 1 ms supply ramp on the whole circuit (about 1000 CPU-minutes); a 3 us plateau at 1.0 V
   stands in (below), and the bias bench runs the 1 ms ramp on the bias alone.
-- The forced-mismatch review runs below ran with the circuit as at 37f487d, before the clock
-  generator's release timer; they have not been run again.
+- The review runs below but the crossings (recover, enphase, forced, the startup seeds) ran with
+  the circuit before the clock generator's two ramp chains and the faster bias of 933feb9; they
+  have not been run again.
 
 ## Design-review runs
 
 Whole circuit, **schematic**, one corner each (`make review`, outside make test): recover, enphase and
 the startup seeds on 2026-12-25 with the circuit at 0bd4f6a, the crossings on 2026-12-25 with the
-circuit as at b2e0dd6, forced on 2026-12-24 with the circuit as at 37f487d:
+circuit at 933feb9 (osc's 1.98 V window at 3.6 us), forced on 2026-12-24 with the circuit as at
+37f487d:
 
 | Run | Corner | Figure |
 |---|---|---|
 | recover: vt forced to 0 and to vdd - 0.3 V, va to vdd, both latch outputs high, brown-out to 1.0 V, 3 us plateau at 1.0 V (`make review-recover`, 2026-12-25) | slow | back within 1 % in at most 7.35 us (va; the others 0.87-2.86 us), shortest period 133.8 ns, narrowest pulse 60.4 ns (limits 10 us, 25 ns) |
 | enphase: EN lowered in five places of the clock period (`make review-enphase`, 2026-12-25) | fast | narrowest CLK pulse 46.66 ns (limit 25 ns), CLK parked low after every fall |
 | forced: source A +2 % current, OTA pair +-10 mV (`make review-forced`) | tt | err_pct moved +0.022 point by the source (met, limit 0.05); +0.296 and -0.396 point by the offset (missed) |
-| crossings: osc at ff 1.98 V -20 C R/C high; ss 1.62 V -20 C R/C high and low; sf 1.62 V 85 C (`make review-crossings`) | four of its own | err_pct +0.261 / -0.148 / +0.216 / -0.182 %; window not settled at two (drift_pct -0.218 and +0.101 %); margin 10.17 ns at ss cold R/C low |
+| crossings: osc at ff 1.98 V -20 C R/C high; ss 1.62 V -20 C R/C high and low; sf 1.62 V 85 C (`make review-crossings`, 2026-12-25, circuit at 933feb9 with the 1.98 V window at 3.6 us) | four of its own | err_pct -0.064 / -0.297 / +0.181 / -0.039 %; every window settled (drift_pct within 0.0093 %); margin 20.24 ns at ss cold R/C low |
 | startup under ten fixed mismatch seeds (`make startup-seeds`, 2026-12-25) | slow | settle_pct -0.021 to +0.031 % (limit +-1 %), final frequency 6.189-6.284 MHz |

@@ -894,12 +894,40 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
       share changes with vdd. A sequencer bias line that no sampling block shares, and the
       missing -1 % found, are the clean fix (pending lock-centre).
     - Windows (16 periods from the first CLK rise after): osc 2.3 us at 1.8 V (2.5 before), 4.2 us
-      at 1.62 V (2.9), 2.1 us at 1.98 V (2.2); supply per corner and supply, at 1.62 / 1.98 V:
+      at 1.62 V (2.9), 3.6 us at 1.98 V (2.2; 2.1 us in the .ci/run at 933feb9, see below); supply per corner and supply, at 1.62 / 1.98 V:
       2.5 / 2.7 us at tt, 4.2 / 3.0 us at slow, 2.2 / 2.1 us at fast (one start for both before).
       From the raw crossings, within 0.01 % from about 2.3 us (tt), 3.6-4.2 us (slow, a slow
       creep of -0.015 % to 4.5 us), 1.9 us (fast); supply at tt 1.98 V from 2.8 us, at ss 1.98 V
       from 3.0 us. osc drift_pct -0.0115 / +0.0136 (window from 4.0 us) / -0.0049 %; slow's
-      window then moved to 4.2 us for margin.
+      window then moved to 4.2 us for margin. The review's crossings (make review-crossings at
+      933feb9): drift_pct -0.153 % at ff, 1.98 V, -20 C with R and C high, whose lock sits at vt/vr
+      0.850, 3.5 % above the preset (+2.76 % at the first phi edge, within 0.01 % from 3.6 us in a
+      longer scratch copy); osc's 1.98 V window moved to 3.6 us (the fast corner's run 3.85 to
+      5.2 us), and the four crossings then read drift_pct +0.0026 / +0.0093 / -0.0085 / +0.0015 %,
+      err_pct -0.064 / -0.297 / +0.181 / -0.039 %, margin 20.24 ns at ss, 1.62 V, -20 C with R
+      and C low (10.17 ns before).
+
+72. **Where the osc run's time goes now, and what is left of the 3 times.** Runs: the osc run.sp
+    that `signoff sim` wrote at tt at 79af2a4 and at 933feb9, started together with nothing else
+    running (2026-12-25): 189.6 s against 74.2 s, 2.55 times; a copy of the new one with the raw
+    phi points written out and `rusage all`: 19,417 accepted and 7,556 rejected time points for
+    4.59 us, 71.8 s of analysis of which 47.1 s device evaluation. Before run (0-1.25 us) the
+    bias's start-up costs about 1,400 points; from run on, 5,500 a microsecond, 344 a phi
+    half-period: the phi edge (53 points in its first ns), the W/O end with p1 falling and the
+    sample opening (53), the sample's end with the gap, the reset's start and the chopper's swap
+    (87), the reset's end with done (50), the floor (about 3), the comparator's trip (28), and
+    about 40 at the 1 ns largest step in between. Four of the five groups are analog events of the
+    core and the banks, which fewer logic edges no longer shorten; the clock generator's 228
+    transistors are 55 % of the 411 that the simulator evaluates at each point (the step bench
+    runs without device bypass, so there they all count: 40.7 minutes against 41.8 before).
+    Tried, not adopted: a 2 ns largest step (tran's fourth argument): 18,301 accepted points but
+    7,899 rejected, 80.1 s alone (slower), err_pct +0.087 against +0.092 %. Device bypass in the
+    step bench at reltol 1e-5 (copies of the .ci/run's step decks at 933feb9, two beside each
+    other): ring_pct 31.126 % at slow (29.765 % without) and 46.246 % at fast (48.519 %), floors
+    0.0229 and 0.0092 %: the figure moves 1.4-2.3 points, so the bench keeps bypass off. Next: fewer
+    transistors in the clock generator's decode and latches (the run latch, bias_en, the rel latch
+    and the request gates are static for whole runs), and a loop that starts nearer its lock at
+    slow, where the window opens at 4.2 us.
 
 ## Limits still missed
 
@@ -963,6 +991,11 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
 - Figures with the step bench as it stands (.ci/run at 37f487d): 25.286 / 17.905 % at tt,
   20.755 % at slow, 40.565 % at fast; best of all runs 17.873 % (tt, up step). Unmet after four
   attempts; stays pending until the whole specification is built.
+- Re-read with the two ramp chains and the faster bias (.ci/run at 933feb9, 2026-12-25, not a new
+  attempt): 36.906 % and 28.423 % at tt, 29.765 % at slow, 48.519 % at fast, worse than the
+  22.3 / 15.5 / 18.6 / 34.2 % before. The lock now leans on the sequencer's kicks on vbn, whose
+  share moves with vdd (the supply row went from +0.186 to +0.337 % at slow; note 71): a supply
+  step moves that share at once, on top of the bias lines' dip.
 
 ### Block budgets (signoff/blocks.toml)
 
