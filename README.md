@@ -31,17 +31,19 @@ nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, one block a file under `circ
 Whole circuit on transistors at the specification's corners: tt (tt, 1.8 V, 27 C), slow (ss,
 1.62 V, -20 C, R and C high), fast (ff, 1.98 V, 85 C, R and C low). Every figure is **schematic**
 (the core as its SPICE subcircuits, with estimated wire loads between the blocks) unless marked
-**extracted**; none is from a model. Source: `.ci/run` on a clean clone at commit 933feb9 on
+**extracted**; none is from a model. Source: `.ci/run` on a clean clone at commit ffd6763 on
 2026-12-25 (its `signoff run signoff/kudtick.toml` and `signoff/blocks.toml`, device bypass on,
-except in pm and step), except where a cell says otherwise. That run passed: kudtick and blocks
+except in pm and step), except where a cell says otherwise; the .ci/run at 933feb9, whose osc at
+fast opened its window at 2.1 us, gave the same figures but there (f_err -0.113 %, osc_window
+-0.0049 %). That run passed: kudtick and blocks
 SIGNOFF OPEN (everything that failed is on signoff/pending), core SIGNOFF PASS. Figures in
 brackets are printed at corners where the row does not apply.
 
 | Row (figure) | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| f_err (osc.err_pct) | within +-0.7 % | +0.094 % | -0.297 % | -0.113 % | yes, on the schematic core (the row asks for the extracted core: -1.905 % at tt with the circuit as at b2e0dd6, **extracted**, scratch osc run, design notes note 66); the lock is centred at tt by one knob in the clock generator (signoff/pending lock-centre) |
+| f_err (osc.err_pct) | within +-0.7 % | +0.094 % | -0.297 % | -0.120 % | yes, on the schematic core (the row asks for the extracted core: -1.905 % at tt with the circuit as at b2e0dd6, **extracted**, scratch osc run, design notes note 66); the lock is centred at tt by one knob in the clock generator (signoff/pending lock-centre) |
 | function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 8.010 MHz |  |  | yes |
-| function (osc.err_pct) | within +-2 % | +0.094 % | -0.297 % | -0.113 % | yes |
+| function (osc.err_pct) | within +-2 % | +0.094 % | -0.297 % | -0.120 % | yes |
 | mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.473 to +1.166 % (mean -0.154 %, sigma 0.440 %) |  |  | yes, 0.027 % inside; the review's aim of +-1.0 % is not met (FC-4) |
 | current (osc.idd_ua) | <= 80 uA at tt | 52.6 uA |  |  | yes |
 | supply (supply.dvdd_pct) | within +-0.4 % | +0.149 % | +0.337 % | +0.015 % | yes; 0.063 % inside at slow (+0.186 % before the sequencer's change, design notes note 71) |
@@ -53,7 +55,7 @@ brackets are printed at corners where the row does not apply.
 | start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.33, 62.32 ns | 80.15, 80.11 ns | 47.19, 47.35 ns | yes |
 | standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 1.07 nA | 0.73 nA | 17.7 nA | yes |
 | standby_stop (start.idd_stop_na, design row) | <= 100 nA | 15.3 nA | 14.9 nA | 31.8 nA | yes |
-| osc_window (osc.drift_pct, last 8 periods against the first 8, design row) | within +-0.02 % | -0.0115 % | +0.0093 % | -0.0049 % | yes |
+| osc_window (osc.drift_pct, last 8 periods against the first 8, design row) | within +-0.02 % | -0.0115 % | +0.0093 % | -0.0030 % | yes |
 | supply_window (supply.drift_pct, design row) | within +-0.02 % | -0.0001, -0.0057 % | +0.0093, -0.0073 % | +0.0066, -0.0049 % | yes (1.62 V then 1.98 V) |
 | model, trim_up, trim_down, trim_step, selftest, logic_*, flow_*, drift |  |  |  |  | not built yet (signoff/pending) |
 
@@ -86,7 +88,7 @@ with the clock generator's two ramp chains and the faster bias of 933feb9:
 For the record, osc also prints vt_v (0.272 / 0.223 / 0.334 V), vr_v (0.3295 / 0.2742 / 0.3982 V),
 margin_ns (39.5 and 39.8 / 39.4 and 39.7 / 32.1 and 32.3 ns), va_start_mv (0.039 / 0.009 / 0.119
 mV), duty_pct (49.97 / 49.95 / 49.99 %), r_kohm (21.40 / 23.67 / 19.00), c_pf (2.919 / 3.376 /
-2.503) and tstop_us (4.59 / 7.13 / 3.85), at tt / slow / fast (the same 933feb9 run).
+2.503) and tstop_us (4.59 / 7.13 / 5.35), at tt / slow / fast (the same ffd6763 run).
 
 The core is drawn (85.2 x 69.2 um, docs/plots/core_layout.png) and `signoff run signoff/core.toml`
 holds it to DRC (the kit's KLayout deck and Magic's full rules), LVS and one row of its own (the
@@ -149,7 +151,11 @@ built yet (estimates: model 12, trim 3, selftest 2, logic 1, flow 5, drift 18: 4
   is about 65 minutes of wall time at full use (128.9 / 2, an estimate: not run on such a
   machine), inside its 120; the longest single run (step at tt, 15.7 minutes here) is not the
   limit there.
-- By bench, the same run (each run's time from its deck's start to its log's last write, summed;
+- .ci/run on a clean clone at commit ffd6763 (osc's 1.98 V window at 3.6 us, the docs), 2026-12-25,
+  nothing else running: make test 1117 s wall, 7957 s user and 41 s system (133.3 core-minutes),
+  CI wall time 1117 s; passed with the same verdicts. The fast corner's osc run is 1.5 us longer;
+  24 core-minutes over the 109.
+- By bench, the run at 933feb9 (each run's time from its deck's start to its log's last write, summed;
   the runs overlapped, eight or more at a time, so these add to 165 minutes against the 129
   core-minutes that time measured). Budget: what each bench may take so that the whole fits 150
   with the benches not built yet.

@@ -27,15 +27,15 @@ again), except the pm bench (design notes note 53).
 
 ## Rows
 
-Source: `.ci/run` on a clean clone at commit 933feb9 on 2026-12-25 (its `signoff run
+Source: `.ci/run` on a clean clone at commit ffd6763 on 2026-12-25 (its `signoff run
 signoff/kudtick.toml`, device bypass on, except in pm and step), except where a cell says
 otherwise; every figure **schematic** unless marked.
 
 | Row (figure) | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| f_err (osc.err_pct) | within +-0.7 % | +0.094 % | -0.297 % | -0.113 % | yes, on the schematic core (the row asks for the extracted core: -1.905 % at tt with the circuit as at b2e0dd6, **extracted**, scratch osc run, design notes note 66); the lock is centred at tt by one knob in the clock generator (signoff/pending lock-centre) |
+| f_err (osc.err_pct) | within +-0.7 % | +0.094 % | -0.297 % | -0.120 % | yes, on the schematic core (the row asks for the extracted core: -1.905 % at tt with the circuit as at b2e0dd6, **extracted**, scratch osc run, design notes note 66); the lock is centred at tt by one knob in the clock generator (signoff/pending lock-centre) |
 | function_tt (osc.f_mhz) | 7.88-8.12 MHz at tt | 8.010 MHz |  |  | yes |
-| function (osc.err_pct) | within +-2 % | +0.094 % | -0.297 % | -0.113 % | yes |
+| function (osc.err_pct) | within +-2 % | +0.094 % | -0.297 % | -0.120 % | yes |
 | mismatch (osc.err_pct, 30 fixed seeds at tt) | mean +-3 sigma within +-1.5 % | -1.473 to +1.166 % (mean -0.154 %, sigma 0.440 %) |  |  | yes, 0.027 % inside; the review's aim of +-1.0 % is not met (FC-4) |
 | current (osc.idd_ua) | <= 80 uA at tt | 52.6 uA |  |  | yes |
 | supply (supply.dvdd_pct) | within +-0.4 % | +0.149 % | +0.337 % | +0.015 % | yes; 0.063 % inside at slow (+0.186 % before the sequencer's change, design notes note 71) |
@@ -47,7 +47,7 @@ otherwise; every figure **schematic** unless marked.
 | start_pulse (start.min_pulse_ns: from the EN edge, from the supply ramp, design row) | >= 25 ns | 62.33, 62.32 ns | 80.15, 80.11 ns | 47.19, 47.35 ns | yes |
 | standby_ramp (start.idd_ramp_na, design row) | <= 100 nA | 1.07 nA | 0.73 nA | 17.7 nA | yes |
 | standby_stop (start.idd_stop_na, design row) | <= 100 nA | 15.3 nA | 14.9 nA | 31.8 nA | yes |
-| osc_window (osc.drift_pct, last 8 periods against the first 8, design row) | within +-0.02 % | -0.0115 % | +0.0093 % | -0.0049 % | yes |
+| osc_window (osc.drift_pct, last 8 periods against the first 8, design row) | within +-0.02 % | -0.0115 % | +0.0093 % | -0.0030 % | yes |
 | supply_window (supply.drift_pct, design row) | within +-0.02 % | -0.0001, -0.0057 % | +0.0093, -0.0073 % | +0.0066, -0.0049 % | yes (1.62 V then 1.98 V) |
 | model, trim_up, trim_down, trim_step, selftest, logic_*, flow_*, drift |  |  |  |  | not built yet (signoff/pending) |
 
