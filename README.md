@@ -48,7 +48,7 @@ brackets are printed at corners where the row does not apply.
 | current (osc.idd_ua) | <= 80 uA at tt | 52.6 uA |  |  | yes |
 | supply (supply.dvdd_pct) | within +-0.4 % | +0.149 % | +0.337 % | +0.015 % | yes; 0.063 % inside at slow (+0.186 % before the sequencer's change, design notes note 71) |
 | startup (startup.settle_pct) | within +-1 % at slow |  | -0.000 % (-2.6e-13 %: the period 10 us after EN equals the final 16 periods' mean to the run's precision; final 6.2375 MHz) |  | yes |
-| startup under mismatch (startup.settle_pct, ten fixed seeds at slow; a review run, not in make test) | within +-1 % |  | -0.021 to +0.031 % (final frequency 6.189-6.284 MHz) |  | yes (`make startup-seeds`, run on 2026-12-25 with the circuit at 0bd4f6a) |
+| startup under mismatch (startup.settle_pct, ten fixed seeds at slow; a review run, not in make test) | within +-1 % |  | -0.010 to +0.019 % (final frequency 6.198-6.280 MHz) |  | yes (`make startup-seeds`, run on 2026-12-25 with the circuit at ffd6763) |
 | pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.1-64.1 | 65.5-69.5 | 55.1-58.9 | yes; 0.12 deg inside at fast (57.2 at b3f4630; the bias block's lines changed since, design notes note 69; cause not broken down) |
 | ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | 36.906 %, 28.423 % | 29.765 % | 48.519 % | no (signoff/pending; four attempts, design notes; re-read with the new sequencer and bias, worse than the 22.3 / 15.5 / 18.6 / 34.2 % before) |
 | bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.00, 0.12, 0.00, 0.00 | 0.00, 0.17, 0.00, 0.00 | 0.00, 0.09, 0.00, 0.00 | yes |
@@ -67,22 +67,21 @@ pending); bias_current 5.53 uA at tt (5 uA asked, pending); comp_delay 9.66 / 12
 (8 ns asked, pending).
 
 Design-review runs of the whole circuit (`make review`; configurations in review/, outside make
-test; each at the corner where it is hardest; all **schematic**). enphase and recover ran again on
-2026-12-25 with the circuit at 0bd4f6a (`make review-enphase`, 677 s, and `make review-recover`,
-1105 s, beside each other and `make startup-seeds`); forced and forced_sigma ran on 2026-12-24
-with the circuit as at 37f487d, before the release timer, and have not been run again; the
-crossings ran on 2026-12-25 with the circuit at 933feb9 and osc's 1.98 V window at 3.6 us (the
-commit after it). recover, enphase, forced, forced_sigma and the startup seeds have not been run
-with the clock generator's two ramp chains and the faster bias of 933feb9:
+test; each at the corner where it is hardest; all **schematic**). enphase, recover and the startup
+seeds ran again on 2026-12-25 with the circuit at ffd6763 (the two ramp chains and the faster bias;
+`make review-enphase`, `make review-recover` and `make startup-seeds` beside each other, about 17
+minutes); the crossings on 2026-12-25 with the circuit at 933feb9 and osc's 1.98 V window at 3.6 us
+(as at ffd6763); forced and forced_sigma ran on 2026-12-24 with the circuit as at 37f487d, before
+the release timer and the ramp chains, and have not been run again:
 
 | Row (figure) | Limit | Corner | Figure | Met |
 |---|---|---|---|---|
-| en_phase_pulse (enphase.min_pulse_ns: EN lowered 1 ns after a CLK rise, mid-high, 1 ns after a fall, mid-low, 1 ns before a rise) | >= 25 ns | fast | 47.411 ns; CLK parked low after every fall; back within 1 % 1.42-1.44 us after each EN rise (tools/recover.py by hand) | yes (`make review-enphase`) |
+| en_phase_pulse (enphase.min_pulse_ns: EN lowered 1 ns after a CLK rise, mid-high, 1 ns after a fall, mid-low, 1 ns before a rise) | >= 25 ns | fast | 47.109 ns over 144 pulses; CLK parked low after every fall (at most 5.3 uV) | yes (`make review-enphase`) |
 | forced_source (forced.dsrc_pct: source A +2 % current) | within +-0.05 point | tt | +0.022 (duty cycle -0.50 point) | yes (`make review-forced`) |
 | forced_offset (forced.dota_pct: OTA pair +10 and -10 mV) | within +-0.05 point | tt | +0.296, -0.396 | no (signoff/pending, review-forced-offset) |
 | sigma by block (forced_sigma, no row) |  | tt | OTA mirror 0.246 %, folding sinks 0.122 %, pair 0.089 %, comparators 0.019 / 0.009 %, sources 0.020 %; root sum 0.290 % of the mismatch row's 0.415 % | (`make review-forced-sigma`; design notes note 56) |
 | osc at the crossings (review/crossings.toml, `make review-crossings`: osc.err_pct, osc.drift_pct and osc.margin_ns at ff, 1.98 V, -20 C with R and C high; ss, 1.62 V, -20 C with R and C high and low; sf, 1.62 V, 85 C) | every run prints; osc_window within +-0.02 %; margin >= 10 ns at ss cold R and C low | four of its own | err_pct -0.064 / -0.297 / +0.181 / -0.039 %; drift_pct +0.0026 / +0.0093 / -0.0085 / +0.0015 %; margin_ns at ss cold R and C low 20.24 and 20.62 ns (circuit at 933feb9 with the 1.98 V window at 3.6 us, 2026-12-25) | yes |
-| recover_time, recover_period (recover: vt forced to 0 and to vdd - 0.3 V, va to vdd, both latch outputs high, a brown-out to 1.0 V, a 3 us plateau at 1.0 V on the way up) | <= 10 us, >= 25 ns | slow | 7.19 us worst (va forced to vdd; vt0 1.03, vthi 2.85, latch 2.86, brown-out 3.06, plateau 2.89 us); shortest period 133.6 ns, narrowest pulse 60.1 ns | yes (`make review-recover`, 93 minutes among the CI's runs); the 1 ms ramp itself is not run on the whole circuit (a 3 us plateau at 1.0 V stands in; the bias bench runs it on the bias) |
+| recover_time, recover_period (recover: vt forced to 0 and to vdd - 0.3 V, va to vdd, both latch outputs high, a brown-out to 1.0 V, a 3 us plateau at 1.0 V on the way up) | <= 10 us, >= 25 ns | slow | 3.99 us worst (va forced to vdd; vt0 1.38, vthi 2.09, latch 1.90, brown-out 2.61, plateau 1.81 us); shortest period 118.9 ns, narrowest pulse 58.7 ns | yes (`make review-recover`); the 1 ms ramp itself is not run on the whole circuit (a 3 us plateau at 1.0 V stands in; the bias bench runs it on the bias) |
 
 
 For the record, osc also prints vt_v (0.272 / 0.223 / 0.334 V), vr_v (0.3295 / 0.2742 / 0.3982 V),

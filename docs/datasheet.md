@@ -40,7 +40,7 @@ otherwise; every figure **schematic** unless marked.
 | current (osc.idd_ua) | <= 80 uA at tt | 52.6 uA |  |  | yes |
 | supply (supply.dvdd_pct) | within +-0.4 % | +0.149 % | +0.337 % | +0.015 % | yes; 0.063 % inside at slow (+0.186 % before the sequencer's change, design notes note 71) |
 | startup (startup.settle_pct) | within +-1 % at slow |  | -0.000 % (-2.6e-13 %: the period 10 us after EN equals the final 16 periods' mean to the run's precision; final 6.2375 MHz) |  | yes |
-| startup under mismatch (startup.settle_pct, ten fixed seeds at slow; a review run, not in make test) | within +-1 % |  | -0.021 to +0.031 % (final frequency 6.189-6.284 MHz) |  | yes (`make startup-seeds`, run on 2026-12-25 with the circuit at 0bd4f6a) |
+| startup under mismatch (startup.settle_pct, ten fixed seeds at slow; a review run, not in make test) | within +-1 % |  | -0.010 to +0.019 % (final frequency 6.198-6.280 MHz) |  | yes (`make startup-seeds`, run on 2026-12-25 with the circuit at ffd6763) |
 | pm (pm.pm_deg, 12 switch and comparator states) | >= 55 deg | 60.1-64.1 | 65.5-69.5 | 55.1-58.9 | yes; 0.12 deg inside at fast (57.2 at b3f4630; the bias block's lines changed since, design notes note 69; cause not broken down) |
 | ringing (step.ring_pct; down and up steps at tt, one step toward 1.8 V at slow and fast) | <= 10 % | 36.906 %, 28.423 % | 29.765 % | 48.519 % | no (signoff/pending; four attempts, design notes; re-read with the new sequencer and bias, worse than the 22.3 / 15.5 / 18.6 / 34.2 % before) |
 | bias_start (bias.start_us: 1 us ramp, EN edge, 1 ms ramp, dip) | <= 2 us | 0.00, 0.12, 0.00, 0.00 | 0.00, 0.17, 0.00, 0.00 | 0.00, 0.09, 0.00, 0.00 | yes |
@@ -76,21 +76,20 @@ again on 2026-12-25 from the layout at b3f4630).
 - Period jitter: no .noise estimate has been run.
 - The 1 ms supply ramp on the whole circuit (about 1000 CPU-minutes); a 3 us plateau at 1.0 V
   stands in (below), and the bias bench runs the 1 ms ramp on the bias alone.
-- The review runs below but the crossings (recover, enphase, forced, the startup seeds) ran with
-  the circuit before the clock generator's two ramp chains and the faster bias of 933feb9; they
-  have not been run again.
+- The forced review runs below ran with the circuit as at 37f487d, before the clock generator's
+  release timer and ramp chains; they have not been run again.
 
 ## Design-review runs
 
 Whole circuit, **schematic**, one corner each (`make review`, outside make test): recover, enphase and
-the startup seeds on 2026-12-25 with the circuit at 0bd4f6a, the crossings on 2026-12-25 with the
+the startup seeds on 2026-12-25 with the circuit at ffd6763, the crossings on 2026-12-25 with the
 circuit at 933feb9 (osc's 1.98 V window at 3.6 us), forced on 2026-12-24 with the circuit as at
 37f487d:
 
 | Run | Corner | Figure |
 |---|---|---|
-| recover: vt forced to 0 and to vdd - 0.3 V, va to vdd, both latch outputs high, brown-out to 1.0 V, 3 us plateau at 1.0 V (`make review-recover`, 2026-12-25) | slow | back within 1 % in at most 7.35 us (va; the others 0.87-2.86 us), shortest period 133.8 ns, narrowest pulse 60.4 ns (limits 10 us, 25 ns) |
-| enphase: EN lowered in five places of the clock period (`make review-enphase`, 2026-12-25) | fast | narrowest CLK pulse 46.66 ns (limit 25 ns), CLK parked low after every fall |
+| recover: vt forced to 0 and to vdd - 0.3 V, va to vdd, both latch outputs high, brown-out to 1.0 V, 3 us plateau at 1.0 V (`make review-recover`, 2026-12-25) | slow | back within 1 % in at most 3.99 us (va; the others 1.38-2.61 us), shortest period 118.9 ns, narrowest pulse 58.7 ns (limits 10 us, 25 ns) |
+| enphase: EN lowered in five places of the clock period (`make review-enphase`, 2026-12-25) | fast | narrowest CLK pulse 47.11 ns over 144 pulses (limit 25 ns), CLK parked low after every fall |
 | forced: source A +2 % current, OTA pair +-10 mV (`make review-forced`) | tt | err_pct moved +0.022 point by the source (met, limit 0.05); +0.296 and -0.396 point by the offset (missed) |
 | crossings: osc at ff 1.98 V -20 C R/C high; ss 1.62 V -20 C R/C high and low; sf 1.62 V 85 C (`make review-crossings`, 2026-12-25, circuit at 933feb9 with the 1.98 V window at 3.6 us) | four of its own | err_pct -0.064 / -0.297 / +0.181 / -0.039 %; every window settled (drift_pct within 0.0093 %); margin 20.24 ns at ss cold R/C low |
-| startup under ten fixed mismatch seeds (`make startup-seeds`, 2026-12-25) | slow | settle_pct -0.021 to +0.031 % (limit +-1 %), final frequency 6.189-6.284 MHz |
+| startup under ten fixed mismatch seeds (`make startup-seeds`, 2026-12-25) | slow | settle_pct -0.010 to +0.019 % (limit +-1 %), final frequency 6.198-6.280 MHz |

@@ -906,6 +906,11 @@ Attempts at a missed limit are listed under "Limits still missed" at the end, th
       5.2 us), and the four crossings then read drift_pct +0.0026 / +0.0093 / -0.0085 / +0.0015 %,
       err_pct -0.064 / -0.297 / +0.181 / -0.039 %, margin 20.24 ns at ss, 1.62 V, -20 C with R
       and C low (10.17 ns before).
+    - The review runs that start and stop the clock, again with the circuit at ffd6763
+      (2026-12-25): recover at slow, back within 1 % in at most 3.99 us (va forced to vdd; 7.35 us
+      before), shortest period 118.9 ns; enphase at fast, narrowest CLK pulse 47.109 ns over 144
+      pulses, CLK parked low after every fall; startup at slow under ten seeds, settle_pct -0.010
+      to +0.019 %.
 
 72. **Where the osc run's time goes now, and what is left of the 3 times.** Runs: the osc run.sp
     that `signoff sim` wrote at tt at 79af2a4 and at 933feb9, started together with nothing else

@@ -35,7 +35,7 @@ Runs named below:
 | DR-2 stray charge | osc prints va_start_mv and err_pct at every corner; blk_timing va_start_mv (row reset_residue) | va_start_mv 0.027 / 0.005 / 0.067 mV, err_pct -0.11 / -0.15 / -0.08 % (kudtick run); blk_timing 0.030 / 0.008 / 0.069 mV (blocks run) | met; the planted fault "bottom-plate switch opened last" is not built |
 | DR-3 threshold range and integrator gain | blk_integ gain_db at vt 0.15 / 0.30 / 0.45 V (row integ_gain); osc vt_v | 78.1-80.2 dB (tt), 78.5-79.7 (slow), 76.2-79.8 (fast) (blocks run) | met |
 | DR-4 sequencing at the shortest half-period | osc margin_ns (both banks); blk_clkgen rows sample_delay, timing_rule, nonoverlap | margin_ns 39.5 and 39.8 (tt), 39.4 and 39.7 (slow), 32.1 and 32.3 ns (fast); blk_clkgen t_w 7.72 / 14.24 / 5.21 ns, timing sum 24.1 / 44.7 / 15.7 ns, non-overlap 1.05 / 1.95 / 0.63 ns at tt / slow / fast (CI run 933feb9) | the clock generator misses its own t_w and timing-sum budgets at slow (pending), meets them at tt and fast; the count of periods with both latch outputs high is not built |
-| DR-5 dead-lock and release | recover bench (review/recover.toml, `make review-recover`, at slow): vt forced to 0 and to vdd - 0.3 V, va forced to vdd, both phi-latch outputs forced high (each 0.3 us once locked, through a bench-side 100 Ohm switch), a brown-out 1.62 -> 1.0 -> 1.62 V and a 3 us plateau at 1.0 V on the way up, EN tied to the supply; rows recover_time <= 10 us, recover_period >= 25 ns | back within 1 %: vt0 0.87, vthi 2.85, va 7.35, latch 2.86, brown-out 2.10, plateau 1.92 us; shortest period 133.8 ns, narrowest pulse 60.4 ns; run held low through the dip and the plateau (`make review-recover` with the circuit at 0bd4f6a, 2026-12-25) | met at slow. The va case has 2.6 us of margin: o1 is pushed below the follower's threshold and climbs back at about 85 mV/us while the clock runs at the clock generator's shortest half-period (design notes note 57). The 1 ms ramp is not run on the whole circuit (about 1000 CPU-minutes); the plateau stands in, and the bias bench runs the 1 ms ramp on the bias alone. The EN-pulse case: see S-3 |
+| DR-5 dead-lock and release | recover bench (review/recover.toml, `make review-recover`, at slow): vt forced to 0 and to vdd - 0.3 V, va forced to vdd, both phi-latch outputs forced high (each 0.3 us once locked, through a bench-side 100 Ohm switch), a brown-out 1.62 -> 1.0 -> 1.62 V and a 3 us plateau at 1.0 V on the way up, EN tied to the supply; rows recover_time <= 10 us, recover_period >= 25 ns | back within 1 %: vt0 1.38, vthi 2.09, va 3.99, latch 1.90, brown-out 2.61, plateau 1.81 us; shortest period 118.9 ns, narrowest pulse 58.7 ns (`make review-recover` with the circuit at ffd6763, 2026-12-25); before the two ramp chains and the faster bias: va 7.35 us, shortest period 133.8 ns (circuit at 0bd4f6a) | met at slow. The va case had 2.6 us of margin at 0bd4f6a: o1 is pushed below the follower's threshold and climbs back at about 85 mV/us while the clock runs at the clock generator's shortest half-period (design notes note 57). The 1 ms ramp is not run on the whole circuit (about 1000 CPU-minutes); the plateau stands in, and the bias bench runs the 1 ms ramp on the bias alone. The EN-pulse case: see S-3 |
 | DR-6 ramp-node parasitic | blk_rampcap cp_pct (row ramp_parasitic) | 0.57 / 0.51 / 0.68 % at tt / slow / fast (blocks run), over the 0.45 % budget; with the drawn core its wiring adds about 0.57 % more (scratch osc, note 47) | missed (pending blocks:spec:ramp_parasitic) |
 | DR-7 mismatch of the timing current and OTA offset | osc with 30 samples (row mismatch); forced deck (review/forced.toml, `make review-forced`: source A +2 % current by its threshold, OTA pair delvto +-10 mV; rows forced_source and forced_offset, +-0.05 point at tt) | 30 seeds at tt: mean -0.253 %, sigma 0.405 %, mean - 3 sigma -1.468 %, mean + 3 sigma +0.963 % (CI run 12-25); forced: source +0.022 point with the duty cycle 0.50 point lower, offset +0.296 and -0.396 point with the duty cycle -0.05 and +0.15 (make review-forced, 2026-12-24) | mismatch row met, 0.032 % inside; the sources cancel as planned; the OTA offset does not (pending review-forced-offset; design notes note 55) |
 | DR-8 steering break and compliance | blk_timing drain_margin_v (row drain_compliance) | drain peak 0.393 / 0.353 / 0.461 V, margin 0.91 / 0.77 / 1.02 V (blocks run) | met; the planted fault (extra buffer on the reset) is not built |
@@ -46,13 +46,13 @@ Runs named below:
 | DR-13 ringing figure | tools/ring.py with tests/test_ring.py; step bench at reltol 1e-5 without device bypass, every step 4 us before the next or the end | 36.906 % and 28.423 % at tt, 29.765 % at slow, 48.519 % at fast, noise floors 0.0028-0.0250 % (CI run 933feb9); 22.337 / 15.456 / 18.560 / 34.203 % before the new sequencer and bias (CI run 12-25) | a figure at every corner; missed, four attempts recorded, re-read with the new blocks and worse (pending kudtick:spec:ringing) |
 | DR-14 bias start-up figure | bias bench: 1 us ramp, EN edge, 1 ms ramp with EN tied high, dip to 1.0 V, clipped at 0 | 0, 0.12, 0, 0 us (tt); 0, 0.17, 0, 0 (slow); 0, 0.09, 0, 0 (fast) (CI run 933feb9) | met |
 | DR-15 self-test logic hang and wrap | Icarus cases | not built yet (pending kudtick:spec:logic_bench) | not built yet |
-| S-1 latch racing with vt low and both banks high | blk_clkgen tmin_ns with ca = cb = 1 held; recover bench cases vt forced to 0 and both latch outputs forced high (see DR-5) | tmin 36.8 ns at tt (blk_clkgen run after note 48); whole circuit at slow: back within 1 % in 0.87 us (vt at 0) and 2.86 us (latch), no period under 133.8 ns (`make review-recover`, 2026-12-25) | fixed in the clock generator and run on the whole circuit at slow |
+| S-1 latch racing with vt low and both banks high | blk_clkgen tmin_ns with ca = cb = 1 held; recover bench cases vt forced to 0 and both latch outputs forced high (see DR-5) | tmin 36.8 ns at tt (blk_clkgen run after note 48); whole circuit at slow: back within 1 % in 1.38 us (vt at 0) and 1.90 us (latch), no period under 118.9 ns (`make review-recover`, circuit at ffd6763, 2026-12-25); blk_clkgen tmin 40.1 ns at tt (CI run 933feb9) | fixed in the clock generator and run on the whole circuit at slow |
 | S-2 bias start-up on a slow supply ramp | bias bench cases 1 ms ramp and dip | see DR-14 | met |
-| S-3 runt clock when EN falls while CLK is high | blk_clkgen clk_high_ns (row no_runt); enphase bench (review/enphase.toml, `make review-enphase`, row en_phase_pulse >= 25 ns at fast): EN lowered 1 ns after a CLK rise, mid-high, 1 ns after a CLK fall, mid-low and 1 ns before a rise, each placed from CLK by bench-side XSPICE flops, CLK checked parked low until EN returns | blk_clkgen 60.8 / 63.3 / 60.6 ns at tt / slow / fast (CI run 12-25); enphase at fast (2026-12-25, circuit at 0bd4f6a): narrowest whole CLK pulse 46.657 ns over the five falls and restarts (174 pulses), CLK at most 4.7 uV while parked; on 2026-12-24 (circuit as at 37f487d): 47.411 ns over 104 pulses, every fall landed where placed (1.118, 23.88, 1.12, 23.72 ns after its edge, 1.009 ns before the rise), CLK parked low each time; time back within 1 % after each EN rise 1.420-1.443 us (tools/recover.py run by hand on that run's files) (`signoff sim review/enphase.toml enphase --corner fast`, 2026-12-24, the committed deck but for comments and indentation) | fixed and run at fast; not run at tt or slow. A 100 ns EN low did not keep bias_ok high (bias_en = EN or run falls with run), so DR-5's case of an EN pulse with bias_ok high did not arise |
+| S-3 runt clock when EN falls while CLK is high | blk_clkgen clk_high_ns (row no_runt); enphase bench (review/enphase.toml, `make review-enphase`, row en_phase_pulse >= 25 ns at fast): EN lowered 1 ns after a CLK rise, mid-high, 1 ns after a CLK fall, mid-low and 1 ns before a rise, each placed from CLK by bench-side XSPICE flops, CLK checked parked low until EN returns | blk_clkgen 60.8 / 63.3 / 60.6 ns at tt / slow / fast (CI run 12-25); enphase at fast (2026-12-25, circuit at ffd6763): narrowest whole CLK pulse 47.109 ns over 144 pulses, CLK at most 5.3 uV while parked; (2026-12-25, circuit at 0bd4f6a): 46.657 ns over the five falls and restarts (174 pulses), CLK at most 4.7 uV while parked; on 2026-12-24 (circuit as at 37f487d): 47.411 ns over 104 pulses, every fall landed where placed (1.118, 23.88, 1.12, 23.72 ns after its edge, 1.009 ns before the rise), CLK parked low each time; time back within 1 % after each EN rise 1.420-1.443 us (tools/recover.py run by hand on that run's files) (`signoff sim review/enphase.toml enphase --corner fast`, 2026-12-24, the committed deck but for comments and indentation) | fixed and run at fast; not run at tt or slow. A 100 ns EN low did not keep bias_ok high (bias_en = EN or run falls with run), so DR-5's case of an EN pulse with bias_ok high did not arise |
 | S-4 ringing figure hid ringing under 3 sigma | ring_pct = 100*E2/E1 with nothing subtracted; a run whose 3 sigma floor exceeds 1 % of E1 fails | see DR-13 | fixed in the measurement |
-| FC-1 burst at boot | start bench (row start_pulse, 25 ns): the narrowest whole CLK pulse from EN, and from a supply ramp with EN tied high; CLK released at a phi fall by a timer about 0.4 us after run (0.21 / 0.39 / 0.56 us at fast / tt / slow in blk_clkgen, CI run 933feb9; design notes note 62), run itself once the bias has settled (note 69); blk_clkgen row clk_min_pulse with a start-up burst of 5.8 ns half-periods | 62.33 / 80.15 / 47.19 ns from the EN edge and 62.32 / 80.11 / 47.35 ns from a supply ramp with EN tied high, at tt / slow / fast; clk_min_pulse 39.1 / 62.2 / 26.4 ns (CI run 933feb9) | fixed; recover and enphase have not been run again with the new clock generator and bias |
+| FC-1 burst at boot | start bench (row start_pulse, 25 ns): the narrowest whole CLK pulse from EN, and from a supply ramp with EN tied high; CLK released at a phi fall by a timer about 0.4 us after run (0.21 / 0.39 / 0.56 us at fast / tt / slow in blk_clkgen, CI run 933feb9; design notes note 62), run itself once the bias has settled (note 69); blk_clkgen row clk_min_pulse with a start-up burst of 5.8 ns half-periods | 62.33 / 80.15 / 47.19 ns from the EN edge and 62.32 / 80.11 / 47.35 ns from a supply ramp with EN tied high, at tt / slow / fast; clk_min_pulse 39.1 / 62.2 / 26.4 ns (CI run 933feb9) | fixed; recover and enphase run again with the two ramp chains and the faster bias (see DR-5, S-3) |
 | FC-2 slow tail moves the locked frequency | mechanism by runs in design notes, note 28 (vt lagging a settling current); osc and supply print drift_pct, their last 8 periods against their first 8 of a 16-period window (rows osc_window, supply_window, +-0.02 %); bias_ok waits for the settled current (note 69); the window's start per corner and supply from raw crossings (notes 64, 71) | osc drift -0.0115 / +0.0093 / -0.0049 % at tt / slow / fast; supply -0.0001 and -0.0057 % (tt), +0.0093 and -0.0073 % (slow), +0.0066 and -0.0049 % (fast), at 1.62 and 1.98 V (CI run 933feb9); the crossings +0.0026 / +0.0015 / +0.0093 / -0.0085 % (crossings run 933feb9) | met at the three corners and the four crossings |
-| FC-3 late lock at slow under mismatch; miscounted periods | osc counts 16 whole periods edge by edge and fails a run with fewer; vt preset to the tap 0.818 vr (plus the OTA's offset) before run; `make startup-seeds` (review/startup_seeds.toml: the startup deck at slow, nominal and ten fixed mismatch seeds) | all 33 osc runs found their 17 crossings (CI run 933feb9); startup at slow, ten seeds: settle_pct -0.021 to +0.031 % against +-1 %, final frequency 6.189-6.284 MHz (`make startup-seeds` on 2026-12-25, circuit at 0bd4f6a, not run again) | met; the preset sits within 0.5 % of the lock at tt, 1.4 % at slow and fast and 3.5 % at ff, 1.98 V, -20 C with R and C high, where the window opens later (note 71) |
+| FC-3 late lock at slow under mismatch; miscounted periods | osc counts 16 whole periods edge by edge and fails a run with fewer; vt preset to the tap 0.818 vr (plus the OTA's offset) before run; `make startup-seeds` (review/startup_seeds.toml: the startup deck at slow, nominal and ten fixed mismatch seeds) | all 33 osc runs found their 17 crossings (CI run 933feb9); startup at slow, ten seeds: settle_pct -0.010 to +0.019 % against +-1 %, final frequency 6.198-6.280 MHz (`make startup-seeds` on 2026-12-25, circuit at ffd6763) | met; the preset sits within 0.5 % of the lock at tt, 1.4 % at slow and fast and 3.5 % at ff, 1.98 V, -20 C with R and C high, where the window opens later (note 71) |
 | FC-4 mismatch has no margin | chopper clocks break before make (row chop_break); mismatch row; sigma breakdown by one-sigma forcings (`make review-forced-sigma`) and the forced offset deck (`make review-forced`) | chop_break 0.295 / 0.555 / 0.177 ns at tt / slow / fast; mean - 3 sigma -1.468 % against the +-1.0 % aim and the locked +-1.5 % (CI run 12-25; the integrator's folding sinks and tail carry mult since, design notes note 67); sigma by block: OTA mirror 0.246 %, folding sinks 0.122 %, input pair 0.089 %, comparators 0.019 and 0.009 %, sources 0.020 %, root sum 0.290 % of the row's 0.415 %; 10 mV offset moves err_pct 0.30-0.40 point against the 0.1 asked (2026-12-24 review runs; design notes notes 55, 56) | the break is fixed and the breakdown built; the aim and the offset figure are missed (pending review-mismatch-aim, review-forced-offset); the timing sources carry mult=16 and the integrator's m=2 and m=3 arrays mult (one draw with the spread of their units) |
 | FC-5 power-down leaves nodes floating | start bench: supply current with EN low after a supply ramp, and 2 us after EN falls (rows standby_ramp, standby_stop, 100 nA); blk_clkgen idd_off_na | EN low after the supply ramp: 1.07 / 0.73 / 17.7 nA, 2 us after EN falls: 15.3 / 14.9 / 31.8 nA, at tt / slow / fast; blk_clkgen 3.35 nA at tt (CI run 933feb9) | met at the three corners: the parked-off pfets at L=0.25 (design notes note 63); the ramp chains sit precharged through an on pfet while parked (note 70) |
 | FC-6 the load flip-flop's D floats | every whole-circuit deck drives D from Q through a kit inverter | no "singular matrix" in any log of the kudtick run | fixed |
