@@ -154,6 +154,12 @@ built yet (estimates: model 12, trim 3, selftest 2, logic 1, flow 5, drift 18: 4
   nothing else running: make test 1117 s wall, 7957 s user and 41 s system (133.3 core-minutes),
   CI wall time 1117 s; passed with the same verdicts. The fast corner's osc run is 1.5 us longer;
   24 core-minutes over the 109.
+- .ci/run on a clean clone at commit 292eb04 (docs and review figures since ffd6763), 2026-12-25,
+  nothing else running: make test 1260 s wall, 8954 s user and 45 s system (**150.0
+  core-minutes**, 149.99), CI wall time 1260 s; passed with the same verdicts and every figure equal
+  to ffd6763's. The same work took 133.3 and 150.0 core-minutes in two runs an hour apart (osc 57.2
+  against 62.1, step 41.5 against 46.6 minutes of run time): this machine's user time varies by
+  about 12 % from run to run, so the 150 is met with no margin, and a budget needs that much room.
 - By bench, the run at 933feb9 (each run's time from its deck's start to its log's last write, summed;
   the runs overlapped, eight or more at a time, so these add to 165 minutes against the 129
   core-minutes that time measured). Budget: what each bench may take so that the whole fits 150

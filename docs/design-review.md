@@ -42,7 +42,7 @@ Runs named below:
 | DR-9 phase margin in every state | pm bench, twelve states | 60.1-64.1 (tt), 65.5-69.5 (slow), 55.1-58.9 deg (fast) (CI run 933feb9) | met, by 0.12 deg at fast (57.2 before the bias block changed; cause not broken down) |
 | DR-10 reference R and C | osc reads R from the timing resistor's own voltage and current, C from the banks' own capacitors; prints r_kohm, c_pf | r_kohm 21.41 / 23.67 / 19.00, c_pf 2.919 / 3.376 / 2.503 (kudtick run) | the off switches' gate overlap (under 1 fF each) is not counted, said in the bench |
 | DR-11 trim rows and unit size | blk_bank (rows bank_reach_up, bank_reach_down) | C(0)/C(12) 0.785, C(1)/C(12) 0.803, C(31)/C(12) 1.340 at tt; 0.785 / 1.342 slow, 0.786 / 1.339 fast (blocks run) | met on the block; the trim rows need the model (pending) |
-| DR-12 CI time | README, section Time | see FC-8 and SC-2 | recorded; wall time and the 150 core-minutes met, the room for the benches not built yet missed by 20 |
+| DR-12 CI time | README, section Time | see FC-8 and SC-2 | recorded; wall time met, the 150 core-minutes met with no margin (128.9-150.0 over three runs of the same work), the room for the benches not built yet missed by 20-41 |
 | DR-13 ringing figure | tools/ring.py with tests/test_ring.py; step bench at reltol 1e-5 without device bypass, every step 4 us before the next or the end | 36.906 % and 28.423 % at tt, 29.765 % at slow, 48.519 % at fast, noise floors 0.0028-0.0250 % (CI run 933feb9); 22.337 / 15.456 / 18.560 / 34.203 % before the new sequencer and bias (CI run 12-25) | a figure at every corner; missed, four attempts recorded, re-read with the new blocks and worse (pending kudtick:spec:ringing) |
 | DR-14 bias start-up figure | bias bench: 1 us ramp, EN edge, 1 ms ramp with EN tied high, dip to 1.0 V, clipped at 0 | 0, 0.12, 0, 0 us (tt); 0, 0.17, 0, 0 (slow); 0, 0.09, 0, 0 (fast) (CI run 933feb9) | met |
 | DR-15 self-test logic hang and wrap | Icarus cases | not built yet (pending kudtick:spec:logic_bench) | not built yet |
@@ -57,8 +57,8 @@ Runs named below:
 | FC-5 power-down leaves nodes floating | start bench: supply current with EN low after a supply ramp, and 2 us after EN falls (rows standby_ramp, standby_stop, 100 nA); blk_clkgen idd_off_na | EN low after the supply ramp: 1.07 / 0.73 / 17.7 nA, 2 us after EN falls: 15.3 / 14.9 / 31.8 nA, at tt / slow / fast; blk_clkgen 3.35 nA at tt (CI run 933feb9) | met at the three corners: the parked-off pfets at L=0.25 (design notes note 63); the ramp chains sit precharged through an on pfet while parked (note 70) |
 | FC-6 the load flip-flop's D floats | every whole-circuit deck drives D from Q through a kit inverter | no "singular matrix" in any log of the kudtick run | fixed |
 | FC-7 block benches on an ideal bias | every block bench and pm take their bias from kudtick_bias | I0 0.987 / 0.712 / 1.381 uA at tt / slow / fast (blocks run) | fixed |
-| FC-8 CI time | README, section Time | make test 1082 s wall and 128.9 core-minutes on a clean clone at 933feb9 (CI run 933feb9; 133.3 at ffd6763, 151.6 at b3f4630) | wall time and the 150 core-minutes met; 20-24 over the 109 that leave room for the benches not built (pending ci-time) |
-| SC-2 CI near its limit | .ci/run on a clean clone, make test's time (README, Time); osc at tt at 79af2a4 and at 933feb9 side by side with nothing else running | make test 1082 s wall, 128.9 core-minutes (CI run 933feb9; 1117 s and 133.3 at ffd6763; 1285 s and 151.6 at b3f4630, 7632 s and 728 at 37f487d); osc at tt 189.6 s against 74.2 s, 2.55 times faster (2026-12-25) | the 30 minutes and the 150 core-minutes met; the 3 times asked for osc not reached, and 20 core-minutes over the room for the benches not built yet (pending ci-time; design notes note 72) |
+| FC-8 CI time | README, section Time | make test 1082 s wall and 128.9 core-minutes on a clean clone at 933feb9 (CI run 933feb9; 133.3 at ffd6763 and 150.0 at 292eb04 for the same work, 151.6 at b3f4630) | wall time met; the 150 core-minutes met, by nothing in the last run; 20-41 over the 109 that leave room for the benches not built (pending ci-time) |
+| SC-2 CI near its limit | .ci/run on a clean clone, make test's time (README, Time); osc at tt at 79af2a4 and at 933feb9 side by side with nothing else running | make test 1082 s wall, 128.9 core-minutes (CI run 933feb9; 1117 s and 133.3 at ffd6763, 1260 s and 150.0 at 292eb04 for the same work; 1285 s and 151.6 at b3f4630, 7632 s and 728 at 37f487d); osc at tt 189.6 s against 74.2 s, 2.55 times faster (2026-12-25) | the 30 minutes met; the 150 core-minutes met, with no margin in the last run (150.0); the 3 times asked for osc not reached, and 20-41 core-minutes over the room for the benches not built yet (pending ci-time; design notes note 72) |
 | SC-3 osc ends before its window | osc's stop time from R*C read at an operating point before the transient (tstop_us printed); crossings run | every run prints: err_pct -0.064 % (ff, 1.98 V, -20 C, R and C high), -0.297 % (ss, 1.62 V, -20 C, high), +0.181 % (ss, -20 C, low), -0.039 % (sf, 1.62 V, 85 C), drift_pct within 0.0093 % at all four (crossings run 933feb9); tstop_us 4.59 / 7.13 / 3.85 at tt / slow / fast (CI run 933feb9; fast 5.2 us since the 1.98 V window moved to 3.6 us for the first crossing) | fixed: no crossing ends without figures and every window is settled; the extracted core's 30 samples not run |
 | SC-7 sequencer misses its intervals at slow and leaks | blk_clkgen rows sample_delay, timing_rule; osc margin_ns at ss, 1.62 V, -20 C with R and C low (crossings run); start bench rows standby_ramp, standby_stop at fast | t_w 14.24 ns and sum 44.7 ns at slow, 7.72 and 24.1 ns at tt (CI run 933feb9); at ss, 1.62 V, -20 C, R and C low: t_w 8.13 ns, sum 25.0 ns (scratch copy of the slow block run), margin 20.24 and 20.62 ns (crossings run 933feb9); standby 17.7 and 31.8 nA at fast (CI run 933feb9) | standby and the margin met; the sum met at tt, fast and the crossing; t_w and the sum at slow still missed (pending; attempt 4 in the design notes, note 70) |
 | SR-3 unequal A and B samples | blk_clkgen ts_skew_ns, row sample_skew (<= 0.5 ns) at every corner | 0.020 / 0.035 / 0.017 ns at tt / slow / fast (CI run 933feb9) | met: each sample is one ramp of two alike chains, on shared sinks (note 70); the forced-offset deck has not been run again (pending review-forced-offset) |
