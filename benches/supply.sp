@@ -1,8 +1,8 @@
 * supply: the whole oscillator at 1.62 V and at 1.98 V at the corner's process and temperature; rows supply, supply_settled
 * dvdd_pct = 100*(f(1.98 V)/f(1.62 V) - 1), each frequency over 16 whole periods counted by CLK
 * crossings from the first rising edge after a start set by corner and supply (2.5 / 2.7 us at tt,
-* 4.2 / 3.0 us at slow, 2.2 / 2.1 us at fast, at 1.62 / 1.98 V; a run with fewer periods fails). Each run's length follows the oscillator's own R*C, read
-* before the transients (tstop_us). Each window is shown settled: drift_pct (printed for each
+* 4.2 / 3.0 us at slow, 2.2 / 2.1 us at fast, at 1.62 / 1.98 V; a run with fewer periods fails).
+* Each run's length follows the oscillator's own R*C, read before the transients (tstop_us). Each window is shown settled: drift_pct (printed for each
 * supply) compares its last 8 periods with its first 8.
 * The two runs share one mismatch draw (alterparam keeps it).
 .include circuit/kudtick.spice

@@ -198,7 +198,7 @@ Xst_n1 stp stn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 
 * Chain N (runs while phi=0: sa, ra), started by stn.
 * W: t_w less stage O. MIM W=1 L=1.88 beside ~3 fF of detector gate and junctions, one unit sink:
-* t_w 7.4 / 13.6 / 5.2 ns at tt / slow / fast (blk_clkgen).
+* t_w 7.72 / 14.24 / 5.21 ns at tt / slow / fast (blk_clkgen, .ci/run at 933feb9).
 Xnw_pc tnw stn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnw_sw tnw stn nw_m vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnw_sk nw_m vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -244,8 +244,8 @@ Xnd_c tnd vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1
 Xnd_dp donen tnd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnd_dn donen tnd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * F: the runt floor, from the chain's start beside W. Sink W=1 L=3 (about I0/3) into MIM W=1 L=3,
-* detector L=1 on both devices (little crowbar on the slow ramp). Armed minimum 39.1 / 50.4 / 26.4 ns
-* at tt / slow / fast (clk_min_pulse, blk_clkgen). W=0.42 L=2 spread the floor 1.48 from fast to ss,
+* detector L=1 on both devices (little crowbar on the slow ramp). Shortest CLK pulse 39.1 / 62.2 /
+* 26.4 ns at tt / slow / fast (clk_min_pulse, blk_clkgen, .ci/run at 933feb9). W=0.42 L=2 spread the floor 1.48 from fast to ss,
 * 1.62 V, -20 C with R and C low, W=1 L=5 1.09 (the narrow device's threshold moves with process and
 * temperature). This sink is also the loop's centring knob (one knob set at tt): the charge its gate
 * takes from vbn at each phi edge moves the lock (design notes note 71): W=1 L=6 +0.40 %, W=0.5 L=3
@@ -314,8 +314,8 @@ Xpf_dn flp tpf vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd
 * its drain leaves the triode region at the stage's start and again when the ramp ends. In the
 * whole circuit (osc at tt) the kicks of unit sinks on every stage moved the lock by +1.6 points
 * (-1.11 % with every chain sink on a buffered copy of vbn, +0.51 % on vbn), +0.50 of it from O
-* and +0.30 from S; O's and S's sinks are therefore smaller in gate area: -0.15 %, against
-* -0.13 % with the delay line before (design notes).
+* and +0.30 from S; O's and S's sinks are therefore smaller in gate area (-0.15 % with a narrow
+* floor sink); the floor's sink then sets the centre, +0.09 % at tt (see F; design notes).
 Xko_sk ko_m vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xks_sk ks_m vbn vss vss sky130_fd_pr__nfet_01v8 W=1.4 L=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Xkg_sk kg_m vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
