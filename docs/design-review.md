@@ -58,7 +58,7 @@ Runs named below:
 | FC-6 the load flip-flop's D floats | every whole-circuit deck drives D from Q through a kit inverter | no "singular matrix" in any log of the kudtick run | fixed |
 | FC-7 block benches on an ideal bias | every block bench and pm take their bias from kudtick_bias | I0 0.987 / 0.712 / 1.381 uA at tt / slow / fast (blocks run) | fixed |
 | FC-8 CI time | README, section Time | make test 1082 s wall and 128.9 core-minutes on a clean clone at 933feb9 (CI run 933feb9; 133.3 at ffd6763 and 150.0 at 292eb04 for the same work, 151.6 at b3f4630) | wall time met; the 150 core-minutes met, by nothing in the last run; 20-41 over the 109 that leave room for the benches not built (pending ci-time) |
-| SC-1 drawn core runs slow | not in the sign-off | err_pct -1.905 % at tt (scratch osc, circuit as at b2e0dd6, note 66) | missed: f_err at tt, slow, fast; function_tt at tt; pm at tt, slow, fast (pending layout-core-in-loop) |
+| SC-1 drawn core runs slow | not in the sign-off | err_pct -1.905 % at tt (scratch osc, b2e0dd6, note 66) | missed: f_err at tt, slow, fast; function_tt at tt; pm at tt, slow, fast (pending layout-core-in-loop); mismatch on it not run |
 | SC-2 CI near its limit | .ci/run on a clean clone, make test's time (README, Time); osc at tt at 79af2a4 and at 933feb9 side by side with nothing else running | make test 1082 s wall, 128.9 core-minutes (CI run 933feb9; 1117 s and 133.3 at ffd6763, 1260 s and 150.0 at 292eb04 for the same work; 1285 s and 151.6 at b3f4630, 7632 s and 728 at 37f487d); osc at tt 189.6 s against 74.2 s, 2.55 times faster (2026-12-25) | the 30 minutes met; the 150 core-minutes met, with no margin in the last run (150.0); the 3 times asked for osc not reached, and 20-41 core-minutes over the room for the benches not built yet (pending ci-time; design notes note 72) |
 | SC-3 osc ends before its window | osc's stop time from R*C read at an operating point before the transient (tstop_us printed); crossings run | every run prints: err_pct -0.064 % (ff, 1.98 V, -20 C, R and C high), -0.297 % (ss, 1.62 V, -20 C, high), +0.181 % (ss, -20 C, low), -0.039 % (sf, 1.62 V, 85 C), drift_pct within 0.0093 % at all four (crossings run 933feb9); tstop_us 4.59 / 7.13 / 3.85 at tt / slow / fast (CI run 933feb9; fast 5.2 us since the 1.98 V window moved to 3.6 us for the first crossing) | fixed: no crossing ends without figures and every window is settled; the extracted core's 30 samples not run |
 | SC-7 sequencer misses its intervals at slow and leaks | blk_clkgen rows sample_delay, timing_rule; osc margin_ns at ss, 1.62 V, -20 C with R and C low (crossings run); start bench rows standby_ramp, standby_stop at fast | t_w 14.24 ns and sum 44.7 ns at slow, 7.72 and 24.1 ns at tt (CI run 933feb9); at ss, 1.62 V, -20 C, R and C low: t_w 8.13 ns, sum 25.0 ns (scratch copy of the slow block run), margin 20.24 and 20.62 ns (crossings run 933feb9); standby 17.7 and 31.8 nA at fast (CI run 933feb9) | standby and the margin met; the sum met at tt, fast and the crossing; t_w and the sum at slow still missed (pending; attempt 4 in the design notes, note 70) |
